@@ -1,0 +1,79 @@
+# jointbias build: netlists from the xschem sources, the sequencer for d_cosim, tests and sign-off
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+
+# the benches' post scripts run as python3 from signoff, so the venv goes first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export OMP_NUM_THREADS := 1
+
+CELLS := clkgen sc_core mirror_bank startup
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlists rtl venv test typical duty check signoff clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 without a netlist where HOME has no .xschem folder
+build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
+	@mkdir -p $(HOME)/.xschem $(@D)
+	cd cells && $(XSCHEM) -o $(CURDIR)/build/netlist -N $*.spice $*.sch
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+build/netlist/sc_core.spice: cells/sc_switch_array.sch cells/servo_ota.sch
+
+rtl: build/rtl/wake_sequencer.so
+
+# d_cosim library through ngspice's vlnggen. Verilator is used rather than Icarus
+# because an Icarus co-simulation cannot run again after a reset, and the benches run
+# several transients. vlnggen names its output after the first .v source.
+build/rtl/wake_sequencer.so: rtl/wake_sequencer.sv rtl/wake_sequencer_pins.sv
+	rm -rf build/rtl/vl && mkdir -p build/rtl/vl
+	cp rtl/wake_sequencer_pins.sv build/rtl/vl/wake_sequencer_pins.v
+	cp rtl/wake_sequencer.sv build/rtl/vl/wake_sequencer.v
+	cd build/rtl/vl && ngspice -- vlnggen -sv --top-module wake_sequencer_pins wake_sequencer_pins.v wake_sequencer.v > vlnggen.log 2>&1
+	mv build/rtl/vl/wake_sequencer_pins.so $@
+
+venv: $(VENV)/.done
+
+$(VENV)/.done:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet numpy scipy pytest
+	touch $@
+
+test: all venv
+	$(PYTHON) -m pytest -q tests
+
+# the whole macro at typical, from power-down release
+typical: all venv
+	signoff sim signoff/jointbias.toml wakeup --corner tt --samples 0
+
+signoff: all venv
+	signoff run signoff/jointbias.toml
+
+# steady at 48% and 52% clock duty, tt; not part of CI. The duty is a parameter of
+# the deck, so the run folder that signoff writes is copied and run again with it set.
+DUTY_BASE := build/duty/base/spec/steady/tt
+duty: all venv
+	rm -rf build/duty
+	signoff sim signoff/jointbias.toml steady --corner tt --samples 0 --out build/duty/base
+	for duty in 0.48 0.52; do \
+	    folder=build/duty/$$duty; mkdir -p $$folder; \
+	    cp $(DUTY_BASE)/*.spice build/duty/base/spice/.spiceinit $$folder/; \
+	    sed 's/ duty=0.5$$/ duty='$$duty'/' $(DUTY_BASE)/run.sp > $$folder/run.sp; \
+	    grep -q ' duty='$$duty'$$' $$folder/run.sp || exit 1; \
+	    (cd $$folder && ngspice -b run.sp > run.log 2>&1) || exit 1; \
+	    echo "duty $$duty:"; SIGNOFF_DIR=$$folder python3 -m measure.steady || exit 1; \
+	done
+
+# everything CI runs: the measurement tests, then the whole sign-off
+check: test signoff
+
+clean:
+	rm -rf build

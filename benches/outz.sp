@@ -1,0 +1,61 @@
+jointbias output compliance, outputs at 1.5 V, 0.6 V and VDD - 0.6 V
+
+.include $ROOT/benches/fixture.spice
+.include $ROOT/netlist/jointbias.spice
+
+.param fclk=1e6 vref=0.5 tper={1/fclk}
+
+* supplies, up from zero in 1 us with PD high, so no operating point is needed
+Vdd VDD 0 pwl(0 0 1u {vdd})
+Vdd12 VDD12 0 pwl(0 0 1u {vdd12})
+
+* clock and power-down
+Vclk clk_i 0 pulse(0 {vdd12} 0 2n 2n {tper/2-2n} {tper})
+Xclk clk_i CLK VDD12 0 drive12
+Vpd pd_i 0 pwl(0 0 1u {vdd12} 4u {vdd12} 4.002u 0)
+Xpd pd_i PD VDD12 0 drive12
+
+* reference
+Vref vref_i 0 {vref}
+Xref vref_i VREF 0 vref_source
+
+* macro without its sequencer, which plays no part in this bench
+Xdut VDD 0 VDD12 CLK PD VREF ISRC1 ISRC2 ISNK1 ISNK2 bias_ok12 por12_n jointbias_analog
+
+* every output at 1.5 V, then 0.6 V from 100 us, then VDD - 0.6 V from 150 us
+Xl1 ISRC1 m_src1 0 next_stage
+Xl2 ISRC2 m_src2 0 next_stage
+Xl3 ISNK1 m_snk1 0 next_stage
+Xl4 ISNK2 m_snk2 0 next_stage
+Vm_src1 m_src1 0 pwl(0 1.5 100u 1.5 101u 0.6 150u 0.6 151u {vdd-0.6})
+Vm_src2 m_src2 0 pwl(0 1.5 100u 1.5 101u 0.6 150u 0.6 151u {vdd-0.6})
+Vm_snk1 m_snk1 0 pwl(0 1.5 100u 1.5 101u 0.6 150u 0.6 151u {vdd-0.6})
+Vm_snk2 m_snk2 0 pwl(0 1.5 100u 1.5 101u 0.6 150u 0.6 151u {vdd-0.6})
+
+* twenty whole clock periods at the end of each step
+.meas tran isrc1_mid avg i(vm_src1) from=80u to=100u
+.meas tran isrc2_mid avg i(vm_src2) from=80u to=100u
+.meas tran isnk1_mid_in avg i(vm_snk1) from=80u to=100u
+.meas tran isnk2_mid_in avg i(vm_snk2) from=80u to=100u
+.meas tran isnk1_mid param='-isnk1_mid_in'
+.meas tran isnk2_mid param='-isnk2_mid_in'
+.meas tran isrc1_lo avg i(vm_src1) from=130u to=150u
+.meas tran isrc2_lo avg i(vm_src2) from=130u to=150u
+.meas tran isnk1_lo_in avg i(vm_snk1) from=130u to=150u
+.meas tran isnk2_lo_in avg i(vm_snk2) from=130u to=150u
+.meas tran isnk1_lo param='-isnk1_lo_in'
+.meas tran isnk2_lo param='-isnk2_lo_in'
+.meas tran isrc1_hi avg i(vm_src1) from=180u to=200u
+.meas tran isrc2_hi avg i(vm_src2) from=180u to=200u
+.meas tran isnk1_hi_in avg i(vm_snk1) from=180u to=200u
+.meas tran isnk2_hi_in avg i(vm_snk2) from=180u to=200u
+.meas tran isnk1_hi param='-isnk1_hi_in'
+.meas tran isnk2_hi param='-isnk2_hi_in'
+
+.control
+set num_threads=1
+save i(vm_src1) i(vm_src2) i(vm_snk1) i(vm_snk2)
+tran 20n 200u uic
+quit
+.endc
+.end

@@ -1,0 +1,57 @@
+jointbias steady state with the outputs at 1.5 V
+
+.include $ROOT/benches/fixture.spice
+.include $ROOT/netlist/jointbias.spice
+
+.param fclk=1e6 vref=0.5 tper={1/fclk} duty=0.5
+
+* supplies, up from zero in 1 us with PD high, so no operating point is needed
+Vdd VDD 0 pwl(0 0 1u {vdd})
+Vdd12 VDD12 0 pwl(0 0 1u {vdd12})
+
+* clock and power-down; the preset after the 4 us release starts the loop near its operating point
+Vclk clk_i 0 pulse(0 {vdd12} 0 2n 2n {duty*tper-2n} {tper})
+Xclk clk_i CLK VDD12 0 drive12
+Vpd pd_i 0 pwl(0 0 1u {vdd12} 4u {vdd12} 4.002u 0)
+Xpd pd_i PD VDD12 0 drive12
+
+* reference
+Vref vref_i 0 {vref}
+Xref vref_i VREF 0 vref_source
+
+* macro without its sequencer, which plays no part in this bench
+Xdut VDD 0 VDD12 CLK PD VREF ISRC1 ISRC2 ISNK1 ISNK2 bias_ok12 por12_n jointbias_analog
+
+* outputs into their next stages at 1.5 V
+Xl1 ISRC1 m_src1 0 next_stage
+Xl2 ISRC2 m_src2 0 next_stage
+Xl3 ISNK1 m_snk1 0 next_stage
+Xl4 ISNK2 m_snk2 0 next_stage
+Vm_src1 m_src1 0 1.5
+Vm_src2 m_src2 0 1.5
+Vm_snk1 m_snk1 0 1.5
+Vm_snk2 m_snk2 0 1.5
+
+* C reference, ramped by 1 V in 1 us
+Vcref cref 0 pwl(0 0 0.1u 0 1.1u 1)
+Xcref cref 0 c_reference
+
+* average over twenty whole clock periods once the loop has settled
+.meas tran icref avg i(vcref) from=0.3u to=0.9u
+.meas tran iideal param='-icref*1e-6*fclk*vref'
+.meas tran isrc1 avg i(vm_src1) from=80u to=100u
+.meas tran isrc2 avg i(vm_src2) from=80u to=100u
+.meas tran isnk1_in avg i(vm_snk1) from=80u to=100u
+.meas tran isnk2_in avg i(vm_snk2) from=80u to=100u
+.meas tran isnk1 param='-isnk1_in'
+.meas tran isnk2 param='-isnk2_in'
+.meas tran idd avg i(vdd) from=80u to=100u
+.meas tran idd_ua param='-idd*1e6'
+
+.control
+set num_threads=1
+save i(vm_src1) i(vm_src2) i(vm_snk1) i(vm_snk2) i(vdd) i(vcref)
+tran 20n 100u uic
+quit
+.endc
+.end

@@ -1,0 +1,24 @@
+loop bench stand-in with an integrator and one pole
+vin in 0 dc 0 ac 1
+gint 0 n_int in 0 62.83u
+cint n_int 0 1n
+rleak n_int 0 1g
+eb n_buf 0 n_int 0 1
+rp n_buf out 1k
+cp out 0 10.61n
+vref n_ref 0 0.5
+rref n_ref 0 1meg
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let iref_dc = -i(vref)
+let iideal = 100k*10p*0.5
+print iideal iref_dc
+ac dec 50 10 100meg
+let tre = real(v(out))
+let tim = imag(v(out))
+wrdata wave.txt tre tim
+meas ac gain_low find vdb(out) at=100
+.endc
+.end

@@ -1,0 +1,62 @@
+# jointbias
+
+jointbias is a switched-capacitor current reference hard macro for IHP SG13G2. A 1 MHz clock switches a 2 pF cap_cmim array as a resistor of 1/(f·C), a servo OTA holds a 0.5 V reference across it, and a cascoded mirror bank copies the resulting current to four 1 uA outputs, two sourcing and two sinking. The current is set by f·C·Vref, so it follows the MIM capacitor rather than a poly sheet resistance, and needs no trim. The macro runs on sg13_hv devices from 3.0 V to 3.6 V over -40 C to 125 C, with a 1.2 V logic domain for CLK, PD and READY. It has a power-down pin and a wake-up sequencer that raises READY once the outputs have settled.
+
+```
+ VDD12  CLK   PD                                   VDD
+   |     |     |                                    |
+ +-v-----v-----v--+  phi1, phi2    +-----------------+--------------------+
+ |     clkgen     |--------------->| sc_core (drawn core)                 |
+ | gate, shift,   |  pd_hv         |  sc_switch_array  C = 8 u, Ch = 160 u |
+ | non-overlap    |---+   sc_hold  |  servo_ota  Gm = gm/5, Rz, Cc  VREF   |
+ +------^---------+   |  +-------->+---vsc-------------vota------vcz------+
+        |             |  |             ^                 |         ^
+        |             |  |         iref|                 v         | preset
+ +------+---------+   |  |         +---+-----------------+------+  |
+ | wake_sequencer |   |  |         | mirror_bank  gate buffer,  |--+--> ISRC1, ISRC2
+ | reset, count   |   |  |         | Rf, reference, copies      |-----> ISNK1, ISNK2
+ +------+---------+   |  |         +---^------------------------+
+        v             +--+-------> startup: clamps, preset of vota and vcz,
+      READY <------------------- kick, sc_hold, bias_ok, VDD12 power-on reset
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| port | direction | domain | function |
+|---|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V | analog supply and ground |
+| VDD12 | supply | 1.08 to 1.32 V | logic supply for CLK, PD and READY |
+| CLK | input | VDD12 | 1 MHz reference clock; its frequency sets the output current |
+| PD | input | VDD12 | power-down, active high |
+| VREF | input | analog | 0.5 V reference; the output current is proportional to it |
+| ISRC1, ISRC2 | output | VDD | 1 uA sourced, cascoded |
+| ISNK1, ISNK2 | output | VDD | 1 uA sunk, cascoded |
+| READY | output | VDD12 | high from the 101st clock edge after PD falls with both supplies up |
+
+## Getting started
+
+The project needs the sign-off tool `signoff`, which must be on PATH, together with ngspice, xschem, Verilator and the IHP SG13G2 kit under `$PDK_ROOT`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. At present the run ends SIGNOFF OPEN, and `signoff/pending` lists every figure not yet met and every part not yet built.
+
+On a fresh machine, these two commands do all the set-up themselves (netlists from the xschem sources, the sequencer's co-simulation library, a Python environment with numpy, scipy and pytest):
+
+    make typical    # the whole macro with its sequencer at typical, from power-down release; prints its figures
+    make check      # the measurement tests, then the whole sign-off run (what CI runs through .ci/run)
+
+`make duty` runs the steady-state bench at 48% and 52% clock duty, outside CI.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells/ | xschem schematics of the leaf blocks and sc_core |
+| netlist/ | the top level `jointbias` and the sequencer's co-simulation wrapper, hand-written SPICE |
+| rtl/ | the wake-up sequencer in SystemVerilog |
+| benches/ | ngspice decks, one for each bench of the sign-off |
+| measure/ | post-processing of the decks' waveforms (Python, numpy and scipy) |
+| tests/ | pytest tests of the measurements |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | architecture, design review and design notes |

@@ -1,0 +1,109 @@
+# jointbias architecture
+
+jointbias turns a clock frequency, a capacitor and a voltage into a current, I = f·C·Vref. With the 1 MHz clock, a switched capacitor C of 2 pF and a 0.5 V reference, the reference branch carries 1 uA, and a cascoded mirror bank copies it to two sourcing and two sinking outputs. Accuracy follows the MIM capacitor, not the sheet resistance of a poly resistor. Every analog device is an sg13_hv transistor, a cap_cmim or a kit resistor, on a 3.0 V to 3.6 V supply from -40 C to 125 C. The 1.2 V domain holds the clock gating, the level shifters' inputs and the wake-up sequencer.
+
+```
+ VDD12  CLK   PD                                   VDD
+   |     |     |                                    |
+ +-v-----v-----v--+  phi1, phi2    +-----------------+--------------------+
+ |     clkgen     |--------------->| sc_core (drawn core)                 |
+ | gate, shift,   |  pd_hv         |  sc_switch_array  C = 8 u, Ch = 160 u |
+ | non-overlap    |---+   sc_hold  |  servo_ota  Gm = gm/5, Rz, Cc  VREF   |
+ +------^---------+   |  +-------->+---vsc-------------vota------vcz------+
+        |             |  |             ^                 |         ^
+        |             |  |         iref|                 v         | preset
+ +------+---------+   |  |         +---+-----------------+------+  |
+ | wake_sequencer |   |  |         | mirror_bank  gate buffer,  |--+--> ISRC1, ISRC2
+ | reset, count   |   |  |         | Rf, reference, copies      |-----> ISNK1, ISNK2
+ +------+---------+   |  |         +---^------------------------+
+        v             +--+-------> startup: clamps, preset of vota and vcz,
+      READY <------------------- kick, sc_hold, bias_ok, VDD12 power-on reset
+```
+
+## Operation
+
+The switched capacitor C is connected to the hold node `vsc` while phi1 is high and emptied to VSS while phi2 is high. Each period it takes C·V from the node, so the branch current that holds the node steady is f·C·V. The servo OTA compares `vsc` with VREF and, through a gate buffer and a filter, drives the common gate `vgp` of the reference device and the PMOS copies. The OTA integrates on Cc, so in steady state the mean of `vsc` equals VREF.
+
+The sawtooth on `vsc` is about I/(f·Ch) = 25 mV. Sampling it at the end of a connect phase that lasts a fraction D of the period gives an error of (C/2Ch)(1 - 2D) to first order, so phi1 is CLK delayed equally on both edges and both non-overlap gaps are taken out of phi2. D then equals the clock duty, and the error at 48% duty is 0.13%. Both capacitors are units of one cap_cmim array (C = 8 units, Ch = 160 units), so C/Ch is a ratio of counts.
+
+## Blocks
+
+| block | file | contents | budget |
+|---|---|---|---|
+| clkgen | cells/clkgen.sch | PD gates CLK in the 1.2 V domain, two level shifters, phi1 and phi2 drivers, `pd_hv` forced high while VDD12 is absent, phi1 held open while `sc_hold` is high | 1.5 uA at 1 MHz, 0 in power-down |
+| sc_switch_array | cells/sc_switch_array.sch | C and Ch of 248 fF units, the phi1 and phi2 switches, the switch that holds `vsc` at VREF while `sc_hold` is high | switched net 8 fF or less |
+| servo_ota | cells/servo_ota.sch | PMOS pair (0.4 V overdrive) into NMOS diodes, mirrored 1:5 to the output, Rz (rppd) and Cc from `vota` to VDD, C2 from `vota` to VDD, tail from `vgp` | 2.4 uA |
+| sc_core | cells/sc_core.sch | sc_switch_array and servo_ota, the drawn core | |
+| mirror_bank | cells/mirror_bank.sch | PMOS source follower from `vota` (the gate buffer), Rf, reference device and cascode, two sourcing copies, a PMOS copy into a low-voltage cascode NMOS mirror with two sinking copies, cascode bias | 8 uA including the 2 uA sourced |
+| startup | cells/startup.sch | power-down clamps, preset replica driving `vota` and `vcz`, preset timer, `sc_hold`, kick, `bias_ok` comparator and its shift into VDD12, VDD12 power-on reset | 0.5 uA once settled, 0 in power-down |
+| jointbias | netlist/jointbias.spice | top level, hand-written SPICE | |
+| wake_sequencer | rtl/wake_sequencer.sv | asynchronous reset, two-flop synchroniser, 7-bit counter, READY | |
+
+## Loop and compensation
+
+The loop runs from `vsc` through the OTA, the Rz-Cc network, the gate buffer and Rf to the reference device, whose current charges Ch in parallel with R = 1/(f·C) = 500 kOhm. That node has a pole at 1/(2π·R·Ch) = 8 kHz, and the zero of Rz and Cc is placed on it (Rz·Cc = Ch/(f·C) = 20 us), so the loop is a single integrator with crossover fc = A·Gm·gm_ref·R/(2π·Cc), where A is the gain of the gate buffer.
+
+The gate buffer is there because the mirror gates are large. About 8 pF of gate area sits on `vgp`, and without a buffer it would load `vota` through Rf. Rz would then see Cc in series with the gates, which puts a second pole near the crossover. The buffer is a PMOS source follower in weak inversion, biased by a 1 uA copy of the reference. Its bias follows `vgp`, so its gain A is about 0.7 rather than 1, and Cc is sized for that.
+
+| quantity | value |
+|---|---|
+| OTA pair gm (each side, 1 uA) | about 5 uS |
+| output division N | 5 |
+| Cc | 14 pF (cap_cmim) |
+| Rz | 1.43 MOhm (rppd over an n-well on VDD, tracks temperature within 2%) |
+| C2 | 0.7 pF, pole near 160 kHz with Rz |
+| Rf with the buffer's output resistance and 8 pF of gates | pole near 160 kHz |
+| OTA slew at `vcz` | 0.4 uA / 14 pF = 29 mV/us |
+| target crossover and phase margin | 15 to 30 kHz, 60 degrees |
+
+The loop break is an AC bench. ngspice has no periodic analysis, so in that bench the clock is stopped with phi1 open and a kit rhigh resistor stands in for the switched capacitor. The deck measures rhigh at its own corner and temperature, sets its length to 1/(f·C), and the post fails unless the DC reference current is within 2% of f·C·Vref.
+
+## Power-down, start-up and wake-up
+
+The OTA and the buffer take their bias from `vgp`, so zero current is a stable state. In power-down `pd_hv` stops the switch clocks with phi1 open and phi2 closed, pulls `vgp` and `vota` to VDD and `vgn` to VSS, and holds `vsc` at VREF. `pd_hv` stays high while VDD12 is absent.
+
+At release a preset runs. A replica chain (a ten-times copy of the reference device and of the gate buffer, fed by a 10 uA sink from a kit resistor) produces the voltage that `vota` has in regulation. Transmission gates tie both `vota` and the Rz-Cc node `vcz` to it, so Cc needs no slew after release. The 10 uA sink pulls Cc down from VDD at about 1 V/us. A timer counts clock periods by charge sharing (59 fF pumped into 0.6 pF on each clock), so the preset ends about eight periods after release, however late the clock starts. During the preset `sc_hold` keeps `vsc` at VREF and phi1 open, so the loop starts from the right node voltage and the right current at the same moment.
+
+A kick pulls `vota` down whenever a quarter copy of the reference current is below about half its nominal value, and is off otherwise. The same comparator gives `bias_ok`, which is shifted into VDD12 by an inverter that reads low while VDD is absent.
+
+The sequencer is held in reset while PD is high, while `bias_ok` is low and during the VDD12 power-on reset. READY rises on the 101st clock edge after the last release, so it never comes earlier than 100 full periods.
+
+| wake-up term (every corner) | budget |
+|---|---|
+| preset, including the Cc pull-down | 10 us |
+| slew of the residual preset error on Cc at 29 mV/us | 3 us |
+| small-signal settling to 1%, 4.6/(2π·fc) at 15 kHz | 50 us |
+| margin to the 100 us row | 37 us |
+
+## Budgets
+
+| accuracy term | budget |
+|---|---|
+| sampled against mean, duty 48 to 52% | 0.15% |
+| switched net parasitic, 8 fF or less | 0.4% |
+| charge injection and clock feedthrough | 0.2% |
+| incomplete charge transfer | 0.05% |
+| OTA systematic offset | 0.1% |
+| leakage at 125 C | 0.1% |
+| mirror copy error at 1.5 V | 0.15% |
+| sum | 1.2% |
+
+Mismatch adds the OTA offset (about 1 mV sigma, 0.6% at three sigma) and the mirrors. The sinking path crosses a PMOS mirror of 600 um² devices and an NMOS mirror of 1000 um² devices, 1.0% at three sigma.
+
+| other budget | target | limit |
+|---|---|---|
+| active VDD current, tt | 12 uA | 25 uA |
+| power-down VDD current, ff 3.6 V 125 C | 100 nA | 200 nA |
+| settling to 1% after PD release | 60 us | 100 us |
+| output ripple, clock and supply | 1.4% | 2% |
+| output compliance at 0.6 V from either rail | 0.3% | 0.5% |
+| line regulation | 0.2 %/V | 0.5 %/V |
+| phase margin | 60 degrees | 45 degrees |
+
+## Verification
+
+Each locked row names a bench and a figure. The decks are `wakeup` (whole macro and sequencer from PD release, released in each clock phase, and with CLK starting 50 us and 1 ms late), `steady`, `line`, `outz`, `ripple`, `pd`, `loop` and `startup` (ramps of 1 us and 200 us from zero with PD low, both supply orders). Each deck measures C at its own corner from a kit cap_cmim of the switched array's geometry with mismatch off. The sequencer runs inside the whole-macro benches (`wakeup`, `startup`) through ngspice's d_cosim with Verilator, because an Icarus co-simulation cannot run again after a reset and those decks run several transients each. The benches in which READY plays no part use `jointbias_analog`, the top level without the sequencer, which keeps the co-simulation out of the runs that do not need it.
+
+## Layout
+
+The core is sc_core, drawn by one Magic Tcl script: the 168-unit cap_cmim array with a ring of dummies, C as one compact block at the centre of Ch, the phi1 and phi2 switches beside it, top plates of C strapped over their own units, clocks on lower metals under Metal5 bottom plates on VSS, and the OTA's pair and diodes interdigitated with dummies. The extracted core then replaces the sc_core schematic in every bench.

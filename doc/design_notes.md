@@ -1,0 +1,57 @@
+# Design notes
+
+Short notes on what went wrong on the way and how it was fixed, then the loop numbers and the CPU time of each bench. Every figure names the run that made it. All of them come from the schematic (xschem netlists with estimated wire loads), nothing yet from an extracted layout.
+
+## Failures met and their fixes
+
+### Cascode bias that could not start
+The PMOS cascode bias `vcp` was first made by a copy of the NMOS mirror gate `vgn`. `vgn` only carries current once the PMOS copy into it conducts, and that copy sits behind a cascode biased from `vcp`, so the cascodes stayed off while `vgp` was low and 50 uA flowed in the bias copies. `vcp` now comes from a copy of the `vcn` branch, which only needs `vgp`. Run: scratch transient of the first prototype, tt.
+
+### Zero-current state and a relaxation oscillation
+With only a kick, the loop started, overshot, and the OTA slewed Cc back up through Rz, so bias_ok toggled for 100 us while Cc moved at 6 mV/us. Presetting `vota` alone did not help, because Cc sits behind Rz with a 20 us time constant. The preset now ties both `vota` and the Rz-Cc node `vcz` to the replica voltage. Run: scratch transients, tt.
+
+### Preset off by 240 mV at the fast corner
+The first replica ran at 20 times the reference density on short devices and took its current from an rhigh resistor across the replica voltage. At ff, 125 C the current was three times the low corner's, the replica voltage was 240 mV below the operating point, and the OTA needed 40 us of slew. The replica now uses the same channel lengths as the devices it copies and runs at 10 uA from an rppd resistor and an NMOS sink, which also pulls Cc down at about 1 V/us. Run: scratch transients at ss, -40 C, 3.0 V and ff, 125 C, 3.6 V.
+
+### Gate buffer gain
+The buffer's bias is a copy of the reference, so it follows `vgp` and the buffer gain is about 0.7, not 1. The first crossover came out at 6.9 kHz. The OTA division went from 20 to 5 and Cc to 14 pF. Run: scratch AC loop break, tt.
+
+### Phase margin of 44 degrees at ss_cold
+With Rf in rhigh the second ripple pole moved down by 44% at the slow cold corner while the crossover rose to 40 kHz. Rf is now rppd, and Cc went from 12 pF to 14 pF with Rz rescaled. Run: `signoff sim signoff/jointbias.toml loop --corner ss_cold`, schematic.
+
+### Kick oscillation at ff, -40 C
+The steady deck at ff, -40 C read +92%. The kick comparator's load, rhigh of 4 MOhm, let the sensed copy of the reference current cross its threshold near the operating point at that corner, so the kick fired and released every few microseconds. The load is now 8 MOhm, which halves the current at which the comparator trips. Runs: `signoff sim signoff/jointbias.toml steady --corner ff_hot --at temp=-40`, schematic, before (+92%) and after (+0.19%).
+
+### Icarus co-simulation cannot run twice
+The wake-up and start-up decks run several transients in one ngspice process. After `reset` the Icarus co-simulation printed "This VVP simulation has already run and can not be reused" and READY stayed low. The sequencer now runs through Verilator (`vlnggen`), whose model is rebuilt at each reset. Run: `signoff sim ... wakeup --corner tt`, schematic.
+
+### Operating point at -40 C
+The power-down operating point did not converge at -40 C (gmin and source stepping both failed). The transient decks now start from zero with `uic` and bring the supplies up in 1 us with PD high, which is also how the macro powers up. The AC loop bench keeps its operating point and uses `rshunt` of 1 TOhm (3 pA at most per node). Run: `signoff sim ... steady --corner tt --at temp=-40`, schematic.
+
+### Timestep too small
+Transients stopped with "timestep too small", always near an edge of CLK or PD, with the trouble node at the CLK or PD pin, at a node of the level shifters, or with no node named. Three causes were found and removed.
+
+- The bench driver was a kit buffer, and the first failures named its inner node. The driver is now a source that follows VDD12, with 1 kOhm and 20 fF. Run: the steady deck at tt, -40 C, by hand.
+- The clock generator alone, at ff, 125 C, stopped at PD release. Without the VDD12 detector's limiter (twelve 0.3/10 PMOS in series) it ran through 200 us, and so it did with 1 fF of wiring on each series node, which the schematic now carries. A cshunt of 0.1 fF on every node covers the rest of the bare junctions. Runs: standalone clkgen decks at ss, -40 C and ff, 125 C.
+- Once Newton failed at one point, each cut of the step made the next attempt harder, down to steps of 1e-19 s. With abstol at 10 pA instead of 1 pA, every run that had failed this way (the wake-up cases 2 to 4 and a mismatch sample of the steady deck) ran through. We take this to be rounding noise in the device charges divided by the tiny step, which exceeds 1 pA, but that was not shown directly.
+
+Runs of the same decks with gear, KLU, pivot and gmin settings failed at the same time point. The project's simulator setting is trap integration, reltol 1e-3, vntol 10 uV, abstol 10 pA, rshunt 10 TOhm and cshunt 0.1 fF. rshunt stays that high because power-down current is read from the supply, and 1 TOhm would already add 0.7 nA at 3.6 V.
+
+### Co-simulation halves the time step
+ngspice cuts the truncation tolerance trtol from 7 to 1 whenever a deck holds an XSPICE device. The wake-up and start-up decks set `xtrtol` back to 7, because the bridges only carry logic levels, and the wake-up case released in the low clock phase took 180,000 Newton iterations instead of 369,000. The benches in which READY plays no part instantiate `jointbias_analog`, the top level without the sequencer. Runs: wake-up case 2 at tt, by hand, with and without `xtrtol`.
+
+### Clock generator rewritten
+The first clock generator made phi1 from two ramp-and-latch delays. Its latch was the node on which the 29 us standalone run failed. Its phase part was replaced by two pairs of slow inverters (0.75/10 and 0.3/10 into 30 fF), each slow stage driven by a squared edge so that a pair adds the same delay to both edges. phi1 minus CLK duty is 0.1 to 0.4 ns and the gaps are 30 to 39 ns at tt, ss and ff (scratch deck, 30 fF loads). Its supply current is 1.8 to 2.4 uA at 1 MHz, over the 1.5 uA share of the budget, which is recorded here as a miss of the budget line (the active-current row is met with margin).
+
+## Loop numbers at tt
+
+Run: `signoff sim signoff/jointbias.toml loop --corner tt`, schematic.
+
+| quantity | value |
+|---|---|
+| Cc | 14 pF |
+| Rz | 1.43 MOhm rppd |
+| crossover | 22.2 kHz |
+| phase margin | 66 degrees |
+
+Over the corners (same bench): crossover 14.1 kHz at ff_hot and 33.1 kHz at ss_cold, phase margin 68.7 and 56.8 degrees.
