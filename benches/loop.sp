@@ -64,7 +64,7 @@ Vm_snk2 m_snk2 0 1.5
 .nodeset v(vota)={vdd-1.6} v(vcz)={vdd-1.6} v(vgp)={vdd-0.9} v(vsc)=0.5 v(vgn)=0.8 v(xstart.ct)={vdd} v(xstart.x)=0 v(bias_ok)={vdd}
 
 * 1 TOhm from every node to ground lets the Newton operating point converge; it adds 3 pA at most.
-* abstol goes back to 1 pA: with the transient setting of 10 pA the operating point at ff, 125 C
+* abstol goes back to 1 pA: with the looser transient setting the operating point at ff, 125 C
 * stopped 10% short of the reference current.
 .option rshunt=1e12 itl1=500 abstol=1e-12
 

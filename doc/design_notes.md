@@ -33,12 +33,21 @@ Transients stopped with "timestep too small", always near an edge of CLK or PD, 
 
 - The bench driver was a kit buffer, and the first failures named its inner node. The driver is now a source that follows VDD12, with 1 kOhm and 20 fF. Run: the steady deck at tt, -40 C, by hand.
 - The clock generator alone, at ff, 125 C, stopped at PD release. Without the VDD12 detector's limiter (twelve 0.3/10 PMOS in series) it ran through 200 us, and so it did with 1 fF of wiring on each series node, which the schematic now carries. A cshunt of 0.1 fF on every node covers the rest of the bare junctions. Runs: standalone clkgen decks at ss, -40 C and ff, 125 C.
-- Once Newton failed at one point, each cut of the step made the next attempt harder, down to steps of 1e-19 s. With abstol at 10 pA instead of 1 pA, every run that had failed this way (the wake-up cases 2 to 4 and a mismatch sample of the steady deck) ran through. We take this to be rounding noise in the device charges divided by the tiny step, which exceeds 1 pA, but that was not shown directly.
+- Once Newton failed at one point, each cut of the step made the next attempt harder, down to steps of 1e-19 s. With abstol at 10 pA instead of 1 pA, the wake-up cases 2 to 4 and a mismatch sample of the steady deck, which had failed this way, ran through, but the start-up deck still failed at tt with the 200 us ramp. At 100 pA that run went through too. We take this to be rounding noise in the device charges divided by the tiny step, which exceeds abstol, but that was not shown directly. Runs with the co-simulated sequencer are not exactly repeatable: a start-up run at ff, 125 C that failed under signoff ran through when its deck was run again by hand with the same setting.
 
-Runs of the same decks with gear, KLU, pivot and gmin settings failed at the same time point. The project's simulator setting is trap integration, reltol 1e-3, vntol 10 uV, abstol 10 pA, rshunt 10 TOhm and cshunt 0.1 fF. rshunt stays that high because power-down current is read from the supply, and 1 TOhm would already add 0.7 nA at 3.6 V.
+Runs of the same decks with gear, KLU, pivot and gmin settings failed at the same time point. The project's simulator setting is trap integration, reltol 1e-3, vntol 10 uV, abstol 100 pA, rshunt 10 TOhm and cshunt 0.1 fF. The loop bench sets abstol back to 1 pA for its operating point. rshunt stays that high because power-down current is read from the supply, and 1 TOhm would already add 0.7 nA at 3.6 V.
 
 ### Co-simulation halves the time step
 ngspice cuts the truncation tolerance trtol from 7 to 1 whenever a deck holds an XSPICE device. The wake-up and start-up decks set `xtrtol` back to 7, because the bridges only carry logic levels, and the wake-up case released in the low clock phase took 180,000 Newton iterations instead of 369,000. The benches in which READY plays no part instantiate `jointbias_analog`, the top level without the sequencer. Runs: wake-up case 2 at tt, by hand, with and without `xtrtol`.
+
+### Start-up deck without a stop time
+The start-up deck first ran an operating point to read the ramp time into its control section. With both supplies at zero that point still went through failed gmin and source stepping, and at five of six corner and ramp runs the stop time came out invalid. The stop time is now a parameter of the deck's `.tran` line, and the transients start from zero with `uic`. Run: `signoff sim signoff/jointbias.toml startup`, schematic.
+
+### Output compliance read before settling
+The output compliance bench measured its 1.5 V point 56 us after release, when at ff, 125 C the loop was still 0.6% from its final value, and read 0.87% against the 0.5% row. The first point is now read 76 us after release and the steps follow at 100 us and 150 us, and the same corner reads 0.33%. Run: `signoff sim signoff/jointbias.toml outz --corner ff_hot`, schematic.
+
+### Loop bench with the preset still closed
+The preset timer counts clock edges, and the loop bench has none. At ff, 125 C its operating point came out with the timer unfinished, the preset tying `vota` and `vcz` to the replica, and a loop gain of 2e-4. A nodeset did not hold it. The bench now ties the timer node to VDD through 1 MOhm, which carries no current in the finished state, and the corner reads 14.1 kHz and 68.7 degrees. Run: `signoff sim signoff/jointbias.toml loop --corner ff_hot`, schematic.
 
 ### Clock generator rewritten
 The first clock generator made phi1 from two ramp-and-latch delays. Its latch was the node on which the 29 us standalone run failed. Its phase part was replaced by two pairs of slow inverters (0.75/10 and 0.3/10 into 30 fF), each slow stage driven by a squared edge so that a pair adds the same delay to both edges. phi1 minus CLK duty is 0.1 to 0.4 ns and the gaps are 30 to 39 ns at tt, ss and ff (scratch deck, 30 fF loads). Its supply current is 1.8 to 2.4 uA at 1 MHz, over the 1.5 uA share of the budget, which is recorded here as a miss of the budget line (the active-current row is met with margin).
