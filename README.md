@@ -35,7 +35,7 @@ RESULTS_TABLE
 | VREF | input | analog | 0.5 V reference; the output current is proportional to it |
 | ISRC1, ISRC2 | output | VDD | 1 uA sourced, cascoded |
 | ISNK1, ISNK2 | output | VDD | 1 uA sunk, cascoded |
-| READY | output | VDD12 | high from the 101st clock edge after PD falls with both supplies up |
+| READY | output | VDD12 | high from the 101st clock edge after the last release: PD low, `bias_ok` high (the reference current has started) and VDD12 past its power-on reset |
 
 ## Getting started
 

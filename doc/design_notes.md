@@ -32,10 +32,10 @@ The power-down operating point did not converge at -40 C (gmin and source steppi
 Transients stopped with "timestep too small", always near an edge of CLK or PD, with the trouble node at the CLK or PD pin, at a node of the level shifters, or with no node named. Three causes were found and removed.
 
 - The bench driver was a kit buffer, and the first failures named its inner node. The driver is now a source that follows VDD12, with 1 kOhm and 20 fF. Run: the steady deck at tt, -40 C, by hand.
-- The clock generator alone, at ff, 125 C, stopped at PD release. Without the VDD12 detector's limiter (twelve 0.3/10 PMOS in series) it ran through 200 us, and so it did with 1 fF of wiring on each series node, which the schematic now carries. A cshunt of 0.1 fF on every node covers the rest of the bare junctions. Runs: standalone clkgen decks at ss, -40 C and ff, 125 C.
+- The clock generator alone, at ff, 125 C, stopped at PD release. Without the VDD12 detector's limiter (twelve 0.3/10 PMOS in series) it ran through 200 us, and so it did with 1 fF of wiring on each series node, which the schematic now carries. A cshunt of 1 fF on every node covers the rest: with 0.1 fF, four of the thirty mismatch samples of the steady deck and the start-up run at ff, 125 C with the 1 us ramp still stopped at a CLK edge, and with 1 fF all five ran through. Any drawn node carries that much wiring. Runs: standalone clkgen decks at ss, -40 C and ff, 125 C.
 - Once Newton failed at one point, each cut of the step made the next attempt harder, down to steps of 1e-19 s. With abstol at 10 pA instead of 1 pA, the wake-up cases 2 to 4 and a mismatch sample of the steady deck, which had failed this way, ran through, but the start-up deck still failed at tt with the 200 us ramp. At 100 pA that run went through too. We take this to be rounding noise in the device charges divided by the tiny step, which exceeds abstol, but that was not shown directly. Runs with the co-simulated sequencer are not exactly repeatable: a start-up run at ff, 125 C that failed under signoff ran through when its deck was run again by hand with the same setting.
 
-Runs of the same decks with gear, KLU, pivot and gmin settings failed at the same time point. The project's simulator setting is trap integration, reltol 1e-3, vntol 10 uV, abstol 100 pA, rshunt 10 TOhm and cshunt 0.1 fF. The loop bench sets abstol back to 1 pA for its operating point. rshunt stays that high because power-down current is read from the supply, and 1 TOhm would already add 0.7 nA at 3.6 V.
+With KLU, pivot and gmin settings the same decks failed at the same time point, and with gear integration three of nine steady runs failed at other edges. The project's simulator setting is trap integration, reltol 1e-3, vntol 10 uV, abstol 100 pA, rshunt 10 TOhm and cshunt 1 fF. The loop bench sets abstol back to 1 pA for its operating point. rshunt stays that high because power-down current is read from the supply, and 1 TOhm would already add 0.7 nA at 3.6 V.
 
 ### Co-simulation halves the time step
 ngspice cuts the truncation tolerance trtol from 7 to 1 whenever a deck holds an XSPICE device. The wake-up and start-up decks set `xtrtol` back to 7, because the bridges only carry logic levels, and the wake-up case released in the low clock phase took 180,000 Newton iterations instead of 369,000. The benches in which READY plays no part instantiate `jointbias_analog`, the top level without the sequencer. Runs: wake-up case 2 at tt, by hand, with and without `xtrtol`.
@@ -54,13 +54,15 @@ The first clock generator made phi1 from two ramp-and-latch delays. Its latch wa
 
 ## Loop numbers at tt
 
-Run: `signoff sim signoff/jointbias.toml loop --corner tt`, schematic.
+Runs: `signoff sim signoff/jointbias.toml loop --corner tt` (crossover and phase margin), and an AC run of servo_ota alone at the loop bench's operating point (`vgp` 2.435 V, `vota` 1.746 V, inputs at 0.5 V) for Gm. All from the schematic.
 
 | quantity | value |
 |---|---|
-| Cc | 14 pF |
-| Rz | 1.43 MOhm rppd |
+| OTA output transconductance Gm | 0.71 uS (pair about 3.5 uS, divided by five) |
+| OTA supply current | 2.7 uA |
+| Cc | 14 pF, cap_cmim 96.6 um square |
+| Rz | 1.43 MOhm drawn (eight rppd 0.5/348 um in series) |
 | crossover | 22.2 kHz |
-| phase margin | 66 degrees |
+| phase margin | 66.2 degrees |
 
-Over the corners (same bench): crossover 14.1 kHz at ff_hot and 33.1 kHz at ss_cold, phase margin 68.7 and 56.8 degrees.
+Over the corners (same bench): crossover 33.1 kHz and 56.6 degrees at ss_cold, 14.1 kHz and 68.7 degrees at ff_hot.
