@@ -1,12 +1,13 @@
 * bench fixture: 1.2 V drivers, output next stages and the C reference
 
 * 1.2 V logic driver: a source that follows VDD12, as a driver on that supply would,
-* with 1 kOhm of output resistance and 20 fF of wire and pin. A kit buffer here
-* stopped the transients with "timestep too small" at its own inner node.
+* with 1 kOhm of output resistance into 1 pF of pad, wire and pin. A kit buffer here
+* stopped the transients with "timestep too small" at its own inner node, and so did
+* 20 fF at the pin, whose 20 ps time constant rang under trap integration.
 .subckt drive12 in out VDD12 VSS
 Bdrive source VSS v = v(in) * v(VDD12) / vdd12
 Rdrive source out 1k
-XC out VSS cparasitic C=20f
+XC out VSS cparasitic C=1p
 .ends drive12
 
 * next stage of an output: 1 pF of input and 10 kOhm to the meter that holds its voltage
