@@ -60,6 +60,21 @@ set wr_vecnames
 echo "cases = 4"
 save i(vm_src1) i(vm_src2) i(vm_snk1) i(vm_snk2) v(ready) i(vcref)
 
+* CLK 1 ms late runs first, while the process is fresh: after three resets of the
+* co-simulation it stopped at release with "timestep too small". The step may grow
+* through the millisecond without a clock.
+alterparam tclk=1010.25u
+reset
+tran 20n 1240u 0 100n uic
+let isrc1 = i(vm_src1)
+let isrc2 = i(vm_src2)
+let isnk1 = -i(vm_snk1)
+let isnk2 = -i(vm_snk2)
+let ready = v(ready)
+wrdata wave4.txt isrc1 isrc2 isnk1 isnk2 ready
+
+alterparam tclk=0
+reset
 tran 20n 230u uic
 let isrc1 = i(vm_src1)
 let isrc2 = i(vm_src2)
@@ -88,17 +103,6 @@ let isnk1 = -i(vm_snk1)
 let isnk2 = -i(vm_snk2)
 let ready = v(ready)
 wrdata wave3.txt isrc1 isrc2 isnk1 isnk2 ready
-
-* the step may grow through the millisecond without a clock
-alterparam tclk=1010.25u
-reset
-tran 20n 1240u 0 100n uic
-let isrc1 = i(vm_src1)
-let isrc2 = i(vm_src2)
-let isnk1 = -i(vm_snk1)
-let isnk2 = -i(vm_snk2)
-let ready = v(ready)
-wrdata wave4.txt isrc1 isrc2 isnk1 isnk2 ready
 quit
 .endc
 .end

@@ -58,7 +58,7 @@ Each row names the test or run that covers it. Where the covering part is not bu
      - Both gaps taken from phi1 give D = 0.46 at 48% duty and 0.23% error.
      - minor
      - phi1 is CLK through two equal pairs of slow inverters, both gaps come out of phi2, so D equals the duty.
-     - ``make duty`` runs ``steady`` at 48% and 52% duty outside CI; results in the design notes
+     - ``make duty`` runs ``steady`` at 48% and 52% duty outside CI; not run yet (``signoff/pending``, ``duty_sweep``)
    * - R10
      - The 15 pF of mirror gates load `vota` through a 66 kOhm filter resistor, so Rz sees Cc in series with the gates, a pole near 16 kHz, crossover near 10 kHz and 102 us settling.
      - serious

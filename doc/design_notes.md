@@ -67,3 +67,11 @@ Runs: `signoff sim signoff/jointbias.toml loop --corner tt` (crossover and phase
 | phase margin | 66.2 degrees |
 
 Over the corners (same bench): crossover 33.1 kHz and 56.6 degrees at ss_cold, 14.1 kHz and 68.7 degrees at ff_hot.
+
+## Run time
+
+A whole sign-off run (`.ci/run` on a clean clone, 8 cores) took 24 minutes. Per-bench times were not recorded yet.
+
+The longest whole-macro transients are those of the start-up deck. Its tt run with the 200 us ramp, two transients of 531 us with the co-simulated sequencer, took 7 min 56 s of CPU while seven other runs shared the machine, which is about 2.2 minutes for 300 us. Run: that deck's run folder from `signoff sim signoff/jointbias.toml startup`, run again by hand with abstol 100 pA.
+
+`make duty` has not been run yet, so R9 of the design review has no result here.
