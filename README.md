@@ -22,23 +22,23 @@ jointbias is a switched-capacitor current reference hard macro for IHP SG13G2. A
 
 ## Results
 
-All figures are from the schematic (no extracted layout yet): the whole sign-off run on a clean clone before the last change to the wake-up deck, and for the wake-up rows `signoff sim signoff/jointbias.toml wakeup` after it. The last sign-off run ended SIGNOFF FAIL, because start-up and two mismatch runs stopped in ngspice; `signoff/pending` lists them.
+All figures are from the schematic (no extracted layout yet): the whole sign-off run (`.ci/run`) on a clean clone of the commit before the last change to the wake-up deck, and for the function, settling and READY rows `signoff sim signoff/jointbias.toml wakeup` after that change. The last sign-off run ended SIGNOFF FAIL, because start-up and two mismatch runs stopped in ngspice; `signoff/pending` lists them.
 
 | row | limit | worst over corners | where |
 |---|---|---|---|
 | function_typical, output against f·C·Vref, whole macro | within 3% | 0.16% | tt |
 | function, every corner | within 3% | 0.16% | tt |
-| accuracy, steady state, -40 C to 125 C | within 3% | 0.19% | ff_hot, -40 C |
+| accuracy, steady state, -40 C to 125 C | within 3% | 0.19% | tt, -40 C |
 | accuracy_mismatch, mean plus and minus three sigma | within 3% | 2.49% (28 of 30 samples ran) | tt |
-| line regulation | 0.5 %/V | 0.11 %/V | ff_hot |
+| line regulation | 0.5 %/V | 0.12 %/V | ff_hot |
 | output compliance | 0.5% | 0.32% | ff_hot |
-| supply ripple, 50 mV at 200 kHz | 2% | 0.30% | ff_hot |
+| supply ripple, 50 mV at 200 kHz | 2% | 0.31% | ff_hot |
 | wake-up settling, 100 us after release | within 1% | -0.83% | ff_hot |
 | READY margin | 0 us or more | 41.7 us | ff_hot |
 | power-down current | 200 nA | 7.9 nA | ff_hot |
-| active current | 25 uA | 10.7 uA | tt |
+| active current | 25 uA | 10.6 uA | tt |
 | phase margin | 45 degrees | 56.6 degrees | ss_cold |
-| start-up from zero | within 3% | no value (runs stopped) | |
+| start-up from zero | within 3% | no value: the tt runs stopped; 0.15% worst of the other four | ss_cold |
 
 ## Ports
 

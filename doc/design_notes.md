@@ -29,14 +29,17 @@ The wake-up and start-up decks run several transients in one ngspice process. Af
 The power-down operating point did not converge at -40 C (gmin and source stepping both failed). The transient decks now start from zero with `uic` and bring the supplies up in 1 us with PD high, which is also how the macro powers up. The AC loop bench keeps its operating point and uses `rshunt` of 1 TOhm (3 pA at most per node). Run: `signoff sim ... steady --corner tt --at temp=-40`, schematic.
 
 ### Timestep too small
-Transients stopped with "timestep too small", always near an edge of CLK or PD, with the trouble node at the CLK or PD pin, at a node of the level shifters, or with no node named. Four causes were found and removed.
+Transients stopped with "timestep too small", always near an edge of CLK or PD, with the trouble node at the CLK or PD pin, at a node of the level shifters, or with no node named. Four causes were found. The last whole sign-off run still had four runs stop this way (two mismatch samples of the steady deck, and the start-up deck at tt with both ramps), so the list below is not the whole story.
 
 - The bench driver was a kit buffer, and the first failures named its inner node. The driver is now a source that follows VDD12, with 1 kOhm of output resistance. Run: the steady deck at tt, -40 C, by hand.
 - The clock generator alone, at ff, 125 C, stopped at PD release. Without the VDD12 detector's limiter (twelve 0.3/10 PMOS in series) it ran through 200 us, and so it did with 1 fF of wiring on each series node, which the schematic now carries. A cshunt of 0.1 fF on every node covers the rest of the bare junctions. Runs: standalone clkgen decks at ss, -40 C and ff, 125 C.
-- The bench drivers fed the CLK and PD pins through 1 kOhm into 20 fF, a 20 ps time constant against steps of a nanosecond, which trap integration does not damp. Four of thirty mismatch samples of the steady deck and the start-up run at ff, 125 C with the 1 us ramp stopped at a CLK edge, always with the CLK pin as the trouble node. A cshunt of 1 fF on every node moved the failures to other runs. With 1 pF at the pin (pad, wire and pin, 1 ns with the driver) all of those runs and the three that had failed at 1 fF ran through. Runs: the failing run folders of two whole sign-off runs, run again by hand.
-- Once Newton failed at one point, each cut of the step made the next attempt harder, down to steps of 1e-19 s. With abstol at 10 pA instead of 1 pA, the wake-up cases 2 to 4 and a mismatch sample of the steady deck, which had failed this way, ran through, but the start-up deck still failed at tt with the 200 us ramp. At 100 pA that run went through too. We take this to be rounding noise in the device charges divided by the tiny step, which exceeds abstol, but that was not shown directly. 
+- The bench drivers fed the CLK and PD pins through 1 kOhm into 20 fF, a 20 ps time constant against steps of a nanosecond, which trap integration does not damp. Four of thirty mismatch samples of the steady deck and the start-up run at ff, 125 C with the 1 us ramp stopped at a CLK edge, always with the CLK pin as the trouble node. A cshunt of 1 fF on every node moved the failures to other runs. With 1 pF at the pin (pad, wire and pin, 1 ns with the driver) seven of the eight failed run folders of two whole sign-off runs ran through when run again by hand, and the wake-up deck at tt did not. In the next whole run, mismatch samples 4 and 23 and the start-up deck at tt still stopped at a CLK edge.
+- Once Newton failed at one point, each cut of the step made the next attempt harder, down to steps of 1e-19 s. With abstol at 10 pA instead of 1 pA, the wake-up cases 2 to 4 and a mismatch sample of the steady deck, which had failed this way, ran through, but the start-up deck still failed at tt with the 200 us ramp. At 100 pA that run went through too. We take this to be rounding noise in the device charges divided by the tiny step, which exceeds abstol, but that was not shown directly.
 
 With KLU, pivot and gmin settings the same decks failed at the same time point, and with gear integration three of nine steady runs failed at other edges. The project's simulator setting is trap integration, reltol 1e-3, vntol 10 uV, abstol 100 pA, rshunt 10 TOhm and cshunt 0.1 fF. The loop bench sets abstol back to 1 pA for its operating point. rshunt stays that high because power-down current is read from the supply, and 1 TOhm would already add 0.7 nA at 3.6 V.
+
+### Late-clock wake-up case after three resets
+The wake-up deck ran its four cases in one ngspice process, the 1 ms late clock last. At tt that case stopped 0.28 us after release with "timestep too small" and no trouble node, in a whole sign-off run and again by hand, while the same case alone in a fresh process ran through with every step limit tried (100 ns, 50 ns and none). That case now runs first. Runs: the wake-up run folder at tt, by hand, and `signoff sim signoff/jointbias.toml wakeup`, which then met every wake-up row at all three corners.
 
 ### Co-simulation halves the time step
 ngspice cuts the truncation tolerance trtol from 7 to 1 whenever a deck holds an XSPICE device. The wake-up and start-up decks set `xtrtol` back to 7, because the bridges only carry logic levels, and the wake-up case released in the low clock phase took 180,000 Newton iterations instead of 369,000. The benches in which READY plays no part instantiate `jointbias_analog`, the top level without the sequencer. Runs: wake-up case 2 at tt, by hand, with and without `xtrtol`.
