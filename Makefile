@@ -14,7 +14,7 @@ export OMP_NUM_THREADS := 1
 CELLS := clkgen sc_core mirror_bank startup
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl venv test typical duty check signoff clean
+.PHONY: all netlists rtl venv test typical duty check signoff layout clean
 
 all: netlists rtl
 
@@ -71,6 +71,19 @@ duty: all venv
 	    (cd $$folder && ngspice -b run.sp > run.log 2>&1) || exit 1; \
 	    echo "duty $$duty:"; SIGNOFF_DIR=$$folder python3 -m measure.steady || exit 1; \
 	done
+
+# drawn core: Magic with the kit's device generators, and its picture for the documents
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/sc_switch_array.gds doc/sc_core_layout.png
+
+build/layout/sc_switch_array.gds: layout/sc_core.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/sc_core.tcl < /dev/null > magic.log 2>&1
+	@test -s $@ || { tail build/layout/magic.log; exit 1; }
+
+doc/sc_core_layout.png: build/layout/sc_switch_array.gds layout/picture.py
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@
 
 # everything CI runs: the measurement tests, then the whole sign-off
 check: test signoff
