@@ -1,5 +1,7 @@
 # sc_core layout: the cap_cmim unit array of C and Ch with its switches (Magic, IHP SG13G2)
 
+# The centre column gap is 2.4 um wider than the others, so the Metal5 islands of the
+# vx and vsc drops fit between the MIM edges with 0.6 um to the sheet and to each MIM.
 set pitch 14.6
 set channel 2.4
 set half 7.0
@@ -57,7 +59,9 @@ set xc [expr {([cx 7] + [cx 8]) / 2.0}]
 set top [expr {[cy 15] + $half}]
 set right [expr {[cx 15] + $half}]
 
-# devices from the kit's generators
+# devices from the kit's generators. Each unit's TopMetal1 is a 1.64 um stripe rather than
+# the whole plate, because Magic counts capacitance from that TopMetal1 to the sheet and the
+# substrate below it, which the plate itself shields.
 set unit [magic::gencell_makecell sg13g2::cap_cmim w 12.8 l 12.8 ccov 10]
 set switch [magic::gencell_makecell sg13g2::sg13_hv_nmos w 0.5 l 0.45 nf 1 guard 1]
 set hold [magic::gencell_makecell sg13g2::sg13_hv_nmos w 1.0 l 0.45 nf 1 guard 1]
@@ -93,7 +97,8 @@ foreach y [list $vx_drop $vsc_drop] {
     square via5 $xc $y 0.62
 }
 
-# top plates: TopMetal1 straps between neighbours of one net, dummies tied down to the sheet
+# top plates: TopMetal1 straps between neighbours of one net, dummies tied down to the sheet.
+# C crosses the channel only at its drop, to keep the switched net small.
 for {set row 0} {$row < 16} {incr row} {
     for {set col 0} {$col < 16} {incr col} {
         set net [unit_net $row $col]
