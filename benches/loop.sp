@@ -76,6 +76,8 @@ set wr_vecnames
 * these two must equal fclk and vref above
 let fclk = 1e6
 let vref = 0.5
+let t_period = 1/fclk
+echo "t_period = $&t_period"
 
 * C at this corner
 ac lin 1 1e6 1e6

@@ -51,14 +51,25 @@ def crossover(frequency, gain):
     return at, phase[k] + fraction * (phase[k + 1] - phase[k])
 
 
+def sampling_delay(frequency, period):
+    """Phase in degrees of a half-period delay at frequency."""
+    return 360 * frequency * period / 2
+
+
 def measure(folder):
-    log = read_log(folder, ("iideal", "iref_dc"))
+    log = read_log(folder, ("iideal", "iref_dc", "t_period"))
     check_reference(log["iref_dc"], log["iideal"])
+    period = positive(log["t_period"], "t_period")
 
     wave = read_wave(folder, ("frequency", "tre", "tim"))
     positive(wave["frequency"][0], "the lowest frequency")
     frequency, phase = crossover(wave["frequency"], wave["tre"] + 1j * wave["tim"])
-    return {"crossover_khz": frequency / 1e3, "phase_margin_deg": 180 + phase}
+
+    # The bench stands a resistor in for the switched capacitor, and a resistor has no
+    # sampling delay. The switched capacitor acts on the mean of a period, half a period
+    # late, so that delay's phase at crossover comes off the margin.
+    delay = sampling_delay(frequency, period)
+    return {"crossover_khz": frequency / 1e3, "phase_margin_deg": 180 + phase - delay, "sampling_delay_deg": delay}
 
 
 if __name__ == "__main__":

@@ -14,7 +14,8 @@ set wr_vecnames
 op
 let iref_dc = -i(vref)
 let iideal = 100k*10p*0.5
-print iideal iref_dc
+let t_period = 2u
+print iideal iref_dc t_period
 ac dec 50 10 100meg
 let tre = real(v(out))
 let tim = imag(v(out))
