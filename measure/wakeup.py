@@ -20,6 +20,7 @@ WORST = {
     "settle_error_pct": worst_signed,
     "settle_us": max,
     "ready_margin_us": min,
+    "overshoot_pct": max,
 }
 
 
@@ -41,6 +42,19 @@ def settle_time(grid, average, final, name):
     edge = math.copysign(SETTLE_BAND, error[last])
     fraction = (error[last] - edge) / (error[last] - error[last + 1])
     return grid[last] + fraction * (grid[last + 1] - grid[last])
+
+
+def overshoot_pct(time, values, final, period):
+    """Largest excess of the period average over final in percent, or 0 where it never exceeds final.
+
+    The average has its corners where a window end or start meets a sample, so it is evaluated
+    at exactly those ends, and a peak between grid points cannot be missed. The whole record
+    counts, which covers a case whose release time is its first clock edge.
+    """
+    ends = np.concatenate((time, time + period))
+    ends = ends[(ends >= time[0] + period) & (ends <= time[-1])]
+    peak = period_average(time, values, ends, period).max()
+    return max(0.0, 100 * (peak / final - 1))
 
 
 def first_rise(time, values, level, after):
@@ -121,6 +135,7 @@ def measure_case(wave, log, release_name):
             deviation_pct(delayed[name], final[name], f"final {name}") for name in OUTPUTS),
         "settle_us": (settled - release) * 1e6,
         "ready_margin_us": (ready - settled) * 1e6,
+        "overshoot_pct": max(overshoot_pct(time, wave[name], final[name], period) for name in OUTPUTS),
     }
 
 

@@ -37,6 +37,15 @@ class Settling:
         gain = self.tau / width * (math.exp(width / self.tau) - 1)
         return self.final * (1 - self.start * gain * math.exp(-(end - self.release) / self.tau))
 
+    def peak_excess_pct(self, final, end):
+        """Largest one-period average over final, in percent and at least 0, for a record to end.
+
+        A window that reaches back past release averages in zeros, so the average peaks at
+        release plus one period or at the end of the record.
+        """
+        peak = max(self.average(self.release + PERIOD, PERIOD), self.average(end, PERIOD))
+        return max(0.0, 100 * (peak / final - 1))
+
     def settle(self, final):
         """Time after release at which the one-period average enters final*(1 +- 1%) for good."""
         def outside(age):
@@ -67,7 +76,9 @@ def ready_edge(time, rise, pulse_before_release=True):
 
 
 def case_columns(outputs, rise, end, ready=None):
-    time = time_axis(end, extra=(rise - 1e-9, rise, rise + 1e-9, 2e-6, 5e-6))
+    releases = [model.release for model in outputs.values() if model.release > 0]
+    steps = [point for release in releases for point in (release - 1e-11, release)]
+    time = time_axis(end, extra=(rise - 1e-9, rise, rise + 1e-9, 2e-6, 5e-6, *steps))
     columns = {"time": time}
     for name in OUTPUTS:
         columns[name] = outputs[name](time) + RIPPLE * outputs[name].final * sawtooth(time)
@@ -89,6 +100,7 @@ def expected(outputs, end, rise, release=RELEASE):
         "settle_error_pct": max((100 * (delayed[name] / final[name] - 1) for name in OUTPUTS), key=abs),
         "settle_us": settle * 1e6,
         "ready_margin_us": (rise - release - settle) * 1e6,
+        "overshoot_pct": max(outputs[name].peak_excess_pct(final[name], end) for name in OUTPUTS),
     }
 
 
@@ -129,6 +141,48 @@ def test_figures(tmp_path, capsys, outputs, signs, margin):
     assert figures["settle_error_pct"] == pytest.approx(want["settle_error_pct"], abs=1e-4)
     assert figures["settle_us"] == pytest.approx(want["settle_us"], abs=2e-3)
     assert figures["ready_margin_us"] == pytest.approx(want["ready_margin_us"], abs=2e-3)
+    assert figures["overshoot_pct"] == pytest.approx(want["overshoot_pct"], abs=OVERSHOOT_TOLERANCE)
+
+
+# Straight lines between samples lie above a decaying exponential, so the record's average
+# is a few thousandths of a percent high against the model's exact one.
+OVERSHOOT_TOLERANCE = 0.01
+
+
+def overshooting(big, small):
+    """isrc1 and isnk2 rise from zero, big and small overshoot and decay."""
+    return {
+        "isrc1": Settling(1.012e-6, 15e-6),
+        big: Settling(0.995e-6, 5e-6, start=-0.6),
+        small: Settling(1.004e-6, 20e-6, start=-0.3),
+        "isnk2": Settling(0.979e-6, 10e-6),
+    }
+
+
+@pytest.mark.parametrize("big, small", [("isrc2", "isnk1"), ("isnk1", "isrc2")])
+def test_overshoot_known_answer(tmp_path, capsys, big, small):
+    """0.6*5*(1 - exp(-0.2)) = 54.38% and 0.3*20*(1 - exp(-0.05)) = 29.26% of final, worst of the two."""
+    outputs = overshooting(big, small)
+    write_case(tmp_path, outputs, 120e-6)
+    final = {name: outputs[name].average(400e-6, 10 * PERIOD) for name in OUTPUTS}
+    assert outputs[big].peak_excess_pct(final[big], 400e-6) == pytest.approx(54.381, abs=1e-3)
+    assert outputs[small].peak_excess_pct(final[small], 400e-6) == pytest.approx(29.262, abs=1e-3)
+    assert figures_of(wakeup, tmp_path, capsys)["overshoot_pct"] == pytest.approx(54.381, abs=OVERSHOOT_TOLERANCE)
+
+
+def test_no_overshoot_from_below(tmp_path, capsys):
+    """Outputs that rise to their final value and stop there have no excess."""
+    rising = {name: Settling(1e-6, tau) for name, tau in zip(OUTPUTS, (30e-6, 15e-6, 10e-6, 20e-6))}
+    write_case(tmp_path, rising, 200e-6)
+    assert figures_of(wakeup, tmp_path, capsys)["overshoot_pct"] == pytest.approx(0, abs=OVERSHOOT_TOLERANCE)
+
+
+def test_undershoot_is_not_overshoot(tmp_path, capsys):
+    """An output that starts at half its final value and dips no further reads 0, not 50."""
+    outputs = {name: Settling(1e-6, 10e-6) for name in OUTPUTS}
+    outputs["isnk1"] = Settling(1e-6, 10e-6, start=0.5)
+    write_case(tmp_path, outputs, 200e-6)
+    assert figures_of(wakeup, tmp_path, capsys)["overshoot_pct"] == pytest.approx(0, abs=OVERSHOOT_TOLERANCE)
 
 
 def test_ready_never_rises(tmp_path, capsys):
@@ -187,11 +241,12 @@ def test_bench_written_by_ngspice(simulated):
     assert figures["settle_error_pct"] == pytest.approx(want["settle_error_pct"], abs=1e-3)
     assert figures["settle_us"] == pytest.approx(want["settle_us"], abs=0.02)
     assert figures["ready_margin_us"] == pytest.approx(want["ready_margin_us"], abs=0.02)
+    assert figures["overshoot_pct"] == pytest.approx(want["overshoot_pct"], abs=0.02)
 
 
 # several cases in one run
 
-FIGURES = ("iout_error_pct", "settle_error_pct", "settle_us", "ready_margin_us")
+FIGURES = ("iout_error_pct", "settle_error_pct", "settle_us", "ready_margin_us", "overshoot_pct")
 OTHER_PHASE = RELEASE + PERIOD / 2
 
 LOW_FAST = {
@@ -230,9 +285,9 @@ def write_cases(folder, cases):
 @pytest.mark.parametrize("margins, early", [((5e-6, -5e-6), 2), ((-5e-6, 5e-6), 1)],
                          ids=["second_early", "first_early"])
 @pytest.mark.parametrize("first, second, worst", [
-    (SLOW_SOURCE, SLOW_SINK, {"iout_error_pct": 2, "settle_error_pct": 1, "settle_us": 1}),
-    (SLOW_SINK, SLOW_SOURCE, {"iout_error_pct": 1, "settle_error_pct": 2, "settle_us": 2}),
-    (LOW_FAST, SLOW_SINK, {"iout_error_pct": 1, "settle_error_pct": 2, "settle_us": 2}),
+    (SLOW_SOURCE, SLOW_SINK, {"iout_error_pct": 2, "settle_error_pct": 1, "settle_us": 1, "overshoot_pct": 2}),
+    (SLOW_SINK, SLOW_SOURCE, {"iout_error_pct": 1, "settle_error_pct": 2, "settle_us": 2, "overshoot_pct": 1}),
+    (LOW_FAST, SLOW_SINK, {"iout_error_pct": 1, "settle_error_pct": 2, "settle_us": 2, "overshoot_pct": 2}),
 ], ids=["source_first", "sink_first", "low_first"])
 def test_cases_figures_and_worst(tmp_path, capsys, margins, early, first, second, worst):
     cases = [Case(first, margins[0], RELEASE), Case(second, margins[1], OTHER_PHASE)]
@@ -246,7 +301,8 @@ def test_cases_figures_and_worst(tmp_path, capsys, margins, early, first, second
 
     figures = figures_of(wakeup, tmp_path, capsys)
     assert list(figures) == [f"{name}_{number}" for number in (1, 2) for name in FIGURES] + list(FIGURES)
-    tolerance = {"iout_error_pct": 1e-4, "settle_error_pct": 1e-4, "settle_us": 2e-3, "ready_margin_us": 2e-3}
+    tolerance = {"iout_error_pct": 1e-4, "settle_error_pct": 1e-4, "settle_us": 2e-3, "ready_margin_us": 2e-3,
+                 "overshoot_pct": OVERSHOOT_TOLERANCE}
     for name in FIGURES:
         for number in (1, 2):
             assert figures[f"{name}_{number}"] == pytest.approx(want[number - 1][name], abs=tolerance[name])
@@ -358,6 +414,7 @@ def test_cases_written_by_ngspice(simulated):
         assert figures[f"settle_error_pct_{number}"] == pytest.approx(case["settle_error_pct"], abs=1e-3)
         assert figures[f"settle_us_{number}"] == pytest.approx(case["settle_us"], abs=0.02)
         assert figures[f"ready_margin_us_{number}"] == pytest.approx(case["ready_margin_us"], abs=0.02)
+        assert figures[f"overshoot_pct_{number}"] == pytest.approx(case["overshoot_pct"], abs=0.02)
     assert figures["iout_error_pct"] == figures["iout_error_pct_2"]
     assert figures["settle_error_pct"] == figures["settle_error_pct_1"]
     assert figures["settle_us"] == figures["settle_us_1"]
