@@ -2,7 +2,7 @@ jointbias servo loop gain, broken at the gate buffer input
 
 .include $ROOT/benches/fixture.spice
 
-.param fclk=1e6 vref=0.5 lsc=150u
+.param fclk=1e6 vref=0.5 lsc=150u lz=400u
 
 * supplies
 Vdd VDD 0 {vdd}
@@ -40,6 +40,10 @@ Rtimer xstart.ct VDD 1meg
 Vmref vsc rsc 0
 XRsc rsc 0 0 rhigh w=0.5e-6 l={lsc} b=0 m=1
 
+* The OTA's Rz is Cz switched by phi1 and phi2, and with the clock stopped it is open.
+* A second rhigh stands in for 1/(f*Cz) between vota and vcz, sized the same way.
+XRz vota vcz 0 rhigh w=0.5e-6 l={lz} b=0 m=1
+
 * two rhigh pieces at 0.5 V give the length per ohm here
 Vcal1 cal1 0 0.5
 XRcal1 cal1 0 0 rhigh w=0.5e-6 l=100e-6 b=0 m=1
@@ -73,9 +77,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* these two must equal fclk and vref above
+* these must equal fclk and vref above, and the unit counts of C and Cz in sc_core
 let fclk = 1e6
 let vref = 0.5
+let c_units = 8
+let cz_units = 3
 let t_period = 1/fclk
 echo "t_period = $&t_period"
 
@@ -84,7 +90,7 @@ ac lin 1 1e6 1e6
 let cmeas = -imag(i(vcref))/(2*pi*1e6)
 set cmeas = $&cmeas
 
-* rhigh length for R = 1/(f*C), from a straight line through the two pieces
+* rhigh lengths for 1/(f*C) and 1/(f*Cz), from a straight line through the two pieces
 op
 let r1 = -0.5/i(vcal1)
 let r2 = -0.5/i(vcal2)
@@ -92,6 +98,10 @@ let rtarget = 1/(fclk*$cmeas)
 let lsc = 100e-6 + 100e-6*(rtarget - r1)/(r2 - r1)
 echo "rsc_length_m = $&lsc"
 alterparam lsc=$&lsc
+let rztarget = c_units/(cz_units*fclk*$cmeas)
+let lz = 100e-6 + 100e-6*(rztarget - r1)/(r2 - r1)
+echo "rz_length_m = $&lz"
+alterparam lz=$&lz
 reset
 
 op

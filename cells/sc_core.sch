@@ -32,3 +32,5 @@ C {lab_pin.sym} -80 180 0 0 {name=l10 lab=VREF}
 C {lab_pin.sym} -80 200 0 0 {name=l11 lab=vota}
 C {lab_pin.sym} -80 220 0 0 {name=l12 lab=vcz}
 C {lab_pin.sym} -80 240 0 0 {name=l13 lab=vgp}
+C {lab_pin.sym} -80 260 0 0 {name=l14 lab=phi1}
+C {lab_pin.sym} -80 280 0 0 {name=l15 lab=phi2}

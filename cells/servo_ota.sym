@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 160 {}
+B 4 -80 -20 80 200 {}
 T {@symname} -70 -40 0 0 0.25 0.25 {}
 T {@name} -70 -60 0 0 0.25 0.25 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=VDD dir=inout}
@@ -31,3 +31,9 @@ T {vcz} -75 114 0 0 0.15 0.15 {}
 B 5 -82.5 137.5 -77.5 142.5 {name=vgp dir=in}
 L 4 -100 140 -80 140 {}
 T {vgp} -75 134 0 0 0.15 0.15 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=phi1 dir=in}
+L 4 -100 160 -80 160 {}
+T {phi1} -75 154 0 0 0.15 0.15 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=phi2 dir=in}
+L 4 -100 180 -80 180 {}
+T {phi2} -75 174 0 0 0.15 0.15 {}
