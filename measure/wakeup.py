@@ -44,15 +44,15 @@ def settle_time(grid, average, final, name):
     return grid[last] + fraction * (grid[last + 1] - grid[last])
 
 
-def overshoot_pct(time, values, final, period):
-    """Largest excess of the period average over final in percent, or 0 where it never exceeds final.
+def overshoot_pct(time, values, final, period, release):
+    """Largest excess of the period average over final after release, in percent, or 0 where there is none.
 
     The average has its corners where a window end or start meets a sample, so it is evaluated
-    at exactly those ends, and a peak between grid points cannot be missed. The whole record
-    counts, which covers a case whose release time is its first clock edge.
+    at exactly those ends, and a peak between grid points cannot be missed. Windows end at
+    release or later, which leaves out the supply ramp in power-down that comes before it.
     """
-    ends = np.concatenate((time, time + period))
-    ends = ends[(ends >= time[0] + period) & (ends <= time[-1])]
+    ends = np.concatenate((time, time + period, [release]))
+    ends = ends[(ends >= max(release, time[0] + period)) & (ends <= time[-1])]
     peak = period_average(time, values, ends, period).max()
     return max(0.0, 100 * (peak / final - 1))
 
@@ -135,7 +135,7 @@ def measure_case(wave, log, release_name):
             deviation_pct(delayed[name], final[name], f"final {name}") for name in OUTPUTS),
         "settle_us": (settled - release) * 1e6,
         "ready_margin_us": (ready - settled) * 1e6,
-        "overshoot_pct": max(overshoot_pct(time, wave[name], final[name], period) for name in OUTPUTS),
+        "overshoot_pct": max(overshoot_pct(time, wave[name], final[name], period, release) for name in OUTPUTS),
     }
 
 

@@ -170,6 +170,27 @@ def test_overshoot_known_answer(tmp_path, capsys, big, small):
     assert figures_of(wakeup, tmp_path, capsys)["overshoot_pct"] == pytest.approx(54.381, abs=OVERSHOOT_TOLERANCE)
 
 
+def test_spike_before_release_left_out(tmp_path, capsys):
+    """A 50% spike while the supplies ramp in power-down is no wake-up overshoot; a 30% one after release is."""
+    outputs = overshooting("isrc2", "isnk1")
+    outputs["isrc2"] = Settling(0.995e-6, 5e-6, start=-0.3)
+    write_case(tmp_path, outputs, 120e-6)
+    path = tmp_path / "wave.txt"
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    rows = []
+    for line in lines[1:]:
+        values = [float(field) for field in line.split()]
+        if 0.2e-6 <= values[0] <= 1.2e-6:
+            values[names.index("isnk2")] = 1.5e-6
+        rows.append(values)
+    write_wave(tmp_path, {name: [row[k] for row in rows] for k, name in enumerate(names)})
+    final = outputs["isnk1"].average(400e-6, 10 * PERIOD)
+    want = outputs["isnk1"].peak_excess_pct(final, 400e-6)
+    assert want == pytest.approx(29.262, abs=1e-3)
+    assert figures_of(wakeup, tmp_path, capsys)["overshoot_pct"] == pytest.approx(want, abs=OVERSHOOT_TOLERANCE)
+
+
 def test_no_overshoot_from_below(tmp_path, capsys):
     """Outputs that rise to their final value and stop there have no excess."""
     rising = {name: Settling(1e-6, tau) for name, tau in zip(OUTPUTS, (30e-6, 15e-6, 10e-6, 20e-6))}
