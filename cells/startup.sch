@@ -88,32 +88,53 @@ C {lab_pin.sym} -380 220 0 0 {name=l42 lab=VSS}
 T {minimum inverter} -340 200 0 0 0.2 0.2 {}
 
 T {kick} -400 300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -400 380 0 0 {name=MK[4:0] l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 350 0 0 {name=l43 lab=vota,k[1:4]}
-C {lab_pin.sym} -420 380 0 0 {name=l44 lab=x,x,pd_hv_n,pd_hv_n,x}
-C {lab_pin.sym} -380 410 0 0 {name=l45 lab=k[1:4],VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 380 0 0 {name=MK[2:0] l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 350 0 0 {name=l43 lab=vcz,k[1:2]}
+C {lab_pin.sym} -420 380 0 0 {name=l44 lab=x,pre_n,clk_hv}
+C {lab_pin.sym} -380 410 0 0 {name=l45 lab=k[1:2],kp}
 C {lab_pin.sym} -380 380 0 0 {name=l46 lab=VSS}
-T {0.5/50 stack, about 1 uA on vota while no current flows and not in power-down} -340 360 0 0 0.2 0.2 {}
+T {shares CK with vcz while the clock is high, no current flows and the preset is over} -340 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 480 0 0 {name=MKD l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 450 0 0 {name=l205 lab=kp}
+C {lab_pin.sym} -420 480 0 0 {name=l206 lab=clk_n}
+C {lab_pin.sym} -380 510 0 0 {name=l207 lab=VSS}
+C {lab_pin.sym} -380 480 0 0 {name=l208 lab=VSS}
+T {empties CK while the clock is low} -340 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -400 580 0 0 {name=CK model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -400 550 0 0 {name=l209 lab=kp}
+C {lab_pin.sym} -400 610 0 0 {name=l210 lab=VSS}
+T {14 fF, about 50 nA from vcz at 1 MHz, 3 mV/us on Cc; too slow to disturb a wake-up while bias_ok follows} -360 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -400 680 0 0 {name=MKIP l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 650 0 0 {name=l211 lab=VDD}
+C {lab_pin.sym} -420 680 0 0 {name=l212 lab=clk_hv}
+C {lab_pin.sym} -380 710 0 0 {name=l213 lab=clk_n}
+C {lab_pin.sym} -380 680 0 0 {name=l214 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 780 0 0 {name=MKIN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 750 0 0 {name=l215 lab=clk_n}
+C {lab_pin.sym} -420 780 0 0 {name=l216 lab=clk_hv}
+C {lab_pin.sym} -380 810 0 0 {name=l217 lab=VSS}
+C {lab_pin.sym} -380 780 0 0 {name=l218 lab=VSS}
+T {minimum inverter} -340 760 0 0 0.2 0.2 {}
 
-T {preset replica at ten times the reference current} 200 -940 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -850 0 0 {name=MRR l=10u w=150u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {preset replica at about twenty times the reference current} 200 -940 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -850 0 0 {name=MRR l=10u w=300u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -880 0 0 {name=l47 lab=VDD}
 C {lab_pin.sym} 180 -850 0 0 {name=l48 lab=vr}
 C {lab_pin.sym} 220 -820 0 0 {name=l49 lab=vr}
 C {lab_pin.sym} 220 -850 0 0 {name=l50 lab=VDD}
-T {reference replica, ten times W at the same density} 260 -870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -750 0 0 {name=MFR l=2u w=200u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {reference replica, twenty times W at the same density} 260 -870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -750 0 0 {name=MFR l=2u w=400u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -780 0 0 {name=l51 lab=vr}
 C {lab_pin.sym} 180 -750 0 0 {name=l52 lab=vpre}
 C {lab_pin.sym} 220 -720 0 0 {name=l53 lab=vpre}
 C {lab_pin.sym} 220 -750 0 0 {name=l54 lab=vr}
-T {gate buffer replica, ten times W} 260 -770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -650 0 0 {name=MSK l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {gate buffer replica, twenty times W} 260 -770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -650 0 0 {name=MSK l=10u w=60u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -680 0 0 {name=l55 lab=vpre}
 C {lab_pin.sym} 180 -650 0 0 {name=l56 lab=nb}
 C {lab_pin.sym} 220 -620 0 0 {name=l57 lab=VSS}
 C {lab_pin.sym} 220 -650 0 0 {name=l58 lab=VSS}
-T {10 uA sink, also pulls Cc down at 1 V/us} 260 -670 0 0 0.2 0.2 {}
+T {sink, pulls Cc down at about 1.2 V/us; L of 10 um keeps it equal to MBD with vpre 1 V higher} 260 -670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 -850 0 0 {name=MVR l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -880 0 0 {name=l191 lab=VDD}
 C {lab_pin.sym} 480 -850 0 0 {name=l192 lab=pre}
@@ -125,17 +146,13 @@ C {lab_pin.sym} 480 -750 0 0 {name=l196 lab=pre}
 C {lab_pin.sym} 520 -720 0 0 {name=l197 lab=vpre}
 C {lab_pin.sym} 520 -750 0 0 {name=l198 lab=VDD}
 T {replica nodes to VDD outside the preset, so they never float} 560 -700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -550 0 0 {name=MBE l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -550 0 0 {name=MBE l=5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -580 0 0 {name=l59 lab=VDD}
 C {lab_pin.sym} 180 -550 0 0 {name=l60 lab=pre_n}
-C {lab_pin.sym} 220 -520 0 0 {name=l61 lab=be}
+C {lab_pin.sym} 220 -520 0 0 {name=l61 lab=nb}
 C {lab_pin.sym} 220 -550 0 0 {name=l62 lab=VDD}
-T {bias enable} 260 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 -450 0 0 {name=RB w=0.5e-6 l=486e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 -480 0 0 {name=l63 lab=be}
-C {lab_pin.sym} 200 -420 0 0 {name=l64 lab=nb}
-T {250 kOhm, 10 uA} 240 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -350 0 0 {name=MBD l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {replica current, on during the preset: 18.6 uA at tt. Its mobility and the supply move it with f*C*Vref within -22% to +4% over the corners, where an rppd across VDD gave -28% to +42%. It errs low, so the outputs approach from below} 260 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -350 0 0 {name=MBD l=10u w=60u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -380 0 0 {name=l65 lab=nb}
 C {lab_pin.sym} 180 -350 0 0 {name=l66 lab=nb}
 C {lab_pin.sym} 220 -320 0 0 {name=l67 lab=VSS}
@@ -154,7 +171,7 @@ C {lab_pin.sym} 220 -110 0 0 {name=l73 lab=vota}
 C {lab_pin.sym} 180 -80 0 0 {name=l74 lab=pre}
 C {lab_pin.sym} 220 -50 0 0 {name=l75 lab=vpre}
 C {lab_pin.sym} 220 -80 0 0 {name=l76 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 20 0 0 {name=MTA2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 20 0 0 {name=MTA2 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -10 0 0 {name=l77 lab=vpre}
 C {lab_pin.sym} 180 20 0 0 {name=l78 lab=pre_n}
 C {lab_pin.sym} 220 50 0 0 {name=l79 lab=vota}
@@ -165,12 +182,12 @@ C {lab_pin.sym} 220 90 0 0 {name=l81 lab=vcz}
 C {lab_pin.sym} 180 120 0 0 {name=l82 lab=pre}
 C {lab_pin.sym} 220 150 0 0 {name=l83 lab=vpre}
 C {lab_pin.sym} 220 120 0 0 {name=l84 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 220 0 0 {name=MTB2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 220 0 0 {name=MTB2 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 190 0 0 {name=l85 lab=vpre}
 C {lab_pin.sym} 180 220 0 0 {name=l86 lab=pre_n}
 C {lab_pin.sym} 220 250 0 0 {name=l87 lab=vcz}
 C {lab_pin.sym} 220 220 0 0 {name=l88 lab=VDD}
-T {transmission gate, vcz to vpre, so Cc needs no slew after release} 260 140 0 0 0.2 0.2 {}
+T {transmission gate, vcz to vpre, so Cc needs no slew after release. The PMOS halves pull from VDD, where the NMOS ones are weak. They are 2 um long because at 0.45 um they leaked 0.5 nA into vota and vcz at 125 C, 1 mV of OTA offset} 260 140 0 0 0.2 0.2 {}
 
 T {preset timer, counts clock periods by charge sharing} 800 -940 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -850 0 0 {name=MPA l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
