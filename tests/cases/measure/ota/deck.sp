@@ -1,0 +1,18 @@
+ota bench stand-in: a 1.3 mV offset and a reference current 1% high
+vref n_ref 0 0.4998
+vsc n_sc 0 0.5011
+rsc n_sc 0 0.99meg
+.control
+op
+let vref = 0.5
+let vref_dc = v(n_ref)
+let vsc_dc = v(n_sc)
+let iref_dc = -i(vsc)
+let iideal = 0.5/1meg
+echo "vref = $&vref"
+echo "vref_dc = $&vref_dc"
+echo "vsc_dc = $&vsc_dc"
+echo "iref_dc = $&iref_dc"
+echo "iideal = $&iideal"
+.endc
+.end
