@@ -116,7 +116,7 @@ C {lab_pin.sym} -380 810 0 0 {name=l217 lab=VSS}
 C {lab_pin.sym} -380 780 0 0 {name=l218 lab=VSS}
 T {minimum inverter} -340 760 0 0 0.2 0.2 {}
 
-T {preset replica at about twenty times the reference current} 200 -940 0 0 0.3 0.3 {}
+T {preset replica at about twenty times the reference current, set by Vgs/R} 200 -940 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -850 0 0 {name=MRR l=10u w=300u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -880 0 0 {name=l47 lab=VDD}
 C {lab_pin.sym} 180 -850 0 0 {name=l48 lab=vr}
@@ -146,12 +146,50 @@ C {lab_pin.sym} 480 -750 0 0 {name=l196 lab=pre}
 C {lab_pin.sym} 520 -720 0 0 {name=l197 lab=vpre}
 C {lab_pin.sym} 520 -750 0 0 {name=l198 lab=VDD}
 T {replica nodes to VDD outside the preset, so they never float} 560 -700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -550 0 0 {name=MBE l=5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -550 0 0 {name=MBE l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -580 0 0 {name=l59 lab=VDD}
 C {lab_pin.sym} 180 -550 0 0 {name=l60 lab=pre_n}
-C {lab_pin.sym} 220 -520 0 0 {name=l61 lab=nb}
+C {lab_pin.sym} 220 -520 0 0 {name=l61 lab=rbd}
 C {lab_pin.sym} 220 -550 0 0 {name=l62 lab=VDD}
-T {replica current, on during the preset: 18.6 uA at tt. Its mobility and the supply move it with f*C*Vref within -22% to +4% over the corners, where an rppd across VDD gave -28% to +42%. It errs low, so the outputs approach from below} 260 -570 0 0 0.2 0.2 {}
+T {start-up current into the Vgs/R source during the preset} 260 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -650 0 0 {name=MBA l=5u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -680 0 0 {name=l219 lab=rbd}
+C {lab_pin.sym} 480 -650 0 0 {name=l220 lab=ra}
+C {lab_pin.sym} 520 -620 0 0 {name=l221 lab=VSS}
+C {lab_pin.sym} 520 -650 0 0 {name=l222 lab=VSS}
+T {wide, so its Vgs follows the threshold: Vgs/R follows f*C*Vref within -9% to -3% over the corners, where an rppd across VDD gave -28% to +42%} 560 -670 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 -550 0 0 {name=RB w=0.5e-6 l=75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 -580 0 0 {name=l223 lab=ra}
+C {lab_pin.sym} 500 -520 0 0 {name=l224 lab=VSS}
+T {38 kOhm, 19 uA at tt} 540 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -450 0 0 {name=MBB l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -480 0 0 {name=l225 lab=rc}
+C {lab_pin.sym} 480 -450 0 0 {name=l226 lab=rbd}
+C {lab_pin.sym} 520 -420 0 0 {name=l227 lab=ra}
+C {lab_pin.sym} 520 -450 0 0 {name=l228 lab=VSS}
+T {holds the Vgs of MBA across RB} 560 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -350 0 0 {name=MBQ l=5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -380 0 0 {name=l229 lab=VDD}
+C {lab_pin.sym} 480 -350 0 0 {name=l230 lab=rc}
+C {lab_pin.sym} 520 -320 0 0 {name=l231 lab=rc}
+C {lab_pin.sym} 520 -350 0 0 {name=l232 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -250 0 0 {name=MBR l=5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -280 0 0 {name=l233 lab=VDD}
+C {lab_pin.sym} 480 -250 0 0 {name=l234 lab=rc}
+C {lab_pin.sym} 520 -220 0 0 {name=l235 lab=rbd}
+C {lab_pin.sym} 520 -250 0 0 {name=l236 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -150 0 0 {name=MBT l=5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -180 0 0 {name=l237 lab=VDD}
+C {lab_pin.sym} 480 -150 0 0 {name=l238 lab=rc}
+C {lab_pin.sym} 520 -120 0 0 {name=l239 lab=nb}
+C {lab_pin.sym} 520 -150 0 0 {name=l240 lab=VDD}
+T {one-to-one mirror: feeds MBA and, through MBT, the replica sink} 560 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -50 0 0 {name=MBK l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -80 0 0 {name=l241 lab=VDD}
+C {lab_pin.sym} 480 -50 0 0 {name=l242 lab=pre}
+C {lab_pin.sym} 520 -20 0 0 {name=l243 lab=rc}
+C {lab_pin.sym} 520 -50 0 0 {name=l244 lab=VDD}
+T {off outside the preset} 560 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 -350 0 0 {name=MBD l=10u w=60u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -380 0 0 {name=l65 lab=nb}
 C {lab_pin.sym} 180 -350 0 0 {name=l66 lab=nb}
