@@ -162,6 +162,10 @@ C {sg13g2_pr/rppd.sym} 500 -550 0 0 {name=RB w=0.5e-6 l=75e-6 model=rppd body=VS
 C {lab_pin.sym} 500 -580 0 0 {name=l223 lab=ra}
 C {lab_pin.sym} 500 -520 0 0 {name=l224 lab=VSS}
 T {38 kOhm, 19 uA at tt} 540 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 -1050 0 0 {name=CB model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 -1080 0 0 {name=l245 lab=rbd}
+C {lab_pin.sym} 800 -1020 0 0 {name=l246 lab=VSS}
+T {0.6 pF, the dominant pole of the Vgs/R loop; without it the loop oscillated through a long preset} 840 -1070 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 -450 0 0 {name=MBB l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -480 0 0 {name=l225 lab=rc}
 C {lab_pin.sym} 480 -450 0 0 {name=l226 lab=rbd}
