@@ -241,3 +241,35 @@ C {sg13g2_pr/cap_cpara.sym} 1900 20 0 0 {name=CW2 model=cparasitic C=3f spicepre
 C {lab_pin.sym} 1900 -10 0 0 {name=l121 lab=cz}
 C {lab_pin.sym} 1900 50 0 0 {name=l122 lab=VSS}
 T {Cz wiring, estimate} 1940 0 0 0 0.2 0.2 {}
+
+T {wiring of the series and mirror nodes, estimates; they keep the femtofarad stack nodes from ringing under trap integration} 1900 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1900 220 0 0 {name=CW3[3:0] model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1900 190 0 0 {name=l123 lab=op[1:4]}
+C {lab_pin.sym} 1900 250 0 0 {name=l124 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1900 320 0 0 {name=CW4[8:0] model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1900 290 0 0 {name=l125 lab=no[1:9]}
+C {lab_pin.sym} 1900 350 0 0 {name=l126 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1900 420 0 0 {name=CW5[6:0] model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1900 390 0 0 {name=l127 lab=s1[1:7]}
+C {lab_pin.sym} 1900 450 0 0 {name=l128 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1900 520 0 0 {name=CW6[6:0] model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1900 490 0 0 {name=l129 lab=s2[1:7]}
+C {lab_pin.sym} 1900 550 0 0 {name=l130 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1900 620 0 0 {name=CW7[6:0] model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1900 590 0 0 {name=l131 lab=sb[1:7]}
+C {lab_pin.sym} 1900 650 0 0 {name=l132 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1900 720 0 0 {name=CW8[2:0] model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1900 690 0 0 {name=l133 lab=a1[1:3]}
+C {lab_pin.sym} 1900 750 0 0 {name=l134 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1900 820 0 0 {name=CW9[2:0] model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1900 790 0 0 {name=l135 lab=a2[1:3]}
+C {lab_pin.sym} 1900 850 0 0 {name=l136 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1900 920 0 0 {name=CW10[1:0] model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1900 890 0 0 {name=l137 lab=bp[1:2]}
+C {lab_pin.sym} 1900 950 0 0 {name=l138 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1900 1020 0 0 {name=CW11[10:0] model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1900 990 0 0 {name=l139 lab=op,ono,d1,d2,x1,dn,dn1,t1,sp1,bc1,bn}
+C {lab_pin.sym} 1900 1050 0 0 {name=l140 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1900 1120 0 0 {name=CW12[4:0] model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1900 1090 0 0 {name=l141 lab=f1,f2,m1,m2,n1}
+C {lab_pin.sym} 1900 1150 0 0 {name=l142 lab=VSS}
