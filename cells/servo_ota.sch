@@ -242,10 +242,10 @@ C {lab_pin.sym} 1900 -10 0 0 {name=l121 lab=cz}
 C {lab_pin.sym} 1900 50 0 0 {name=l122 lab=VSS}
 T {Cz wiring, estimate} 1940 0 0 0 0.2 0.2 {}
 
-T {wiring of the series and mirror nodes, estimates; they keep the femtofarad stack nodes from ringing under trap integration} 1900 100 0 0 0.2 0.2 {}
+T {wiring of the series and mirror nodes, estimates, to the well or substrate under them; they keep the femtofarad stack nodes from ringing under trap integration} 1900 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1900 220 0 0 {name=CW3[3:0] model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1900 190 0 0 {name=l123 lab=op[1:4]}
-C {lab_pin.sym} 1900 250 0 0 {name=l124 lab=VSS}
+C {lab_pin.sym} 1900 250 0 0 {name=l124 lab=VDD}
 C {sg13g2_pr/cap_cpara.sym} 1900 320 0 0 {name=CW4[8:0] model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1900 290 0 0 {name=l125 lab=no[1:9]}
 C {lab_pin.sym} 1900 350 0 0 {name=l126 lab=VSS}
@@ -266,10 +266,16 @@ C {lab_pin.sym} 1900 790 0 0 {name=l135 lab=a2[1:3]}
 C {lab_pin.sym} 1900 850 0 0 {name=l136 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1900 920 0 0 {name=CW10[1:0] model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1900 890 0 0 {name=l137 lab=bp[1:2]}
-C {lab_pin.sym} 1900 950 0 0 {name=l138 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1900 1020 0 0 {name=CW11[10:0] model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1900 990 0 0 {name=l139 lab=op,ono,d1,d2,x1,dn,dn1,t1,sp1,bc1,bn}
-C {lab_pin.sym} 1900 1050 0 0 {name=l140 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1900 1120 0 0 {name=CW12[4:0] model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1900 1090 0 0 {name=l141 lab=f1,f2,m1,m2,n1}
+C {lab_pin.sym} 1900 950 0 0 {name=l138 lab=VDD}
+C {sg13g2_pr/cap_cpara.sym} 1900 1020 0 0 {name=CW11[6:0] model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1900 990 0 0 {name=l139 lab=op,d1,d2,x1,t1,sp1,bc1}
+C {lab_pin.sym} 1900 1050 0 0 {name=l140 lab=VDD}
+C {sg13g2_pr/cap_cpara.sym} 1900 1120 0 0 {name=CW12[3:0] model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1900 1090 0 0 {name=l141 lab=ono,dn,dn1,bn}
 C {lab_pin.sym} 1900 1150 0 0 {name=l142 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1900 1220 0 0 {name=CW13[1:0] model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1900 1190 0 0 {name=l143 lab=m1,m2}
+C {lab_pin.sym} 1900 1250 0 0 {name=l144 lab=VDD}
+C {sg13g2_pr/cap_cpara.sym} 1900 1320 0 0 {name=CW14[2:0] model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1900 1290 0 0 {name=l145 lab=f1,f2,n1}
+C {lab_pin.sym} 1900 1350 0 0 {name=l146 lab=VSS}

@@ -391,6 +391,9 @@ C {lab_pin.sym} 1420 150 0 0 {name=l190 lab=VSS}
 T {minimum 1.2 V inverters} 1460 130 0 0 0.2 0.2 {}
 
 T {wiring of the kick and sense stack nodes, estimates, so that they cannot ring outside the rails} -400 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -400 960 0 0 {name=CW1[4:0] model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} -400 930 0 0 {name=l247 lab=kp1,k[1:2],clk_n,ss1}
+C {sg13g2_pr/cap_cpara.sym} -400 960 0 0 {name=CW1[2:0] model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} -400 930 0 0 {name=l247 lab=k[1:2],clk_n}
 C {lab_pin.sym} -400 990 0 0 {name=l248 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} -300 960 0 0 {name=CW2[1:0] model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} -300 930 0 0 {name=l249 lab=kp1,ss1}
+C {lab_pin.sym} -300 990 0 0 {name=l250 lab=VDD}
