@@ -38,17 +38,17 @@ Rtimer xstart.ct VDD 1meg
 
 * rhigh stand-in for 1/(f*C), its length set below at this corner and temperature
 Vmref vsc rsc 0
-XRsc rsc 0 0 rhigh w=0.5e-6 l={lsc} b=0 m=1
+XRsc rsc 0 0 rhigh w=0.5e-6 l={lsc} b=0 m=1 mm_ok=0
 
 * The OTA's Rz is Cz switched by phi1 and phi2, and with the clock stopped it is open.
 * A second rhigh stands in for 1/(f*Cz) between vota and vcz, sized the same way.
-XRz vota vcz 0 rhigh w=0.5e-6 l={lz} b=0 m=1
+XRz vota vcz 0 rhigh w=0.5e-6 l={lz} b=0 m=1 mm_ok=0
 
 * two rhigh pieces at 0.5 V give the length per ohm here
 Vcal1 cal1 0 0.5
-XRcal1 cal1 0 0 rhigh w=0.5e-6 l=100e-6 b=0 m=1
+XRcal1 cal1 0 0 rhigh w=0.5e-6 l=100e-6 b=0 m=1 mm_ok=0
 Vcal2 cal2 0 0.5
-XRcal2 cal2 0 0 rhigh w=0.5e-6 l=200e-6 b=0 m=1
+XRcal2 cal2 0 0 rhigh w=0.5e-6 l=200e-6 b=0 m=1 mm_ok=0
 
 * C reference for an AC probe
 Vcref cref 0 dc 0 ac 1

@@ -35,16 +35,17 @@ XCW6 sc_hold 0 cparasitic C=10f
 * in its finished state, where it carries no current.
 Rtimer xstart.ct VDD 1meg
 
-* rhigh stand-ins for 1/(f*C) and 1/(f*Cz), their lengths set below at this corner and temperature
+* rhigh stand-ins for 1/(f*C) and 1/(f*Cz), their lengths set below at this corner and temperature.
+* They and their calibration pieces carry no mismatch, so that a sample measures the OTA and not them.
 Vmref vsc rsc 0
-XRsc rsc 0 0 rhigh w=0.5e-6 l={lsc} b=0 m=1
-XRz vota vcz 0 rhigh w=0.5e-6 l={lz} b=0 m=1
+XRsc rsc 0 0 rhigh w=0.5e-6 l={lsc} b=0 m=1 mm_ok=0
+XRz vota vcz 0 rhigh w=0.5e-6 l={lz} b=0 m=1 mm_ok=0
 
 * two rhigh pieces at 0.5 V give the length per ohm here
 Vcal1 cal1 0 0.5
-XRcal1 cal1 0 0 rhigh w=0.5e-6 l=100e-6 b=0 m=1
+XRcal1 cal1 0 0 rhigh w=0.5e-6 l=100e-6 b=0 m=1 mm_ok=0
 Vcal2 cal2 0 0.5
-XRcal2 cal2 0 0 rhigh w=0.5e-6 l=200e-6 b=0 m=1
+XRcal2 cal2 0 0 rhigh w=0.5e-6 l=200e-6 b=0 m=1 mm_ok=0
 
 * C reference for an AC probe
 Vcref cref 0 dc 0 ac 1

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {servo OTA: PMOS pair folded into NMOS cascodes, cascoded PMOS mirror loads, output divided by five, switched-capacitor Rz} -400 -820 0 0 0.4 0.4 {}
+T {servo OTA: PMOS pair folded into NMOS cascodes, cascoded PMOS mirror loads, output divided by six, switched-capacitor Rz} -400 -820 0 0 0.4 0.4 {}
 C {iopin.sym} -800 -700 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -800 -660 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -800 -620 0 0 {name=p3 lab=vsc}
@@ -23,14 +23,14 @@ C {lab_pin.sym} -380 -570 0 0 {name=l3 lab=t1,vt}
 C {lab_pin.sym} -380 -600 0 0 {name=l4 lab=VDD}
 T {tail 30/20, 1 uA at the reference density} -340 -620 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} -400 -450 0 0 {name=M1[3:0] l=10u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -400 -450 0 0 {name=M1[3:0] l=10u w=60u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 -480 0 0 {name=l5 lab=vt,a1[1:3]}
 C {lab_pin.sym} -420 -450 0 0 {name=l6 lab=vsc}
 C {lab_pin.sym} -380 -420 0 0 {name=l7 lab=a1[1:3],f1}
 C {lab_pin.sym} -380 -450 0 0 {name=l8 lab=vt}
-T {input pair 30/40 in four segments, 0.2 V overdrive at 0.5 uA, 0.13 mV offset sigma each} -340 -470 0 0 0.2 0.2 {}
+T {input pair 60/40 in four segments, 0.15 V overdrive at 0.5 uA, 0.09 mV offset sigma each} -340 -470 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} -400 -300 0 0 {name=M2[3:0] l=10u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -400 -300 0 0 {name=M2[3:0] l=10u w=60u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 -330 0 0 {name=l9 lab=vt,a2[1:3]}
 C {lab_pin.sym} -420 -300 0 0 {name=l10 lab=VREF}
 C {lab_pin.sym} -380 -270 0 0 {name=l11 lab=a2[1:3],f2}
@@ -38,24 +38,24 @@ C {lab_pin.sym} -380 -300 0 0 {name=l12 lab=vt}
 T {matched to M1} -340 -320 0 0 0.2 0.2 {}
 
 T {folding sinks and their bias} -400 -180 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -400 -100 0 0 {name=MS1[7:0] l=10u w=3.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 -130 0 0 {name=l13 lab=f1,s1[1:7]}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 -100 0 0 {name=MS1[11:0] l=10u w=4.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 -130 0 0 {name=l13 lab=f1,s1[1:11]}
 C {lab_pin.sym} -420 -100 0 0 {name=l14 lab=vbn}
-C {lab_pin.sym} -380 -70 0 0 {name=l15 lab=s1[1:7],VSS}
+C {lab_pin.sym} -380 -70 0 0 {name=l15 lab=s1[1:11],VSS}
 C {lab_pin.sym} -380 -100 0 0 {name=l16 lab=VSS}
-T {sink 3.2/80 in eight segments, 0.54 uA at 0.6 V overdrive, low gm against the pair} -340 -120 0 0 0.2 0.2 {}
+T {sink 4.8/120 in twelve segments, 0.54 uA at 0.6 V overdrive; the largest offset term, so long and low in gm against the pair} -340 -120 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} -400 50 0 0 {name=MS2[7:0] l=10u w=3.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 20 0 0 {name=l17 lab=f2,s2[1:7]}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 50 0 0 {name=MS2[11:0] l=10u w=4.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 20 0 0 {name=l17 lab=f2,s2[1:11]}
 C {lab_pin.sym} -420 50 0 0 {name=l18 lab=vbn}
-C {lab_pin.sym} -380 80 0 0 {name=l19 lab=s2[1:7],VSS}
+C {lab_pin.sym} -380 80 0 0 {name=l19 lab=s2[1:11],VSS}
 C {lab_pin.sym} -380 50 0 0 {name=l20 lab=VSS}
 T {matched to MS1} -340 30 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} -400 200 0 0 {name=MSB[7:0] l=10u w=3.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 170 0 0 {name=l21 lab=vbn,sb[1:7]}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 200 0 0 {name=MSB[11:0] l=10u w=4.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 170 0 0 {name=l21 lab=vbn,sb[1:11]}
 C {lab_pin.sym} -420 200 0 0 {name=l22 lab=vbn}
-C {lab_pin.sym} -380 230 0 0 {name=l23 lab=sb[1:7],VSS}
+C {lab_pin.sym} -380 230 0 0 {name=l23 lab=sb[1:11],VSS}
 C {lab_pin.sym} -380 200 0 0 {name=l24 lab=VSS}
 T {sink diode, one to one so that vbn charges at the full sink current after release} -340 180 0 0 0.2 0.2 {}
 
@@ -137,13 +137,13 @@ C {lab_pin.sym} 320 430 0 0 {name=l67 lab=dn}
 C {lab_pin.sym} 320 400 0 0 {name=l68 lab=VSS}
 T {cascode, the mirror gates take its drain} 360 380 0 0 0.2 0.2 {}
 
-T {output, each copy five units in series, so Gm is a fifth of the pair's gm} 1100 -720 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -600 0 0 {name=MOP[4:0] l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 -630 0 0 {name=l69 lab=VDD,op[1:4]}
+T {output, each copy six units in series, so Gm is a sixth of the pair's gm} 1100 -720 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -600 0 0 {name=MOP[5:0] l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 -630 0 0 {name=l69 lab=VDD,op[1:5]}
 C {lab_pin.sym} 1080 -600 0 0 {name=l70 lab=m1}
-C {lab_pin.sym} 1120 -570 0 0 {name=l71 lab=op[1:4],op}
+C {lab_pin.sym} 1120 -570 0 0 {name=l71 lab=op[1:5],op}
 C {lab_pin.sym} 1120 -600 0 0 {name=l72 lab=VDD}
-T {sourcing copy, five MD1 units in series} 1160 -620 0 0 0.2 0.2 {}
+T {sourcing copy, six MD1 units in series} 1160 -620 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -500 0 0 {name=MOPC l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -530 0 0 {name=l73 lab=op}
@@ -159,12 +159,12 @@ C {lab_pin.sym} 1120 -370 0 0 {name=l79 lab=ono}
 C {lab_pin.sym} 1120 -400 0 0 {name=l80 lab=VSS}
 T {matched to MDNC} 1160 -420 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -300 0 0 {name=MON[9:0] l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 -330 0 0 {name=l81 lab=ono,no[1:9]}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -300 0 0 {name=MON[11:0] l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 -330 0 0 {name=l81 lab=ono,no[1:11]}
 C {lab_pin.sym} 1080 -300 0 0 {name=l82 lab=n1}
-C {lab_pin.sym} 1120 -270 0 0 {name=l83 lab=no[1:9],VSS}
+C {lab_pin.sym} 1120 -270 0 0 {name=l83 lab=no[1:11],VSS}
 C {lab_pin.sym} 1120 -300 0 0 {name=l84 lab=VSS}
-T {sinking copy, five MDN units in series} 1160 -320 0 0 0.2 0.2 {}
+T {sinking copy, six MDN units in series} 1160 -320 0 0 0.2 0.2 {}
 
 T {cascode biases} 1100 -180 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -100 0 0 {name=MBCP[1:0] l=10u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -225,7 +225,7 @@ T {Cz three units, Rz = 1/(f*Cz) = 1.35 MOhm; Rz*Cc = Cc/(f*Cz) equals Ch/(f*C) 
 C {sg13g2_pr/cap_cmim.sym} 1900 -280 0 0 {name=CC model=cap_cmim w=12.8e-6 l=12.8e-6 m=60 spiceprefix=X}
 C {lab_pin.sym} 1900 -310 0 0 {name=l115 lab=vcz}
 C {lab_pin.sym} 1900 -250 0 0 {name=l116 lab=VDD}
-T {Cc sixty units, 14.8 pF, 22 kHz crossover at tt; returned to VDD like the gates} 1940 -300 0 0 0.2 0.2 {}
+T {Cc sixty units, 14.8 pF, 24 kHz crossover at tt; returned to VDD like the gates} 1940 -300 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 1900 -180 0 0 {name=C2 model=cap_cmim w=12.8e-6 l=12.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 -210 0 0 {name=l117 lab=vota}
@@ -243,20 +243,20 @@ C {lab_pin.sym} 1900 50 0 0 {name=l122 lab=VSS}
 T {Cz wiring, estimate} 1940 0 0 0 0.2 0.2 {}
 
 T {wiring of the series and mirror nodes, estimates, to the well or substrate under them; they keep the femtofarad stack nodes from ringing under trap integration} 1900 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1900 220 0 0 {name=CW3[3:0] model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1900 190 0 0 {name=l123 lab=op[1:4]}
+C {sg13g2_pr/cap_cpara.sym} 1900 220 0 0 {name=CW3[4:0] model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1900 190 0 0 {name=l123 lab=op[1:5]}
 C {lab_pin.sym} 1900 250 0 0 {name=l124 lab=VDD}
-C {sg13g2_pr/cap_cpara.sym} 1900 320 0 0 {name=CW4[8:0] model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1900 290 0 0 {name=l125 lab=no[1:9]}
+C {sg13g2_pr/cap_cpara.sym} 1900 320 0 0 {name=CW4[10:0] model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1900 290 0 0 {name=l125 lab=no[1:11]}
 C {lab_pin.sym} 1900 350 0 0 {name=l126 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1900 420 0 0 {name=CW5[6:0] model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1900 390 0 0 {name=l127 lab=s1[1:7]}
+C {sg13g2_pr/cap_cpara.sym} 1900 420 0 0 {name=CW5[10:0] model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1900 390 0 0 {name=l127 lab=s1[1:11]}
 C {lab_pin.sym} 1900 450 0 0 {name=l128 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1900 520 0 0 {name=CW6[6:0] model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1900 490 0 0 {name=l129 lab=s2[1:7]}
+C {sg13g2_pr/cap_cpara.sym} 1900 520 0 0 {name=CW6[10:0] model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1900 490 0 0 {name=l129 lab=s2[1:11]}
 C {lab_pin.sym} 1900 550 0 0 {name=l130 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1900 620 0 0 {name=CW7[6:0] model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1900 590 0 0 {name=l131 lab=sb[1:7]}
+C {sg13g2_pr/cap_cpara.sym} 1900 620 0 0 {name=CW7[10:0] model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1900 590 0 0 {name=l131 lab=sb[1:11]}
 C {lab_pin.sym} 1900 650 0 0 {name=l132 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1900 720 0 0 {name=CW8[2:0] model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1900 690 0 0 {name=l133 lab=a1[1:3]}

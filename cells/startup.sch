@@ -88,33 +88,18 @@ C {lab_pin.sym} -380 220 0 0 {name=l42 lab=VSS}
 T {minimum inverter} -340 200 0 0 0.2 0.2 {}
 
 T {kick} -400 300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -400 380 0 0 {name=MK[2:0] l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 350 0 0 {name=l43 lab=vcz,k[1:2]}
-C {lab_pin.sym} -420 380 0 0 {name=l44 lab=x,pre_n,clk_hv}
-C {lab_pin.sym} -380 410 0 0 {name=l45 lab=k[1:2],kp}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 380 0 0 {name=MK[1:0] l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 350 0 0 {name=l43 lab=vcz,k1}
+C {lab_pin.sym} -420 380 0 0 {name=l44 lab=x,pre_n}
+C {lab_pin.sym} -380 410 0 0 {name=l45 lab=k1,k2}
 C {lab_pin.sym} -380 380 0 0 {name=l46 lab=VSS}
-T {shares CK with vcz while the clock is high, no current flows and the preset is over} -340 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -400 480 0 0 {name=MKD l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 450 0 0 {name=l205 lab=kp}
-C {lab_pin.sym} -420 480 0 0 {name=l206 lab=clk_n}
-C {lab_pin.sym} -380 510 0 0 {name=l207 lab=VSS}
+T {on while no current flows and the preset is over} -340 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 480 0 0 {name=MKL[9:0] l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 450 0 0 {name=l205 lab=k2,kl[1:9]}
+C {lab_pin.sym} -420 480 0 0 {name=l206 lab=VDD12}
+C {lab_pin.sym} -380 510 0 0 {name=l207 lab=kl[1:9],VSS}
 C {lab_pin.sym} -380 480 0 0 {name=l208 lab=VSS}
-T {empties CK while the clock is low} -340 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -400 580 0 0 {name=CK model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -400 550 0 0 {name=l209 lab=kp}
-C {lab_pin.sym} -400 610 0 0 {name=l210 lab=VSS}
-T {14 fF, about 50 nA from vcz at 1 MHz, 3 mV/us on Cc; too slow to disturb a wake-up while bias_ok follows} -360 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -400 680 0 0 {name=MKIP l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -380 650 0 0 {name=l211 lab=VDD}
-C {lab_pin.sym} -420 680 0 0 {name=l212 lab=clk_hv}
-C {lab_pin.sym} -380 710 0 0 {name=l213 lab=clk_n}
-C {lab_pin.sym} -380 680 0 0 {name=l214 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} -400 780 0 0 {name=MKIN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 750 0 0 {name=l215 lab=clk_n}
-C {lab_pin.sym} -420 780 0 0 {name=l216 lab=clk_hv}
-C {lab_pin.sym} -380 810 0 0 {name=l217 lab=VSS}
-C {lab_pin.sym} -380 780 0 0 {name=l218 lab=VSS}
-T {minimum inverter} -340 760 0 0 0.2 0.2 {}
+T {0.5/100 with its gate at VDD12: 15 to 90 nA from vcz over the corners, 1 to 6 mV/us on Cc. Too slow to disturb a wake-up while bias_ok follows, and enough that zero current is no operating point even without a clock} -340 460 0 0 0.2 0.2 {}
 
 T {preset replica at about twenty times the reference current, set by Vgs/R} 200 -940 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -850 0 0 {name=MRR l=10u w=300u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -391,8 +376,8 @@ C {lab_pin.sym} 1420 150 0 0 {name=l190 lab=VSS}
 T {minimum 1.2 V inverters} 1460 130 0 0 0.2 0.2 {}
 
 T {wiring of the kick and sense stack nodes, estimates, so that they cannot ring outside the rails} -400 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -400 960 0 0 {name=CW1[2:0] model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} -400 930 0 0 {name=l247 lab=k[1:2],clk_n}
+C {sg13g2_pr/cap_cpara.sym} -400 960 0 0 {name=CW1[1:0] model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} -400 930 0 0 {name=l247 lab=k1,k2}
 C {lab_pin.sym} -400 990 0 0 {name=l248 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} -300 960 0 0 {name=CW2[1:0] model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} -300 930 0 0 {name=l249 lab=kp1,ss1}
