@@ -30,10 +30,10 @@ C {lab_pin.sym} -380 -370 0 0 {name=l7 lab=vbuf}
 C {lab_pin.sym} -380 -400 0 0 {name=l8 lab=VDD}
 T {buffer bias, a 1 uA copy of the reference} -340 -420 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} -400 0 0 0 {name=RF w=0.5e-6 l=156e-6 model=rppd body=VDD spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -400 0 0 0 {name=RF w=0.5e-6 l=107e-6 model=rppd body=VDD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 -30 0 0 {name=l9 lab=vbuf}
 C {lab_pin.sym} -400 30 0 0 {name=l10 lab=vgp}
-T {Rf 80 kOhm of rppd over an n-well on VDD, with the gates the second ripple pole near 160 kHz} -360 -20 0 0 0.2 0.2 {}
+T {Rf 55 kOhm of rppd over an n-well on VDD, with the gates a ripple pole near 240 kHz; the OTA's own poles near 300 kHz share the ripple filtering} -360 -20 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -600 0 0 {name=MR[1:0] l=10u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 0 {name=l11 lab=VDD,r1}
