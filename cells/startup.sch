@@ -88,32 +88,38 @@ C {lab_pin.sym} -380 220 0 0 {name=l42 lab=VSS}
 T {minimum inverter} -340 200 0 0 0.2 0.2 {}
 
 T {kick} -400 300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -400 380 0 0 {name=MK[4:0] l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 350 0 0 {name=l43 lab=vota,k[1:4]}
-C {lab_pin.sym} -420 380 0 0 {name=l44 lab=x,x,pd_hv_n,pd_hv_n,x}
-C {lab_pin.sym} -380 410 0 0 {name=l45 lab=k[1:4],VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 380 0 0 {name=MK[1:0] l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 350 0 0 {name=l43 lab=vcz,k1}
+C {lab_pin.sym} -420 380 0 0 {name=l44 lab=x,pre_n}
+C {lab_pin.sym} -380 410 0 0 {name=l45 lab=k1,k2}
 C {lab_pin.sym} -380 380 0 0 {name=l46 lab=VSS}
-T {0.5/50 stack, about 1 uA on vota while no current flows and not in power-down} -340 360 0 0 0.2 0.2 {}
+T {on while no current flows and the preset is over} -340 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 480 0 0 {name=MKL[9:0] l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 450 0 0 {name=l205 lab=k2,kl[1:9]}
+C {lab_pin.sym} -420 480 0 0 {name=l206 lab=VDD12}
+C {lab_pin.sym} -380 510 0 0 {name=l207 lab=kl[1:9],VSS}
+C {lab_pin.sym} -380 480 0 0 {name=l208 lab=VSS}
+T {0.5/100 with its gate at VDD12: 15 to 90 nA from vcz over the corners, 1 to 6 mV/us on Cc. Too slow to disturb a wake-up while bias_ok follows, and enough that zero current is no operating point even without a clock} -340 460 0 0 0.2 0.2 {}
 
-T {preset replica at ten times the reference current} 200 -940 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -850 0 0 {name=MRR l=10u w=150u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {preset replica at about twenty times the reference current, set by Vgs/R} 200 -940 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -850 0 0 {name=MRR l=10u w=300u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -880 0 0 {name=l47 lab=VDD}
 C {lab_pin.sym} 180 -850 0 0 {name=l48 lab=vr}
 C {lab_pin.sym} 220 -820 0 0 {name=l49 lab=vr}
 C {lab_pin.sym} 220 -850 0 0 {name=l50 lab=VDD}
-T {reference replica, ten times W at the same density} 260 -870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -750 0 0 {name=MFR l=2u w=200u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {reference replica, twenty times W at the same density} 260 -870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -750 0 0 {name=MFR l=2u w=400u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -780 0 0 {name=l51 lab=vr}
 C {lab_pin.sym} 180 -750 0 0 {name=l52 lab=vpre}
 C {lab_pin.sym} 220 -720 0 0 {name=l53 lab=vpre}
 C {lab_pin.sym} 220 -750 0 0 {name=l54 lab=vr}
-T {gate buffer replica, ten times W} 260 -770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -650 0 0 {name=MSK l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {gate buffer replica, twenty times W} 260 -770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -650 0 0 {name=MSK l=10u w=60u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -680 0 0 {name=l55 lab=vpre}
 C {lab_pin.sym} 180 -650 0 0 {name=l56 lab=nb}
 C {lab_pin.sym} 220 -620 0 0 {name=l57 lab=VSS}
 C {lab_pin.sym} 220 -650 0 0 {name=l58 lab=VSS}
-T {10 uA sink, also pulls Cc down at 1 V/us} 260 -670 0 0 0.2 0.2 {}
+T {sink, pulls Cc down at about 1.2 V/us; L of 10 um keeps it equal to MBD with vpre 1 V higher} 260 -670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 -850 0 0 {name=MVR l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -880 0 0 {name=l191 lab=VDD}
 C {lab_pin.sym} 480 -850 0 0 {name=l192 lab=pre}
@@ -125,17 +131,55 @@ C {lab_pin.sym} 480 -750 0 0 {name=l196 lab=pre}
 C {lab_pin.sym} 520 -720 0 0 {name=l197 lab=vpre}
 C {lab_pin.sym} 520 -750 0 0 {name=l198 lab=VDD}
 T {replica nodes to VDD outside the preset, so they never float} 560 -700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -550 0 0 {name=MBE l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -550 0 0 {name=MBE l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -580 0 0 {name=l59 lab=VDD}
 C {lab_pin.sym} 180 -550 0 0 {name=l60 lab=pre_n}
-C {lab_pin.sym} 220 -520 0 0 {name=l61 lab=be}
+C {lab_pin.sym} 220 -520 0 0 {name=l61 lab=rbd}
 C {lab_pin.sym} 220 -550 0 0 {name=l62 lab=VDD}
-T {bias enable} 260 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 -450 0 0 {name=RB w=0.5e-6 l=486e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 -480 0 0 {name=l63 lab=be}
-C {lab_pin.sym} 200 -420 0 0 {name=l64 lab=nb}
-T {250 kOhm, 10 uA} 240 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -350 0 0 {name=MBD l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {start-up current into the Vgs/R source during the preset} 260 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -650 0 0 {name=MBA l=5u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -680 0 0 {name=l219 lab=rbd}
+C {lab_pin.sym} 480 -650 0 0 {name=l220 lab=ra}
+C {lab_pin.sym} 520 -620 0 0 {name=l221 lab=VSS}
+C {lab_pin.sym} 520 -650 0 0 {name=l222 lab=VSS}
+T {wide, so its Vgs follows the threshold: Vgs/R follows f*C*Vref within -9% to -3% over the corners, where an rppd across VDD gave -28% to +42%} 560 -670 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 -550 0 0 {name=RB w=0.5e-6 l=75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 -580 0 0 {name=l223 lab=ra}
+C {lab_pin.sym} 500 -520 0 0 {name=l224 lab=VSS}
+T {38 kOhm, 19 uA at tt} 540 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 -1050 0 0 {name=CB model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 -1080 0 0 {name=l245 lab=rbd}
+C {lab_pin.sym} 800 -1020 0 0 {name=l246 lab=VSS}
+T {0.6 pF, the dominant pole of the Vgs/R loop; without it the loop oscillated through a long preset} 840 -1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -450 0 0 {name=MBB l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -480 0 0 {name=l225 lab=rc}
+C {lab_pin.sym} 480 -450 0 0 {name=l226 lab=rbd}
+C {lab_pin.sym} 520 -420 0 0 {name=l227 lab=ra}
+C {lab_pin.sym} 520 -450 0 0 {name=l228 lab=VSS}
+T {holds the Vgs of MBA across RB} 560 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -350 0 0 {name=MBQ l=5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -380 0 0 {name=l229 lab=VDD}
+C {lab_pin.sym} 480 -350 0 0 {name=l230 lab=rc}
+C {lab_pin.sym} 520 -320 0 0 {name=l231 lab=rc}
+C {lab_pin.sym} 520 -350 0 0 {name=l232 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -250 0 0 {name=MBR l=5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -280 0 0 {name=l233 lab=VDD}
+C {lab_pin.sym} 480 -250 0 0 {name=l234 lab=rc}
+C {lab_pin.sym} 520 -220 0 0 {name=l235 lab=rbd}
+C {lab_pin.sym} 520 -250 0 0 {name=l236 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -150 0 0 {name=MBT l=5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -180 0 0 {name=l237 lab=VDD}
+C {lab_pin.sym} 480 -150 0 0 {name=l238 lab=rc}
+C {lab_pin.sym} 520 -120 0 0 {name=l239 lab=nb}
+C {lab_pin.sym} 520 -150 0 0 {name=l240 lab=VDD}
+T {one-to-one mirror: feeds MBA and, through MBT, the replica sink} 560 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -50 0 0 {name=MBK l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -80 0 0 {name=l241 lab=VDD}
+C {lab_pin.sym} 480 -50 0 0 {name=l242 lab=pre}
+C {lab_pin.sym} 520 -20 0 0 {name=l243 lab=rc}
+C {lab_pin.sym} 520 -50 0 0 {name=l244 lab=VDD}
+T {off outside the preset} 560 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -350 0 0 {name=MBD l=10u w=60u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -380 0 0 {name=l65 lab=nb}
 C {lab_pin.sym} 180 -350 0 0 {name=l66 lab=nb}
 C {lab_pin.sym} 220 -320 0 0 {name=l67 lab=VSS}
@@ -154,7 +198,7 @@ C {lab_pin.sym} 220 -110 0 0 {name=l73 lab=vota}
 C {lab_pin.sym} 180 -80 0 0 {name=l74 lab=pre}
 C {lab_pin.sym} 220 -50 0 0 {name=l75 lab=vpre}
 C {lab_pin.sym} 220 -80 0 0 {name=l76 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 20 0 0 {name=MTA2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 20 0 0 {name=MTA2 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -10 0 0 {name=l77 lab=vpre}
 C {lab_pin.sym} 180 20 0 0 {name=l78 lab=pre_n}
 C {lab_pin.sym} 220 50 0 0 {name=l79 lab=vota}
@@ -165,12 +209,12 @@ C {lab_pin.sym} 220 90 0 0 {name=l81 lab=vcz}
 C {lab_pin.sym} 180 120 0 0 {name=l82 lab=pre}
 C {lab_pin.sym} 220 150 0 0 {name=l83 lab=vpre}
 C {lab_pin.sym} 220 120 0 0 {name=l84 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 220 0 0 {name=MTB2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 220 0 0 {name=MTB2 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 190 0 0 {name=l85 lab=vpre}
 C {lab_pin.sym} 180 220 0 0 {name=l86 lab=pre_n}
 C {lab_pin.sym} 220 250 0 0 {name=l87 lab=vcz}
 C {lab_pin.sym} 220 220 0 0 {name=l88 lab=VDD}
-T {transmission gate, vcz to vpre, so Cc needs no slew after release} 260 140 0 0 0.2 0.2 {}
+T {transmission gate, vcz to vpre, so Cc needs no slew after release. The PMOS halves pull from VDD, where the NMOS ones are weak. They are 2 um long because at 0.45 um they leaked 0.5 nA into vota and vcz at 125 C, 1 mV of OTA offset} 260 140 0 0 0.2 0.2 {}
 
 T {preset timer, counts clock periods by charge sharing} 800 -940 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -850 0 0 {name=MPA l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -330,3 +374,11 @@ C {lab_pin.sym} 1380 150 0 0 {name=l188 lab=por_b}
 C {lab_pin.sym} 1420 180 0 0 {name=l189 lab=VSS}
 C {lab_pin.sym} 1420 150 0 0 {name=l190 lab=VSS}
 T {minimum 1.2 V inverters} 1460 130 0 0 0.2 0.2 {}
+
+T {wiring of the kick and sense stack nodes, estimates, so that they cannot ring outside the rails} -400 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -400 960 0 0 {name=CW1[1:0] model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} -400 930 0 0 {name=l247 lab=k1,k2}
+C {lab_pin.sym} -400 990 0 0 {name=l248 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} -300 960 0 0 {name=CW2[1:0] model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} -300 930 0 0 {name=l249 lab=kp1,ss1}
+C {lab_pin.sym} -300 990 0 0 {name=l250 lab=VDD}
