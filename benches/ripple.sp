@@ -5,8 +5,10 @@ jointbias output ripple with 50 mV of 200 kHz on VDD
 
 .param fclk=1e6 vref=0.5 tper={1/fclk}
 
-* supply with 50 mV peak to peak at 200 kHz
-Vdd VDD 0 sin(0 25m 200k) pwl(0 0 1u {vdd})
+* supply with 50 mV peak to peak at 200 kHz. An ngspice source keeps only its last
+* waveform, so the tone sits in a source of its own in series with the ramp.
+Vdd vdd_dc 0 pwl(0 0 1u {vdd})
+Vripple VDD vdd_dc sin(0 25m 200k)
 Vdd12 VDD12 0 pwl(0 0 1u {vdd12})
 
 * clock and power-down
@@ -40,13 +42,14 @@ Vm_snk2 m_snk2 0 1.5
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vm_src1) i(vm_src2) i(vm_snk1) i(vm_snk2)
+save v(VDD) i(vm_src1) i(vm_src2) i(vm_snk1) i(vm_snk2)
 tran 10n 120u uic
 let isrc1 = i(vm_src1)
 let isrc2 = i(vm_src2)
 let isnk1 = -i(vm_snk1)
 let isnk2 = -i(vm_snk2)
-wrdata wave.txt isrc1 isrc2 isnk1 isnk2
+let vdd = v(VDD)
+wrdata wave.txt isrc1 isrc2 isnk1 isnk2 vdd
 quit
 .endc
 .end

@@ -11,6 +11,9 @@ import numpy as np
 OUTPUTS = ("isrc1", "isrc2", "isnk1", "isnk2")
 MIN_ROWS = 10
 
+# a reading counts once the window before it agrees within this fraction
+SETTLE_TOLERANCE = 5e-4
+
 # ngspice prints six or seven digits, and .meas, print and echo round differently, so
 # a value printed twice may differ in its last digit without being a different value.
 REPEAT_TOLERANCE = 1e-5
@@ -138,6 +141,14 @@ def positive(value, what):
     if not value > 0:
         raise MeasureError(f"{what} is {value:g}, not positive")
     return value
+
+
+def check_settled(reading, before, what):
+    """A reading stands only if the window just before it gives the same value."""
+    change = reading / positive(before, f"the window before {what}") - 1
+    if not abs(change) <= SETTLE_TOLERANCE:
+        raise MeasureError(
+            f"{what} still moves: {100 * change:+.3f}% against the window before, beyond {100 * SETTLE_TOLERANCE:g}%")
 
 
 # waveforms

@@ -30,9 +30,15 @@ def output(time, mean, amplitude, spike=0.0):
     return values
 
 
-def write_case(folder, shapes, start=START, end=END):
+def supply(time, pp=50e-3, frequency=TONE):
+    """3.3 V with a tone from t = 0."""
+    return 3.3 + pp / 2 * np.sin(2 * np.pi * frequency * time)
+
+
+def write_case(folder, shapes, start=START, end=END, vdd=supply):
     time = time_axis()
-    write_wave(folder, {"time": time, **{name: output(time, *shape) for name, shape in zip(OUTPUTS, shapes)}})
+    columns = {name: output(time, *shape) for name, shape in zip(OUTPUTS, shapes)}
+    write_wave(folder, {"time": time, **columns, "vdd": vdd(time)})
     write_log(folder, {"t_from": start, "t_to": end})
 
 
@@ -57,6 +63,43 @@ def test_ripple(tmp_path, capsys, shapes, worst):
     expected = expected_pct(*shapes[worst])
     assert max(expected_pct(*shape) for shape in shapes) == expected
     assert figures_of(ripple, tmp_path, capsys)["ripple_pp_pct"] == pytest.approx(expected, rel=1e-5)
+
+
+@pytest.mark.parametrize("vdd, match", [
+    (lambda time: np.full_like(time, 3.3), "0 mV peak to peak"),
+    (lambda time: supply(time, pp=25e-3), "25 mV peak to peak"),
+    (lambda time: supply(time, pp=100e-3), "100 mV peak to peak"),
+    (lambda time: supply(time, frequency=100e3), "at 100 kHz"),
+    (lambda time: supply(time, frequency=400e3), "at 400 kHz"),
+    (lambda time: supply(time, frequency=190e3), "repeats at 190 kHz"),
+    (lambda time: supply(time, frequency=204e3), "repeats at 204 kHz"),
+    (lambda time: 3.3 + 0.025 * np.sign(np.sin(2 * np.pi * TONE * time)), "tone on vdd is 6[0-9.]* mV"),
+])
+def test_supply_must_carry_the_tone(tmp_path, capsys, vdd, match):
+    write_case(tmp_path, PLAIN, vdd=vdd)
+    assert_fails(ripple, tmp_path, capsys, match)
+
+
+def test_supply_tone_in_tolerance(tmp_path, capsys):
+    write_case(tmp_path, PLAIN, vdd=lambda time: supply(time, pp=46e-3))
+    assert figures_of(ripple, tmp_path, capsys)["ripple_pp_pct"] == pytest.approx(expected_pct(*PLAIN[0]), rel=1e-5)
+
+
+def test_window_of_broken_periods(tmp_path, capsys):
+    write_case(tmp_path, PLAIN, end=END - 1e-6)
+    assert_fails(ripple, tmp_path, capsys, "whole number")
+
+
+@pytest.mark.parametrize("worst", [0, 3])
+def test_output_still_settling(tmp_path, capsys, worst):
+    """A drift of 0.2% across the window puts 0.1% between its halves."""
+    time = time_axis()
+    columns = {name: output(time, *shape) for name, shape in zip(OUTPUTS, PLAIN)}
+    name = OUTPUTS[worst]
+    columns[name] = columns[name] * (1 + 2e-3 * (time - START) / (END - START))
+    write_wave(tmp_path, {"time": time, **columns, "vdd": supply(time)})
+    write_log(tmp_path, {"t_from": START, "t_to": END})
+    assert_fails(ripple, tmp_path, capsys, f"{name} .* still moves")
 
 
 def test_window_ends_swapped(tmp_path, capsys):
