@@ -7,8 +7,8 @@ jointbias line regulation, supply stepped from 3.0 V to 3.6 V
 * the step spans the specified 3.0 V to 3.6 V, which holds every corner's own supply
 .param vdd_lo={min(vdd, 3.0)} vdd_hi={max(vdd, 3.6)}
 
-* supply: vdd_lo, then a 10 us ramp to vdd_hi at 100 us
-Vdd VDD 0 pwl(0 0 1u {vdd_lo} 100u {vdd_lo} 110u {vdd_hi})
+* supply: vdd_lo, then a 10 us ramp to vdd_hi at 140 us
+Vdd VDD 0 pwl(0 0 1u {vdd_lo} 140u {vdd_lo} 150u {vdd_hi})
 Vdd12 VDD12 0 pwl(0 0 1u {vdd12})
 
 * clock and power-down
@@ -34,18 +34,32 @@ Vm_src2 m_src2 0 1.5
 Vm_snk1 m_snk1 0 1.5
 Vm_snk2 m_snk2 0 1.5
 
-* both windows are twenty whole clock periods
-.meas tran isrc1_lo avg i(vm_src1) from=80u to=100u
-.meas tran isrc2_lo avg i(vm_src2) from=80u to=100u
-.meas tran isnk1_lo_in avg i(vm_snk1) from=80u to=100u
-.meas tran isnk2_lo_in avg i(vm_snk2) from=80u to=100u
+* Each reading is twenty whole clock periods, and the twenty before it must agree with it.
+* At ff, 125 C the loop still moves by more than 0.05% between such windows 100 us after
+* release and 60 us after the supply step, so each reading ends about 100 us after its change.
+.meas tran isrc1_lo_before avg i(vm_src1) from=100u to=120u
+.meas tran isrc2_lo_before avg i(vm_src2) from=100u to=120u
+.meas tran isnk1_lo_before_in avg i(vm_snk1) from=100u to=120u
+.meas tran isnk1_lo_before param='-isnk1_lo_before_in'
+.meas tran isnk2_lo_before_in avg i(vm_snk2) from=100u to=120u
+.meas tran isnk2_lo_before param='-isnk2_lo_before_in'
+.meas tran isrc1_lo avg i(vm_src1) from=120u to=140u
+.meas tran isrc2_lo avg i(vm_src2) from=120u to=140u
+.meas tran isnk1_lo_in avg i(vm_snk1) from=120u to=140u
 .meas tran isnk1_lo param='-isnk1_lo_in'
+.meas tran isnk2_lo_in avg i(vm_snk2) from=120u to=140u
 .meas tran isnk2_lo param='-isnk2_lo_in'
-.meas tran isrc1_hi avg i(vm_src1) from=180u to=200u
-.meas tran isrc2_hi avg i(vm_src2) from=180u to=200u
-.meas tran isnk1_hi_in avg i(vm_snk1) from=180u to=200u
-.meas tran isnk2_hi_in avg i(vm_snk2) from=180u to=200u
+.meas tran isrc1_hi_before avg i(vm_src1) from=200u to=220u
+.meas tran isrc2_hi_before avg i(vm_src2) from=200u to=220u
+.meas tran isnk1_hi_before_in avg i(vm_snk1) from=200u to=220u
+.meas tran isnk1_hi_before param='-isnk1_hi_before_in'
+.meas tran isnk2_hi_before_in avg i(vm_snk2) from=200u to=220u
+.meas tran isnk2_hi_before param='-isnk2_hi_before_in'
+.meas tran isrc1_hi avg i(vm_src1) from=220u to=240u
+.meas tran isrc2_hi avg i(vm_src2) from=220u to=240u
+.meas tran isnk1_hi_in avg i(vm_snk1) from=220u to=240u
 .meas tran isnk1_hi param='-isnk1_hi_in'
+.meas tran isnk2_hi_in avg i(vm_snk2) from=220u to=240u
 .meas tran isnk2_hi param='-isnk2_hi_in'
 .meas tran vdd_lo param='vdd_lo'
 .meas tran vdd_hi param='vdd_hi'
@@ -53,7 +67,7 @@ Vm_snk2 m_snk2 0 1.5
 .control
 set num_threads=1
 save i(vm_src1) i(vm_src2) i(vm_snk1) i(vm_snk2)
-tran 20n 200u uic
+tran 20n 240u uic
 quit
 .endc
 .end

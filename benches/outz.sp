@@ -22,40 +22,59 @@ Xref vref_i VREF 0 vref_source
 * macro without its sequencer, which plays no part in this bench
 Xdut VDD 0 VDD12 CLK PD VREF ISRC1 ISRC2 ISNK1 ISNK2 bias_ok12 por12_n jointbias_analog
 
-* every output at 1.5 V, then 0.6 V from 100 us, then VDD - 0.6 V from 150 us
+* every output at 1.5 V, then 0.6 V from 140 us, then VDD - 0.6 V from 240 us
 Xl1 ISRC1 m_src1 0 next_stage
 Xl2 ISRC2 m_src2 0 next_stage
 Xl3 ISNK1 m_snk1 0 next_stage
 Xl4 ISNK2 m_snk2 0 next_stage
-Vm_src1 m_src1 0 pwl(0 1.5 100u 1.5 101u 0.6 150u 0.6 151u {vdd-0.6})
-Vm_src2 m_src2 0 pwl(0 1.5 100u 1.5 101u 0.6 150u 0.6 151u {vdd-0.6})
-Vm_snk1 m_snk1 0 pwl(0 1.5 100u 1.5 101u 0.6 150u 0.6 151u {vdd-0.6})
-Vm_snk2 m_snk2 0 pwl(0 1.5 100u 1.5 101u 0.6 150u 0.6 151u {vdd-0.6})
+Vm_src1 m_src1 0 pwl(0 1.5 140u 1.5 141u 0.6 240u 0.6 241u {vdd-0.6})
+Vm_src2 m_src2 0 pwl(0 1.5 140u 1.5 141u 0.6 240u 0.6 241u {vdd-0.6})
+Vm_snk1 m_snk1 0 pwl(0 1.5 140u 1.5 141u 0.6 240u 0.6 241u {vdd-0.6})
+Vm_snk2 m_snk2 0 pwl(0 1.5 140u 1.5 141u 0.6 240u 0.6 241u {vdd-0.6})
 
-* twenty whole clock periods at the end of each step
-.meas tran isrc1_mid avg i(vm_src1) from=80u to=100u
-.meas tran isrc2_mid avg i(vm_src2) from=80u to=100u
-.meas tran isnk1_mid_in avg i(vm_snk1) from=80u to=100u
-.meas tran isnk2_mid_in avg i(vm_snk2) from=80u to=100u
+* Each reading is twenty whole clock periods at the end of its step, and the twenty before it
+* must agree with it.
+.meas tran isrc1_mid_before avg i(vm_src1) from=100u to=120u
+.meas tran isrc2_mid_before avg i(vm_src2) from=100u to=120u
+.meas tran isnk1_mid_before_in avg i(vm_snk1) from=100u to=120u
+.meas tran isnk1_mid_before param='-isnk1_mid_before_in'
+.meas tran isnk2_mid_before_in avg i(vm_snk2) from=100u to=120u
+.meas tran isnk2_mid_before param='-isnk2_mid_before_in'
+.meas tran isrc1_mid avg i(vm_src1) from=120u to=140u
+.meas tran isrc2_mid avg i(vm_src2) from=120u to=140u
+.meas tran isnk1_mid_in avg i(vm_snk1) from=120u to=140u
 .meas tran isnk1_mid param='-isnk1_mid_in'
+.meas tran isnk2_mid_in avg i(vm_snk2) from=120u to=140u
 .meas tran isnk2_mid param='-isnk2_mid_in'
-.meas tran isrc1_lo avg i(vm_src1) from=130u to=150u
-.meas tran isrc2_lo avg i(vm_src2) from=130u to=150u
-.meas tran isnk1_lo_in avg i(vm_snk1) from=130u to=150u
-.meas tran isnk2_lo_in avg i(vm_snk2) from=130u to=150u
+.meas tran isrc1_lo_before avg i(vm_src1) from=200u to=220u
+.meas tran isrc2_lo_before avg i(vm_src2) from=200u to=220u
+.meas tran isnk1_lo_before_in avg i(vm_snk1) from=200u to=220u
+.meas tran isnk1_lo_before param='-isnk1_lo_before_in'
+.meas tran isnk2_lo_before_in avg i(vm_snk2) from=200u to=220u
+.meas tran isnk2_lo_before param='-isnk2_lo_before_in'
+.meas tran isrc1_lo avg i(vm_src1) from=220u to=240u
+.meas tran isrc2_lo avg i(vm_src2) from=220u to=240u
+.meas tran isnk1_lo_in avg i(vm_snk1) from=220u to=240u
 .meas tran isnk1_lo param='-isnk1_lo_in'
+.meas tran isnk2_lo_in avg i(vm_snk2) from=220u to=240u
 .meas tran isnk2_lo param='-isnk2_lo_in'
-.meas tran isrc1_hi avg i(vm_src1) from=180u to=200u
-.meas tran isrc2_hi avg i(vm_src2) from=180u to=200u
-.meas tran isnk1_hi_in avg i(vm_snk1) from=180u to=200u
-.meas tran isnk2_hi_in avg i(vm_snk2) from=180u to=200u
+.meas tran isrc1_hi_before avg i(vm_src1) from=300u to=320u
+.meas tran isrc2_hi_before avg i(vm_src2) from=300u to=320u
+.meas tran isnk1_hi_before_in avg i(vm_snk1) from=300u to=320u
+.meas tran isnk1_hi_before param='-isnk1_hi_before_in'
+.meas tran isnk2_hi_before_in avg i(vm_snk2) from=300u to=320u
+.meas tran isnk2_hi_before param='-isnk2_hi_before_in'
+.meas tran isrc1_hi avg i(vm_src1) from=320u to=340u
+.meas tran isrc2_hi avg i(vm_src2) from=320u to=340u
+.meas tran isnk1_hi_in avg i(vm_snk1) from=320u to=340u
 .meas tran isnk1_hi param='-isnk1_hi_in'
+.meas tran isnk2_hi_in avg i(vm_snk2) from=320u to=340u
 .meas tran isnk2_hi param='-isnk2_hi_in'
 
 .control
 set num_threads=1
 save i(vm_src1) i(vm_src2) i(vm_snk1) i(vm_snk2)
-tran 20n 200u uic
+tran 20n 340u uic
 quit
 .endc
 .end

@@ -34,16 +34,17 @@ Vm_src2 m_src2 0 1.5
 Vm_snk1 m_snk1 0 1.5
 Vm_snk2 m_snk2 0 1.5
 
-* eight whole ripple periods after settling
-.meas tran t_from param='80u'
-.meas tran t_to param='120u'
+* Eight whole ripple periods. At ff, 125 C the output still drifts by 0.1% across the window
+* when it starts 80 us after release, so it starts at 100 us.
+.meas tran t_from param='100u'
+.meas tran t_to param='140u'
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(VDD) i(vm_src1) i(vm_src2) i(vm_snk1) i(vm_snk2)
-tran 10n 120u uic
+tran 10n 140u uic
 let isrc1 = i(vm_src1)
 let isrc2 = i(vm_src2)
 let isnk1 = -i(vm_snk1)

@@ -2,7 +2,9 @@
 
 import sys
 
-from measure.common import OUTPUTS, MeasureError, main, positive, read_log, worst_signed
+from measure.common import OUTPUTS, MeasureError, check_settled, main, positive, read_log, worst_signed
+
+ENDS = ("lo", "hi")
 
 
 def regulation_pct_per_v(low, high, supply_step, what):
@@ -10,12 +12,15 @@ def regulation_pct_per_v(low, high, supply_step, what):
 
 
 def measure(folder):
-    names = [f"{name}_{end}" for name in OUTPUTS for end in ("lo", "hi")]
+    names = [f"{name}_{end}{part}" for name in OUTPUTS for end in ENDS for part in ("", "_before")]
     log = read_log(folder, ("vdd_lo", "vdd_hi", *names))
 
     supply_step = log["vdd_hi"] - log["vdd_lo"]
     if not supply_step > 0:
         raise MeasureError(f"vdd_hi ({log['vdd_hi']:g} V) is not above vdd_lo ({log['vdd_lo']:g} V)")
+    for name in OUTPUTS:
+        for end in ENDS:
+            check_settled(log[f"{name}_{end}"], log[f"{name}_{end}_before"], f"{name}_{end}")
 
     return {
         "line_reg_pct_per_v": worst_signed(
