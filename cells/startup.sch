@@ -189,10 +189,10 @@ C {sg13g2_pr/cap_cmim.sym} 1100 -650 0 0 {name=CP model=cap_cmim w=6.2e-6 l=6.2e
 C {lab_pin.sym} 1100 -680 0 0 {name=l203 lab=cp}
 C {lab_pin.sym} 1100 -620 0 0 {name=l204 lab=VSS}
 T {59 fF, each clock period moves ct 9% of the way to VDD} 1140 -670 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 -750 0 0 {name=CT model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 -750 0 0 {name=CT model=cap_cmim w=16.9e-6 l=16.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -780 0 0 {name=l93 lab=ct}
 C {lab_pin.sym} 800 -720 0 0 {name=l94 lab=VSS}
-T {0.6 pF, the preset ends after about eight clock periods, and never without a clock} 840 -770 0 0 0.2 0.2 {}
+T {0.43 pF, five charge steps reach the comparator, so the preset ends 4 to 5 us after release, and never without a clock} 840 -770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -650 0 0 {name=MTR l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -680 0 0 {name=l95 lab=ct}
 C {lab_pin.sym} 780 -650 0 0 {name=l96 lab=pd_hv}
@@ -209,9 +209,9 @@ C {lab_pin.sym} 820 -480 0 0 {name=l103 lab=la}
 C {lab_pin.sym} 780 -450 0 0 {name=l104 lab=pre}
 C {lab_pin.sym} 820 -420 0 0 {name=l105 lab=ct}
 C {lab_pin.sym} 820 -450 0 0 {name=l106 lab=VDD}
-T {latch, holds ct high after the preset, open in power-down} 860 -470 0 0 0.2 0.2 {}
+T {pulls ct to VDD once the flop has ended the preset, so the comparator draws no current; open in power-down} 860 -470 0 0 0.2 0.2 {}
 
-T {pre = NOR(ct, pd_hv), sc_hold = pd_hv OR pre} 800 -360 0 0 0.3 0.3 {}
+T {comparator, below = NOR(ct, pd_hv); sc_hold = pd_hv OR pre} 800 -360 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -280 0 0 {name=MN1P l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -310 0 0 {name=l107 lab=VDD}
 C {lab_pin.sym} 780 -280 0 0 {name=l108 lab=ct}
@@ -220,30 +220,30 @@ C {lab_pin.sym} 820 -280 0 0 {name=l110 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -180 0 0 {name=MN2P l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -210 0 0 {name=l111 lab=n1}
 C {lab_pin.sym} 780 -180 0 0 {name=l112 lab=pd_hv}
-C {lab_pin.sym} 820 -150 0 0 {name=l113 lab=pre}
+C {lab_pin.sym} 820 -150 0 0 {name=l113 lab=below}
 C {lab_pin.sym} 820 -180 0 0 {name=l114 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -80 0 0 {name=MN1N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -110 0 0 {name=l115 lab=pre}
+C {lab_pin.sym} 820 -110 0 0 {name=l115 lab=below}
 C {lab_pin.sym} 780 -80 0 0 {name=l116 lab=ct}
 C {lab_pin.sym} 820 -50 0 0 {name=l117 lab=VSS}
 C {lab_pin.sym} 820 -80 0 0 {name=l118 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 20 0 0 {name=MN2N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -10 0 0 {name=l119 lab=pre}
+C {lab_pin.sym} 820 -10 0 0 {name=l119 lab=below}
 C {lab_pin.sym} 780 20 0 0 {name=l120 lab=pd_hv}
 C {lab_pin.sym} 820 50 0 0 {name=l121 lab=VSS}
 C {lab_pin.sym} 820 20 0 0 {name=l122 lab=VSS}
-T {minimum NOR} 860 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 120 0 0 {name=MPIP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {minimum NOR, the comparator, trips near 1.35 V on ct at 3.0 V and 1.65 V at 3.6 V} 860 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 120 0 0 {name=MPIP l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 90 0 0 {name=l123 lab=VDD}
 C {lab_pin.sym} 780 120 0 0 {name=l124 lab=pre}
 C {lab_pin.sym} 820 150 0 0 {name=l125 lab=pre_n}
 C {lab_pin.sym} 820 120 0 0 {name=l126 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 220 0 0 {name=MPIN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 220 0 0 {name=MPIN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 190 0 0 {name=l127 lab=pre_n}
 C {lab_pin.sym} 780 220 0 0 {name=l128 lab=pre}
 C {lab_pin.sym} 820 250 0 0 {name=l129 lab=VSS}
 C {lab_pin.sym} 820 220 0 0 {name=l130 lab=VSS}
-T {minimum inverter} 860 200 0 0 0.2 0.2 {}
+T {strong, drives both preset gates and the bias enable} 860 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 320 0 0 {name=MH1P l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 290 0 0 {name=l131 lab=VDD}
 C {lab_pin.sym} 780 320 0 0 {name=l132 lab=pd_hv}
@@ -300,23 +300,15 @@ C {lab_pin.sym} 1420 -520 0 0 {name=l169 lab=VSS}
 C {lab_pin.sym} 1420 -550 0 0 {name=l170 lab=VSS}
 T {minimum 1.2 V inverter} 1460 -570 0 0 0.2 0.2 {}
 
-T {VDD12 power-on reset} 1400 -440 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 1400 -350 0 0 {name=RPOR w=0.5e-6 l=680e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1400 -380 0 0 {name=l171 lab=VDD12}
-C {lab_pin.sym} 1400 -320 0 0 {name=l172 lab=pr}
-T {2 MOhm} 1440 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 -250 0 0 {name=CPOR model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 -280 0 0 {name=l173 lab=pr}
-C {lab_pin.sym} 1400 -220 0 0 {name=l174 lab=VSS}
-T {1 pF, 2 us reset after a fast VDD12 step} 1440 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -150 0 0 {name=MPR1P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {VDD12 power-on reset: pd_hv_n into VDD12, low while VDD12 is under the clock generator's threshold, in power-down and while VDD is absent} 1400 -440 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -150 0 0 {name=MPR1P l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -180 0 0 {name=l175 lab=VDD12}
-C {lab_pin.sym} 1380 -150 0 0 {name=l176 lab=pr}
+C {lab_pin.sym} 1380 -150 0 0 {name=l176 lab=pd_hv_n}
 C {lab_pin.sym} 1420 -120 0 0 {name=l177 lab=por_b}
 C {lab_pin.sym} 1420 -150 0 0 {name=l178 lab=VDD12}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -50 0 0 {name=MPR1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -50 0 0 {name=MPR1N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -80 0 0 {name=l179 lab=por_b}
-C {lab_pin.sym} 1380 -50 0 0 {name=l180 lab=pr}
+C {lab_pin.sym} 1380 -50 0 0 {name=l180 lab=pd_hv_n}
 C {lab_pin.sym} 1420 -20 0 0 {name=l181 lab=VSS}
 C {lab_pin.sym} 1420 -50 0 0 {name=l182 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 50 0 0 {name=MPR2P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -329,4 +321,265 @@ C {lab_pin.sym} 1420 120 0 0 {name=l187 lab=por12_n}
 C {lab_pin.sym} 1380 150 0 0 {name=l188 lab=por_b}
 C {lab_pin.sym} 1420 180 0 0 {name=l189 lab=VSS}
 C {lab_pin.sym} 1420 150 0 0 {name=l190 lab=VSS}
-T {minimum 1.2 V inverters} 1460 130 0 0 0.2 0.2 {}
+T {thick oxide input stage as in the bias_ok shifter, then a minimum 1.2 V inverter} 1460 130 0 0 0.2 0.2 {}
+
+T {clocked end of the preset, the comparator sampled on the falling edge of clk_hv, half a period after each charge step} 2000 -1020 0 0 0.3 0.3 {}
+T {gain after the comparator} 2000 -940 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -850 0 0 {name=MCA1P l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -880 0 0 {name=lt1 lab=VDD}
+C {lab_pin.sym} 1980 -850 0 0 {name=lt2 lab=below}
+C {lab_pin.sym} 2020 -820 0 0 {name=lt3 lab=cmp1}
+C {lab_pin.sym} 2020 -850 0 0 {name=lt4 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -750 0 0 {name=MCA1N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -780 0 0 {name=lt5 lab=cmp1}
+C {lab_pin.sym} 1980 -750 0 0 {name=lt6 lab=below}
+C {lab_pin.sym} 2020 -720 0 0 {name=lt7 lab=VSS}
+C {lab_pin.sym} 2020 -750 0 0 {name=lt8 lab=VSS}
+T {three minimum inverters of gain, so the flop sees a mid-level input only when a charge step lands ct right at the trip} 2060 -770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -650 0 0 {name=MCA2P l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -680 0 0 {name=lt9 lab=VDD}
+C {lab_pin.sym} 1980 -650 0 0 {name=lt10 lab=cmp1}
+C {lab_pin.sym} 2020 -620 0 0 {name=lt11 lab=cmp2}
+C {lab_pin.sym} 2020 -650 0 0 {name=lt12 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -550 0 0 {name=MCA2N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -580 0 0 {name=lt13 lab=cmp2}
+C {lab_pin.sym} 1980 -550 0 0 {name=lt14 lab=cmp1}
+C {lab_pin.sym} 2020 -520 0 0 {name=lt15 lab=VSS}
+C {lab_pin.sym} 2020 -550 0 0 {name=lt16 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -450 0 0 {name=MCA3P l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -480 0 0 {name=lt17 lab=VDD}
+C {lab_pin.sym} 1980 -450 0 0 {name=lt18 lab=cmp2}
+C {lab_pin.sym} 2020 -420 0 0 {name=lt19 lab=above}
+C {lab_pin.sym} 2020 -450 0 0 {name=lt20 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -350 0 0 {name=MCA3N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -380 0 0 {name=lt21 lab=above}
+C {lab_pin.sym} 1980 -350 0 0 {name=lt22 lab=cmp2}
+C {lab_pin.sym} 2020 -320 0 0 {name=lt23 lab=VSS}
+C {lab_pin.sym} 2020 -350 0 0 {name=lt24 lab=VSS}
+T {local inverted clock} 2000 -270 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -150 0 0 {name=MCKP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -180 0 0 {name=lt25 lab=VDD}
+C {lab_pin.sym} 1980 -150 0 0 {name=lt26 lab=clk_hv}
+C {lab_pin.sym} 2020 -120 0 0 {name=lt27 lab=ckb}
+C {lab_pin.sym} 2020 -150 0 0 {name=lt28 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -50 0 0 {name=MCKN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -80 0 0 {name=lt29 lab=ckb}
+C {lab_pin.sym} 1980 -50 0 0 {name=lt30 lab=clk_hv}
+C {lab_pin.sym} 2020 -20 0 0 {name=lt31 lab=VSS}
+C {lab_pin.sym} 2020 -50 0 0 {name=lt32 lab=VSS}
+T {minimum inverter} 2060 -70 0 0 0.2 0.2 {}
+T {master, transparent while clk_hv is high, cleared by pd_hv} 2600 -940 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 -850 0 0 {name=MFM1N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 -880 0 0 {name=lt33 lab=above}
+C {lab_pin.sym} 2580 -850 0 0 {name=lt34 lab=clk_hv}
+C {lab_pin.sym} 2620 -820 0 0 {name=lt35 lab=m}
+C {lab_pin.sym} 2620 -850 0 0 {name=lt36 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -750 0 0 {name=MFM1P l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 -780 0 0 {name=lt37 lab=m}
+C {lab_pin.sym} 2580 -750 0 0 {name=lt38 lab=ckb}
+C {lab_pin.sym} 2620 -720 0 0 {name=lt39 lab=above}
+C {lab_pin.sym} 2620 -750 0 0 {name=lt40 lab=VDD}
+T {input transmission gate, minimum} 2660 -770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -650 0 0 {name=MFM2P l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 -680 0 0 {name=lt41 lab=VDD}
+C {lab_pin.sym} 2580 -650 0 0 {name=lt42 lab=m}
+C {lab_pin.sym} 2620 -620 0 0 {name=lt43 lab=mb}
+C {lab_pin.sym} 2620 -650 0 0 {name=lt44 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -550 0 0 {name=MFM3P l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 -580 0 0 {name=lt45 lab=VDD}
+C {lab_pin.sym} 2580 -550 0 0 {name=lt46 lab=pd_hv_n}
+C {lab_pin.sym} 2620 -520 0 0 {name=lt47 lab=mb}
+C {lab_pin.sym} 2620 -550 0 0 {name=lt48 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 -450 0 0 {name=MFM2N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 -480 0 0 {name=lt49 lab=mb}
+C {lab_pin.sym} 2580 -450 0 0 {name=lt50 lab=m}
+C {lab_pin.sym} 2620 -420 0 0 {name=lt51 lab=mn1}
+C {lab_pin.sym} 2620 -450 0 0 {name=lt52 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 -350 0 0 {name=MFM3N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 -380 0 0 {name=lt53 lab=mn1}
+C {lab_pin.sym} 2580 -350 0 0 {name=lt54 lab=pd_hv_n}
+C {lab_pin.sym} 2620 -320 0 0 {name=lt55 lab=VSS}
+C {lab_pin.sym} 2620 -350 0 0 {name=lt56 lab=VSS}
+T {mb = NAND(m, pd_hv_n), minimum, high in power-down} 2660 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -250 0 0 {name=MFM4P l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 -280 0 0 {name=lt57 lab=VDD}
+C {lab_pin.sym} 2580 -250 0 0 {name=lt58 lab=mb}
+C {lab_pin.sym} 2620 -220 0 0 {name=lt59 lab=mf}
+C {lab_pin.sym} 2620 -250 0 0 {name=lt60 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 -150 0 0 {name=MFM4N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 -180 0 0 {name=lt61 lab=mf}
+C {lab_pin.sym} 2580 -150 0 0 {name=lt62 lab=mb}
+C {lab_pin.sym} 2620 -120 0 0 {name=lt63 lab=VSS}
+C {lab_pin.sym} 2620 -150 0 0 {name=lt64 lab=VSS}
+T {feedback inverter, minimum} 2660 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 -50 0 0 {name=MFM5N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 -80 0 0 {name=lt65 lab=mf}
+C {lab_pin.sym} 2580 -50 0 0 {name=lt66 lab=ckb}
+C {lab_pin.sym} 2620 -20 0 0 {name=lt67 lab=m}
+C {lab_pin.sym} 2620 -50 0 0 {name=lt68 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 50 0 0 {name=MFM5P l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 20 0 0 {name=lt69 lab=m}
+C {lab_pin.sym} 2580 50 0 0 {name=lt70 lab=clk_hv}
+C {lab_pin.sym} 2620 80 0 0 {name=lt71 lab=mf}
+C {lab_pin.sym} 2620 50 0 0 {name=lt72 lab=VDD}
+T {feedback transmission gate, minimum, closed while clk_hv is low} 2660 30 0 0 0.2 0.2 {}
+T {slave, transparent while clk_hv is low, cleared by pd_hv} 3200 -940 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 -850 0 0 {name=MFS1N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 -880 0 0 {name=lt73 lab=mb}
+C {lab_pin.sym} 3180 -850 0 0 {name=lt74 lab=ckb}
+C {lab_pin.sym} 3220 -820 0 0 {name=lt75 lab=s}
+C {lab_pin.sym} 3220 -850 0 0 {name=lt76 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -750 0 0 {name=MFS1P l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 -780 0 0 {name=lt77 lab=s}
+C {lab_pin.sym} 3180 -750 0 0 {name=lt78 lab=clk_hv}
+C {lab_pin.sym} 3220 -720 0 0 {name=lt79 lab=mb}
+C {lab_pin.sym} 3220 -750 0 0 {name=lt80 lab=VDD}
+T {input transmission gate, minimum} 3260 -770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -650 0 0 {name=MFS2P l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 -680 0 0 {name=lt81 lab=VDD}
+C {lab_pin.sym} 3180 -650 0 0 {name=lt82 lab=s}
+C {lab_pin.sym} 3220 -620 0 0 {name=lt83 lab=sn1}
+C {lab_pin.sym} 3220 -650 0 0 {name=lt84 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -550 0 0 {name=MFS3P l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 -580 0 0 {name=lt85 lab=sn1}
+C {lab_pin.sym} 3180 -550 0 0 {name=lt86 lab=pd_hv}
+C {lab_pin.sym} 3220 -520 0 0 {name=lt87 lab=done}
+C {lab_pin.sym} 3220 -550 0 0 {name=lt88 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 -450 0 0 {name=MFS2N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 -480 0 0 {name=lt89 lab=done}
+C {lab_pin.sym} 3180 -450 0 0 {name=lt90 lab=s}
+C {lab_pin.sym} 3220 -420 0 0 {name=lt91 lab=VSS}
+C {lab_pin.sym} 3220 -450 0 0 {name=lt92 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 -350 0 0 {name=MFS3N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 -380 0 0 {name=lt93 lab=done}
+C {lab_pin.sym} 3180 -350 0 0 {name=lt94 lab=pd_hv}
+C {lab_pin.sym} 3220 -320 0 0 {name=lt95 lab=VSS}
+C {lab_pin.sym} 3220 -350 0 0 {name=lt96 lab=VSS}
+T {done = NOR(s, pd_hv), minimum, low in power-down} 3260 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -250 0 0 {name=MFS4P l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 -280 0 0 {name=lt97 lab=VDD}
+C {lab_pin.sym} 3180 -250 0 0 {name=lt98 lab=done}
+C {lab_pin.sym} 3220 -220 0 0 {name=lt99 lab=sf}
+C {lab_pin.sym} 3220 -250 0 0 {name=lt100 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 -150 0 0 {name=MFS4N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 -180 0 0 {name=lt101 lab=sf}
+C {lab_pin.sym} 3180 -150 0 0 {name=lt102 lab=done}
+C {lab_pin.sym} 3220 -120 0 0 {name=lt103 lab=VSS}
+C {lab_pin.sym} 3220 -150 0 0 {name=lt104 lab=VSS}
+T {feedback inverter, minimum} 3260 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 -50 0 0 {name=MFS5N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 -80 0 0 {name=lt105 lab=sf}
+C {lab_pin.sym} 3180 -50 0 0 {name=lt106 lab=clk_hv}
+C {lab_pin.sym} 3220 -20 0 0 {name=lt107 lab=s}
+C {lab_pin.sym} 3220 -50 0 0 {name=lt108 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 50 0 0 {name=MFS5P l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 20 0 0 {name=lt109 lab=s}
+C {lab_pin.sym} 3180 50 0 0 {name=lt110 lab=ckb}
+C {lab_pin.sym} 3220 80 0 0 {name=lt111 lab=sf}
+C {lab_pin.sym} 3220 50 0 0 {name=lt112 lab=VDD}
+T {feedback transmission gate, minimum, closed while clk_hv is high} 3260 30 0 0 0.2 0.2 {}
+T {pre = NOR(done, pd_hv)} 3800 -940 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3800 -850 0 0 {name=MPD1P l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3820 -880 0 0 {name=lt113 lab=VDD}
+C {lab_pin.sym} 3780 -850 0 0 {name=lt114 lab=done}
+C {lab_pin.sym} 3820 -820 0 0 {name=lt115 lab=dn1}
+C {lab_pin.sym} 3820 -850 0 0 {name=lt116 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3800 -750 0 0 {name=MPD2P l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3820 -780 0 0 {name=lt117 lab=dn1}
+C {lab_pin.sym} 3780 -750 0 0 {name=lt118 lab=pd_hv}
+C {lab_pin.sym} 3820 -720 0 0 {name=lt119 lab=pre}
+C {lab_pin.sym} 3820 -750 0 0 {name=lt120 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3800 -650 0 0 {name=MPD1N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3820 -680 0 0 {name=lt121 lab=pre}
+C {lab_pin.sym} 3780 -650 0 0 {name=lt122 lab=done}
+C {lab_pin.sym} 3820 -620 0 0 {name=lt123 lab=VSS}
+C {lab_pin.sym} 3820 -650 0 0 {name=lt124 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3800 -550 0 0 {name=MPD2N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3820 -580 0 0 {name=lt125 lab=pre}
+C {lab_pin.sym} 3780 -550 0 0 {name=lt126 lab=pd_hv}
+C {lab_pin.sym} 3820 -520 0 0 {name=lt127 lab=VSS}
+C {lab_pin.sym} 3820 -550 0 0 {name=lt128 lab=VSS}
+T {twice minimum, drives the preset gates, the replica switches and MLB} 3860 -570 0 0 0.2 0.2 {}
+T {wiring of the timer, flop and logic nodes, estimates; no latch or stack node is a bare junction} 4400 -940 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 4400 -850 0 0 {name=CWT1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 4400 -880 0 0 {name=lt129 lab=below}
+C {lab_pin.sym} 4400 -820 0 0 {name=lt130 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 4600 -850 0 0 {name=CWT2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 4600 -880 0 0 {name=lt131 lab=cmp1}
+C {lab_pin.sym} 4600 -820 0 0 {name=lt132 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 4800 -850 0 0 {name=CWT3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 4800 -880 0 0 {name=lt133 lab=cmp2}
+C {lab_pin.sym} 4800 -820 0 0 {name=lt134 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 5000 -850 0 0 {name=CWT4 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 5000 -880 0 0 {name=lt135 lab=above}
+C {lab_pin.sym} 5000 -820 0 0 {name=lt136 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 5200 -850 0 0 {name=CWT5 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 5200 -880 0 0 {name=lt137 lab=ckb}
+C {lab_pin.sym} 5200 -820 0 0 {name=lt138 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 5400 -850 0 0 {name=CWT6 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 5400 -880 0 0 {name=lt139 lab=m}
+C {lab_pin.sym} 5400 -820 0 0 {name=lt140 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 4400 -730 0 0 {name=CWT7 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 4400 -760 0 0 {name=lt141 lab=mb}
+C {lab_pin.sym} 4400 -700 0 0 {name=lt142 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 4600 -730 0 0 {name=CWT8 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 4600 -760 0 0 {name=lt143 lab=mn1}
+C {lab_pin.sym} 4600 -700 0 0 {name=lt144 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 4800 -730 0 0 {name=CWT9 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 4800 -760 0 0 {name=lt145 lab=mf}
+C {lab_pin.sym} 4800 -700 0 0 {name=lt146 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 5000 -730 0 0 {name=CWT10 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 5000 -760 0 0 {name=lt147 lab=s}
+C {lab_pin.sym} 5000 -700 0 0 {name=lt148 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 5200 -730 0 0 {name=CWT11 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 5200 -760 0 0 {name=lt149 lab=sn1}
+C {lab_pin.sym} 5200 -700 0 0 {name=lt150 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 5400 -730 0 0 {name=CWT12 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 5400 -760 0 0 {name=lt151 lab=done}
+C {lab_pin.sym} 5400 -700 0 0 {name=lt152 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 4400 -610 0 0 {name=CWT13 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 4400 -640 0 0 {name=lt153 lab=sf}
+C {lab_pin.sym} 4400 -580 0 0 {name=lt154 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 4600 -610 0 0 {name=CWT14 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 4600 -640 0 0 {name=lt155 lab=dn1}
+C {lab_pin.sym} 4600 -580 0 0 {name=lt156 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 4800 -610 0 0 {name=CWT15 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 4800 -640 0 0 {name=lt157 lab=pre}
+C {lab_pin.sym} 4800 -580 0 0 {name=lt158 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 5000 -610 0 0 {name=CWT16 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 5000 -640 0 0 {name=lt159 lab=pre_n}
+C {lab_pin.sym} 5000 -580 0 0 {name=lt160 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 5200 -610 0 0 {name=CWT17 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 5200 -640 0 0 {name=lt161 lab=n1}
+C {lab_pin.sym} 5200 -580 0 0 {name=lt162 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 5400 -610 0 0 {name=CWT18 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 5400 -640 0 0 {name=lt163 lab=la}
+C {lab_pin.sym} 5400 -580 0 0 {name=lt164 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 4400 -490 0 0 {name=CWT19 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 4400 -520 0 0 {name=lt165 lab=h1}
+C {lab_pin.sym} 4400 -460 0 0 {name=lt166 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 4600 -490 0 0 {name=CWT20 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 4600 -520 0 0 {name=lt167 lab=sc_hold_n}
+C {lab_pin.sym} 4600 -460 0 0 {name=lt168 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 4800 -490 0 0 {name=CWT21 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 4800 -520 0 0 {name=lt169 lab=por_b}
+C {lab_pin.sym} 4800 -460 0 0 {name=lt170 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 5000 -490 0 0 {name=CWT22 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 5000 -520 0 0 {name=lt171 lab=bok12_n}
+C {lab_pin.sym} 5000 -460 0 0 {name=lt172 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 5200 -490 0 0 {name=CWT23 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 5200 -520 0 0 {name=lt173 lab=x}
+C {lab_pin.sym} 5200 -460 0 0 {name=lt174 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 5400 -490 0 0 {name=CWT24 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 5400 -520 0 0 {name=lt175 lab=kp1}
+C {lab_pin.sym} 5400 -460 0 0 {name=lt176 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 4400 -370 0 0 {name=CWT25 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 4400 -400 0 0 {name=lt177 lab=ss1}
+C {lab_pin.sym} 4400 -340 0 0 {name=lt178 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 4600 -370 0 0 {name=CWT26 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 4600 -400 0 0 {name=lt179 lab=bias_ok}
+C {lab_pin.sym} 4600 -340 0 0 {name=lt180 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 4400 -250 0 0 {name=CWK[4:1] model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 4400 -280 0 0 {name=lt181 lab=k[4:1]}
+C {lab_pin.sym} 4400 -220 0 0 {name=lt182 lab=VSS}
+T {kick stack nodes} 4440 -270 0 0 0.2 0.2 {}

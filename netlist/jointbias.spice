@@ -26,6 +26,11 @@ XCW5 vgp VDD cparasitic C=10f
 XCW6 sc_hold VSS cparasitic C=10f
 XCW7 bias_ok12 VSS cparasitic C=10f
 XCW8 por12_n VSS cparasitic C=10f
+XCW9 pd_hv VSS cparasitic C=10f
+XCW10 pd_hv_n VSS cparasitic C=10f
+XCW11 clk_hv VSS cparasitic C=10f
+XCW12 vcz VDD cparasitic C=10f
+XCW13 vgn VSS cparasitic C=10f
 
 .ends jointbias_analog
 
