@@ -14,7 +14,7 @@ export OMP_NUM_THREADS := 1
 CELLS := clkgen sc_core mirror_bank startup
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl venv test typical duty check signoff clean
+.PHONY: all netlists rtl venv test typical duty robust check signoff clean
 
 all: netlists rtl
 
@@ -71,6 +71,32 @@ duty: all venv
 	    (cd $$folder && ngspice -b run.sp > run.log 2>&1) || exit 1; \
 	    echo "duty $$duty:"; SIGNOFF_DIR=$$folder python3 -m measure.steady || exit 1; \
 	done
+
+# Convergence sweep at tt, not part of CI: 40 short wake-ups with the release stepped across
+# a clock period and VDD from 3.0 V to 3.6 V, one ngspice process and run folder each. The
+# bench is not a sign-off row, so it is added to a copy of the configuration under build/.
+ROBUST := build/robust
+ROBUST_VDD := 3.0,3.15,3.3,3.45,3.6
+ROBUST_RELEASE := 4u,4.125u,4.25u,4.375u,4.5u,4.625u,4.75u,4.875u
+ROBUST_RUNS := 40
+robust: all venv
+	rm -rf $(ROBUST) && mkdir -p $(ROBUST)
+	printf 'include = "signoff/jointbias.toml"\n\n[[bench]]\nname = "robust"\ndeck = "benches/robust.sp"\n' > $(ROBUST)/robust.toml
+	signoff sim $(ROBUST)/robust.toml robust --corner tt -j 3 --at vdd=$(ROBUST_VDD) --at trel=$(ROBUST_RELEASE) \
+	    --out $(ROBUST)/runs > $(ROBUST)/sim.log 2>&1 || true
+	@ran=0; stopped=0; failed=0; \
+	for folder in $(ROBUST)/runs/spec/robust/*/; do \
+	    run=$$(basename $$folder); \
+	    if grep -qi 'timestep too small' $$folder/run.log 2>/dev/null; then \
+	        stopped=$$((stopped + 1)); echo "stopped: $$run"; \
+	    elif grep -q '^preset_us ' $$folder/run.log 2>/dev/null && grep -q '^isrc1 ' $$folder/run.log; then \
+	        ran=$$((ran + 1)); grep '^preset_us ' $$folder/run.log | awk -v run=$$run '{print run, "preset", $$3, "us"}'; \
+	    else \
+	        failed=$$((failed + 1)); echo "failed otherwise: $$run"; \
+	    fi; \
+	done; \
+	echo "robust: $$ran of $(ROBUST_RUNS) runs ran through, $$stopped stopped with timestep too small, $$failed failed otherwise"; \
+	[ $$ran -eq $(ROBUST_RUNS) ] && [ $$((ran + stopped + failed)) -eq $(ROBUST_RUNS) ]
 
 # everything CI runs: the measurement tests, then the whole sign-off
 check: test signoff
