@@ -60,7 +60,8 @@ echo "cases = 2"
 
 save i(vm_src1) i(vm_src2) i(vm_snk1) i(vm_snk2) v(ready) i(vcref) v(VDD12) v(xdut.por12_n)
 
-* The sequencer's power-on reset releases where por12_n crosses half of VDD12. Case 1 has
+* The sequencer's power-on reset releases where por12_n last rises through half of VDD12,
+* since both 1.2 V inverters are undefined while VDD12 is low. Case 1 has
 * VDD12 first, so its reset waits for VDD and releases at the full VDD12.
 
 run
@@ -71,7 +72,7 @@ let isnk2 = -i(vm_snk2)
 let ready = v(ready)
 wrdata wave1.txt isrc1 isrc2 isnk1 isnk2 ready
 let por_margin = v(xdut.por12_n) - 0.5*v(vdd12)
-meas tran por_release_vdd12_1 find v(vdd12) when por_margin=0 rise=1
+meas tran por_release_vdd12_1 find v(vdd12) when por_margin=0 rise=last
 
 alterparam first12=0
 reset
@@ -83,7 +84,7 @@ let isnk2 = -i(vm_snk2)
 let ready = v(ready)
 wrdata wave2.txt isrc1 isrc2 isnk1 isnk2 ready
 let por_margin = v(xdut.por12_n) - 0.5*v(vdd12)
-meas tran por_release_vdd12_2 find v(vdd12) when por_margin=0 rise=1
+meas tran por_release_vdd12_2 find v(vdd12) when por_margin=0 rise=last
 quit
 .endc
 .end

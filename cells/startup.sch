@@ -211,28 +211,18 @@ C {lab_pin.sym} 820 -420 0 0 {name=l105 lab=ct}
 C {lab_pin.sym} 820 -450 0 0 {name=l106 lab=VDD}
 T {pulls ct to VDD once the flop has ended the preset, so the comparator draws no current; open in power-down} 860 -470 0 0 0.2 0.2 {}
 
-T {comparator, below = NOR(ct, pd_hv); sc_hold = pd_hv OR pre} 800 -360 0 0 0.3 0.3 {}
+T {comparator, below = NOT ct; sc_hold = pd_hv OR pre} 800 -360 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -280 0 0 {name=MN1P l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -310 0 0 {name=l107 lab=VDD}
 C {lab_pin.sym} 780 -280 0 0 {name=l108 lab=ct}
-C {lab_pin.sym} 820 -250 0 0 {name=l109 lab=n1}
+C {lab_pin.sym} 820 -250 0 0 {name=l109 lab=below}
 C {lab_pin.sym} 820 -280 0 0 {name=l110 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -180 0 0 {name=MN2P l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -210 0 0 {name=l111 lab=n1}
-C {lab_pin.sym} 780 -180 0 0 {name=l112 lab=pd_hv}
-C {lab_pin.sym} 820 -150 0 0 {name=l113 lab=below}
-C {lab_pin.sym} 820 -180 0 0 {name=l114 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -80 0 0 {name=MN1N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -110 0 0 {name=l115 lab=below}
 C {lab_pin.sym} 780 -80 0 0 {name=l116 lab=ct}
 C {lab_pin.sym} 820 -50 0 0 {name=l117 lab=VSS}
 C {lab_pin.sym} 820 -80 0 0 {name=l118 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 20 0 0 {name=MN2N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -10 0 0 {name=l119 lab=below}
-C {lab_pin.sym} 780 20 0 0 {name=l120 lab=pd_hv}
-C {lab_pin.sym} 820 50 0 0 {name=l121 lab=VSS}
-C {lab_pin.sym} 820 20 0 0 {name=l122 lab=VSS}
-T {minimum NOR, the comparator, trips near 1.35 V on ct at 3.0 V and 1.65 V at 3.6 V} 860 -100 0 0 0.2 0.2 {}
+T {minimum comparator inverter, trips near 1.35 V on ct at 3.0 V and 1.65 V at 3.6 V. It has no power-down input: MTR holds ct low, so the flop sees an empty timer, not a full one, at release} 860 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 120 0 0 {name=MPIP l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 90 0 0 {name=l123 lab=VDD}
 C {lab_pin.sym} 780 120 0 0 {name=l124 lab=pre}
@@ -549,9 +539,6 @@ C {lab_pin.sym} 4800 -580 0 0 {name=lt158 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 5000 -610 0 0 {name=CWT16 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 5000 -640 0 0 {name=lt159 lab=pre_n}
 C {lab_pin.sym} 5000 -580 0 0 {name=lt160 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 5200 -610 0 0 {name=CWT17 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 5200 -640 0 0 {name=lt161 lab=n1}
-C {lab_pin.sym} 5200 -580 0 0 {name=lt162 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 5400 -610 0 0 {name=CWT18 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 5400 -640 0 0 {name=lt163 lab=la}
 C {lab_pin.sym} 5400 -580 0 0 {name=lt164 lab=VSS}
