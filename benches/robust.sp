@@ -36,7 +36,7 @@ Vm_snk2 m_snk2 0 1.5
 
 * The preset ends about 5 us after release, where the stops were seen. The run goes on for
 * eight more clock periods.
-.meas tran t_preset_end when v(xdut.sc_hold)='vdd/2' fall=1
+.meas tran t_preset_end when v(xdut.sc_hold)='vdd/2' fall=last
 .meas tran preset_us param='(t_preset_end - trel)*1e6'
 .meas tran isrc1 avg i(vm_src1) from=17u to=18u
 

@@ -206,10 +206,10 @@ C {lab_pin.sym} 820 -520 0 0 {name=l101 lab=la}
 C {lab_pin.sym} 820 -550 0 0 {name=l102 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -450 0 0 {name=MLB l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -480 0 0 {name=l103 lab=la}
-C {lab_pin.sym} 780 -450 0 0 {name=l104 lab=pre}
+C {lab_pin.sym} 780 -450 0 0 {name=l104 lab=sf}
 C {lab_pin.sym} 820 -420 0 0 {name=l105 lab=ct}
 C {lab_pin.sym} 820 -450 0 0 {name=l106 lab=VDD}
-T {pulls ct to VDD once the flop has ended the preset, so the comparator draws no current; open in power-down} 860 -470 0 0 0.2 0.2 {}
+T {pulls ct to VDD once the flop has ended the preset, so the comparator draws no current. Gated by sf, not pre: pre is low in power-down, and with pre on MLB a slow fall of pd_hv at release charged ct past the trip and skipped the preset} 860 -470 0 0 0.2 0.2 {}
 
 T {comparator, below = NOT ct; sc_hold = pd_hv OR pre} 800 -360 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -280 0 0 {name=MN1P l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -346,7 +346,7 @@ C {lab_pin.sym} 2020 -380 0 0 {name=lt21 lab=above}
 C {lab_pin.sym} 1980 -350 0 0 {name=lt22 lab=cmp2}
 C {lab_pin.sym} 2020 -320 0 0 {name=lt23 lab=VSS}
 C {lab_pin.sym} 2020 -350 0 0 {name=lt24 lab=VSS}
-T {local inverted clock} 2000 -270 0 0 0.3 0.3 {}
+T {local clock, stopped once the preset has ended, ckb = NAND(clk_hv, sf) and ck = NOT ckb} 2000 -270 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -150 0 0 {name=MCKP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -180 0 0 {name=lt25 lab=VDD}
 C {lab_pin.sym} 1980 -150 0 0 {name=lt26 lab=clk_hv}
@@ -355,13 +355,13 @@ C {lab_pin.sym} 2020 -150 0 0 {name=lt28 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -50 0 0 {name=MCKN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -80 0 0 {name=lt29 lab=ckb}
 C {lab_pin.sym} 1980 -50 0 0 {name=lt30 lab=clk_hv}
-C {lab_pin.sym} 2020 -20 0 0 {name=lt31 lab=VSS}
+C {lab_pin.sym} 2020 -20 0 0 {name=lt31 lab=ckn1}
 C {lab_pin.sym} 2020 -50 0 0 {name=lt32 lab=VSS}
-T {minimum inverter} 2060 -70 0 0 0.2 0.2 {}
-T {master, transparent while clk_hv is high, cleared by pd_hv} 2600 -940 0 0 0.3 0.3 {}
+T {minimum NAND; done only changes while clk_hv is low, so the gate never cuts a clock pulse} 2060 -70 0 0 0.2 0.2 {}
+T {master, transparent while ck is high, cleared by pd_hv} 2600 -940 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2600 -850 0 0 {name=MFM1N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 -880 0 0 {name=lt33 lab=above}
-C {lab_pin.sym} 2580 -850 0 0 {name=lt34 lab=clk_hv}
+C {lab_pin.sym} 2580 -850 0 0 {name=lt34 lab=ck}
 C {lab_pin.sym} 2620 -820 0 0 {name=lt35 lab=m}
 C {lab_pin.sym} 2620 -850 0 0 {name=lt36 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -750 0 0 {name=MFM1P l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -409,11 +409,11 @@ C {lab_pin.sym} 2620 -20 0 0 {name=lt67 lab=m}
 C {lab_pin.sym} 2620 -50 0 0 {name=lt68 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2600 50 0 0 {name=MFM5P l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 20 0 0 {name=lt69 lab=m}
-C {lab_pin.sym} 2580 50 0 0 {name=lt70 lab=clk_hv}
+C {lab_pin.sym} 2580 50 0 0 {name=lt70 lab=ck}
 C {lab_pin.sym} 2620 80 0 0 {name=lt71 lab=mf}
 C {lab_pin.sym} 2620 50 0 0 {name=lt72 lab=VDD}
-T {feedback transmission gate, minimum, closed while clk_hv is low} 2660 30 0 0 0.2 0.2 {}
-T {slave, transparent while clk_hv is low, cleared by pd_hv} 3200 -940 0 0 0.3 0.3 {}
+T {feedback transmission gate, minimum, closed while ck is low} 2660 30 0 0 0.2 0.2 {}
+T {slave, transparent while ck is low, cleared by pd_hv} 3200 -940 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3200 -850 0 0 {name=MFS1N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 -880 0 0 {name=lt73 lab=mb}
 C {lab_pin.sym} 3180 -850 0 0 {name=lt74 lab=ckb}
@@ -421,7 +421,7 @@ C {lab_pin.sym} 3220 -820 0 0 {name=lt75 lab=s}
 C {lab_pin.sym} 3220 -850 0 0 {name=lt76 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -750 0 0 {name=MFS1P l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 -780 0 0 {name=lt77 lab=s}
-C {lab_pin.sym} 3180 -750 0 0 {name=lt78 lab=clk_hv}
+C {lab_pin.sym} 3180 -750 0 0 {name=lt78 lab=ck}
 C {lab_pin.sym} 3220 -720 0 0 {name=lt79 lab=mb}
 C {lab_pin.sym} 3220 -750 0 0 {name=lt80 lab=VDD}
 T {input transmission gate, minimum} 3260 -770 0 0 0.2 0.2 {}
@@ -459,7 +459,7 @@ C {lab_pin.sym} 3220 -150 0 0 {name=lt104 lab=VSS}
 T {feedback inverter, minimum} 3260 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3200 -50 0 0 {name=MFS5N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 -80 0 0 {name=lt105 lab=sf}
-C {lab_pin.sym} 3180 -50 0 0 {name=lt106 lab=clk_hv}
+C {lab_pin.sym} 3180 -50 0 0 {name=lt106 lab=ck}
 C {lab_pin.sym} 3220 -20 0 0 {name=lt107 lab=s}
 C {lab_pin.sym} 3220 -50 0 0 {name=lt108 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3200 50 0 0 {name=MFS5P l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -467,7 +467,7 @@ C {lab_pin.sym} 3220 20 0 0 {name=lt109 lab=s}
 C {lab_pin.sym} 3180 50 0 0 {name=lt110 lab=ckb}
 C {lab_pin.sym} 3220 80 0 0 {name=lt111 lab=sf}
 C {lab_pin.sym} 3220 50 0 0 {name=lt112 lab=VDD}
-T {feedback transmission gate, minimum, closed while clk_hv is high} 3260 30 0 0 0.2 0.2 {}
+T {feedback transmission gate, minimum, closed while ck is high} 3260 30 0 0 0.2 0.2 {}
 T {pre = NOR(done, pd_hv)} 3800 -940 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3800 -850 0 0 {name=MPD1P l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3820 -880 0 0 {name=lt113 lab=VDD}
@@ -570,3 +570,30 @@ C {sg13g2_pr/cap_cpara.sym} 4400 -250 0 0 {name=CWK[4:1] model=cparasitic C=1f s
 C {lab_pin.sym} 4400 -280 0 0 {name=lt181 lab=k[4:1]}
 C {lab_pin.sym} 4400 -220 0 0 {name=lt182 lab=VSS}
 T {kick stack nodes} 4440 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 50 0 0 {name=MCK2N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 20 0 0 {name=lt401 lab=ckn1}
+C {lab_pin.sym} 1980 50 0 0 {name=lt402 lab=sf}
+C {lab_pin.sym} 2020 80 0 0 {name=lt403 lab=VSS}
+C {lab_pin.sym} 2020 50 0 0 {name=lt404 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 150 0 0 {name=MCK2P l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 120 0 0 {name=lt405 lab=VDD}
+C {lab_pin.sym} 1980 150 0 0 {name=lt406 lab=sf}
+C {lab_pin.sym} 2020 180 0 0 {name=lt407 lab=ckb}
+C {lab_pin.sym} 2020 150 0 0 {name=lt408 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 250 0 0 {name=MCK3P l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 220 0 0 {name=lt409 lab=VDD}
+C {lab_pin.sym} 1980 250 0 0 {name=lt410 lab=ckb}
+C {lab_pin.sym} 2020 280 0 0 {name=lt411 lab=ck}
+C {lab_pin.sym} 2020 250 0 0 {name=lt412 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 350 0 0 {name=MCK3N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 320 0 0 {name=lt413 lab=ck}
+C {lab_pin.sym} 1980 350 0 0 {name=lt414 lab=ckb}
+C {lab_pin.sym} 2020 380 0 0 {name=lt415 lab=VSS}
+C {lab_pin.sym} 2020 350 0 0 {name=lt416 lab=VSS}
+T {minimum inverter} 2060 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 4800 -250 0 0 {name=CWT27 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 4800 -280 0 0 {name=lt417 lab=ck}
+C {lab_pin.sym} 4800 -220 0 0 {name=lt418 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 5000 -250 0 0 {name=CWT28 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 5000 -280 0 0 {name=lt419 lab=ckn1}
+C {lab_pin.sym} 5000 -220 0 0 {name=lt420 lab=VSS}
