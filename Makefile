@@ -72,17 +72,18 @@ duty: all venv
 	    echo "duty $$duty:"; SIGNOFF_DIR=$$folder python3 -m measure.steady || exit 1; \
 	done
 
-# Convergence sweep at tt, not part of CI: 40 short wake-ups with the release stepped across
-# a clock period and VDD from 3.0 V to 3.6 V, one ngspice process and run folder each. The
-# bench is not a sign-off row, so it is added to a copy of the configuration under build/.
+# Convergence sweep, not part of CI: at each corner 40 short wake-ups with the release stepped
+# across a clock period and VDD from 3.0 V to 3.6 V, one ngspice process and run folder each.
+# The bench is not a sign-off row, so it is added to a copy of the configuration under build/.
 ROBUST := build/robust
 ROBUST_VDD := 3.0,3.15,3.3,3.45,3.6
 ROBUST_RELEASE := 4u,4.125u,4.25u,4.375u,4.5u,4.625u,4.75u,4.875u
-ROBUST_RUNS := 40
+ROBUST_CORNERS := tt,ss_cold,ff_hot
+ROBUST_RUNS := 120
 robust: all venv
 	rm -rf $(ROBUST) && mkdir -p $(ROBUST)
 	printf 'include = "signoff/jointbias.toml"\n\n[[bench]]\nname = "robust"\ndeck = "benches/robust.sp"\n' > $(ROBUST)/robust.toml
-	signoff sim $(ROBUST)/robust.toml robust --corner tt -j 3 --at vdd=$(ROBUST_VDD) --at trel=$(ROBUST_RELEASE) \
+	signoff sim $(ROBUST)/robust.toml robust --corner $(ROBUST_CORNERS) -j 3 --at vdd=$(ROBUST_VDD) --at trel=$(ROBUST_RELEASE) \
 	    --out $(ROBUST)/runs > $(ROBUST)/sim.log 2>&1 || true
 	@ran=0; stopped=0; failed=0; \
 	for folder in $(ROBUST)/runs/spec/robust/*/; do \
