@@ -75,14 +75,14 @@ duty: all venv
 # drawn core: Magic with the kit's device generators, and its picture for the documents
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/sc_switch_array.gds doc/sc_core_layout.png
+layout: build/layout/sc_core.gds doc/sc_core_layout.png
 
-build/layout/sc_switch_array.gds: layout/sc_core.tcl
+build/layout/sc_core.gds: layout/sc_core.tcl
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/sc_core.tcl < /dev/null > magic.log 2>&1
 	@test -s $@ || { tail build/layout/magic.log; exit 1; }
 
-doc/sc_core_layout.png: build/layout/sc_switch_array.gds layout/picture.py
+doc/sc_core_layout.png: build/layout/sc_core.gds layout/picture.py
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@
 
 # everything CI runs: the measurement tests, then the whole sign-off

@@ -1,7 +1,20 @@
-# sc_core layout: the cap_cmim unit array of C and Ch with its switches (Magic, IHP SG13G2)
+# sc_core layout: the cap_cmim array of C and Ch and the servo OTA below it (Magic, IHP SG13G2)
 
-# The centre column gap is 2.4 um wider than the others, so the Metal5 islands of the
-# vx and vsc drops fit between the MIM edges with 0.6 um to the sheet and to each MIM.
+# device sizes, w and l in um
+set size(unit)     {12.8 12.8}    ;# XCS XCH, XCZ XCC XC2
+set size(switch)   {0.5 0.45}     ;# MS1 MS2 of the array, MSZ1 MSZ2
+set size(hold)     {1.0 0.45}     ;# MSH
+set size(pair)     {30 10}        ;# M1 M2 and their dummies
+set size(tail)     {30 10}        ;# MT
+set size(sinkbias) {16.2 10}      ;# MSBP
+set size(sink)     {3.2 10}       ;# MS1 MS2 MSB of the OTA and their dummies
+set size(fold)     {1 2}          ;# MC1 MC2 MBNT
+set size(mirror)   {0.5 10}       ;# MD1 MD2 MPX MOP MBP MDN MON MBN MBNC
+set size(cascode)  {1 1}          ;# MDC1 MDC2 MPXC MOPC MDNC MONC
+set size(cbias)    {1.5 10}       ;# MBCP
+
+# The centre column gap of a unit block is 2.4 um wider than the others, so the Metal5
+# islands of its drops fit between the MIM edges with 0.6 um to the sheet and to each MIM.
 set pitch 14.6
 set channel 2.4
 set half 7.0
@@ -42,8 +55,75 @@ proc trunk {name layer x width y} {
     pin $name $layer [expr {$x - $h}] $::south [expr {$x + $h}] [expr {$::south + 0.6}]
 }
 
-# unit plan: 16 x 16 units, C at the centre, a dummy ring, Ch, the outer dummies
-proc unit_net {row col} {
+proc cx {col cols} { expr {$col * $::pitch + $::half + ($col >= $cols / 2 ? $::channel : 0)} }
+proc cy {row} { expr {$row * $::pitch + $::half} }
+
+# A block of units on one Metal5 sheet, with TopMetal1 straps between neighbours of one
+# net and the dummies tied down to the sheet. A net with a drop crosses the centre channel
+# only there, where a Metal5 island in a hole of the sheet takes it down.
+proc unit_block {plan cols rows x0 y0 sheet drops} {
+    set mid [expr {$cols / 2}]
+    set xc [expr {$x0 + ([cx [expr {$mid - 1}] $cols] + [cx $mid $cols]) / 2.0}]
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set col 0} {$col < $cols} {incr col} {
+            getcell $::unit child 0 0 parent [expr {$x0 + [cx $col $cols]}]um [expr {$y0 + [cy $row]}]um
+        }
+    }
+
+    rect m5 $x0 $y0 [expr {$x0 + [cx [expr {$cols - 1}] $cols] + $::half}] [expr {$y0 + [cy [expr {$rows - 1}]] + $::half}]
+    foreach {net row} $drops {
+        set y [expr {$y0 + [cy $row]}]
+        box values [expr {$xc - 1.5}]um [expr {$y - 1.5}]um [expr {$xc + 1.5}]um [expr {$y + 1.5}]um
+        erase m5
+        square m5 $xc $y 1.8
+        square via5 $xc $y 0.62
+        if {[$plan $row [expr {$mid - 1}]] eq $net} {
+            rect m6 [expr {$x0 + [cx [expr {$mid - 1}] $cols]}] [expr {$y - $::strap}] [expr {$xc + $::strap}] [expr {$y + $::strap}]
+        }
+        if {[$plan $row $mid] eq $net} {
+            rect m6 [expr {$xc - $::strap}] [expr {$y - $::strap}] [expr {$x0 + [cx $mid $cols]}] [expr {$y + $::strap}]
+        }
+    }
+
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set col 0} {$col < $cols} {incr col} {
+            set net [$plan $row $col]
+            set x [expr {$x0 + [cx $col $cols]}]
+            set y [expr {$y0 + [cy $row]}]
+            set crossing [expr {$col == $mid - 1 && [dict exists $drops $net]}]
+            if {$col < $cols - 1 && [$plan $row [expr {$col + 1}]] eq $net && !$crossing} {
+                set next [expr {$x0 + [cx [expr {$col + 1}] $cols]}]
+                rect m6 $x [expr {$y - $::strap}] $next [expr {$y + $::strap}]
+                if {$net eq $sheet} { square via5 [expr {($x + $next) / 2.0}] $y 0.62 }
+            }
+            if {$row < $rows - 1 && [$plan [expr {$row + 1}] $col] eq $net} {
+                rect m6 [expr {$x - $::strap}] $y [expr {$x + $::strap}] [expr {$y + $::pitch}]
+                if {$net eq $sheet} { square via5 $x [expr {$y + $::pitch / 2.0}] 0.62 }
+            }
+        }
+    }
+    return $xc
+}
+
+# kit devices, one generated cell for each set of parameters. Each TopMetal1 of a unit is
+# a 1.64 um stripe rather than the whole plate, because Magic counts capacitance from that
+# TopMetal1 to the sheet and the substrate below it, which the plate itself shields.
+set unit [magic::gencell_makecell sg13g2::cap_cmim w [lindex $size(unit) 0] l [lindex $size(unit) 1] ccov 10]
+
+proc device {kind key segments {east 1}} {
+    global generated size
+    set name $kind/$key/$segments/$east
+    if {![info exists generated($name)]} {
+        lassign $size($key) w l
+        set generated($name) [magic::gencell_makecell sg13g2::sg13_hv_${kind}mos w $w l $l \
+            nf $segments guard 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0 doports 0 grc $east]
+    }
+    return $generated($name)
+}
+
+# ---------------------------------------------------------------------------------------
+# sc_switch_array: 16 x 16 units, C at the centre, a dummy ring, Ch, the outer dummies
+proc array_net {row col} {
     set r [expr {abs(2 * $row - 15)}]
     set c [expr {abs(2 * $col - 15)}]
     if {$r == 15 || $c == 15 || $r + $c >= 24} { return VSS }
@@ -52,75 +132,36 @@ proc unit_net {row col} {
     return vsc
 }
 
-proc cx {col} { expr {$col * $::pitch + $::half + ($col >= 8 ? $::channel : 0)} }
-proc cy {row} { expr {$row * $::pitch + $::half} }
-
-set xc [expr {([cx 7] + [cx 8]) / 2.0}]
-set top [expr {[cy 15] + $half}]
-set right [expr {[cx 15] + $half}]
-
-# devices from the kit's generators. Each unit's TopMetal1 is a 1.64 um stripe rather than
-# the whole plate, because Magic counts capacitance from that TopMetal1 to the sheet and the
-# substrate below it, which the plate itself shields.
-set unit [magic::gencell_makecell sg13g2::cap_cmim w 12.8 l 12.8 ccov 10]
-set switch [magic::gencell_makecell sg13g2::sg13_hv_nmos w 0.5 l 0.45 nf 1 guard 1]
-set hold [magic::gencell_makecell sg13g2::sg13_hv_nmos w 1.0 l 0.45 nf 1 guard 1]
-
 load sc_switch_array
 box values 0 0 0 0
 
-# capacitor units; C and Ch must come out as 8 and 160 units on one centroid
+# C and Ch must come out as 8 and 160 units on one centroid
 array set count {vx 0 vsc 0 VSS 0}
 array set weight {vx 0.125 vsc -0.00625 VSS 0}
 set offset_x 0.0
 set offset_y 0.0
 for {set row 0} {$row < 16} {incr row} {
     for {set col 0} {$col < 16} {incr col} {
-        set net [unit_net $row $col]
-        getcell $unit child 0 0 parent [cx $col]um [cy $row]um
+        set net [array_net $row $col]
         incr count($net)
-        set offset_x [expr {$offset_x + $weight($net) * [cx $col]}]
+        set offset_x [expr {$offset_x + $weight($net) * [cx $col 16]}]
         set offset_y [expr {$offset_y + $weight($net) * [cy $row]}]
     }
 }
 if {$count(vx) != 8 || $count(vsc) != 160} { error "unit plan gives C $count(vx), Ch $count(vsc)" }
 if {abs($offset_x) > 1e-6 || abs($offset_y) > 1e-6} { error "centroids of C and Ch differ by $offset_x, $offset_y um" }
 
-# bottom plates: one Metal5 sheet on VSS, with holes for the vx and vsc drops
 set vx_drop [cy 7]
 set vsc_drop [cy 4]
-rect m5 0 0 $right $top
-foreach y [list $vx_drop $vsc_drop] {
-    box values [expr {$xc - 1.5}]um [expr {$y - 1.5}]um [expr {$xc + 1.5}]um [expr {$y + 1.5}]um
-    erase m5
-    square m5 $xc $y 1.8
-    square via5 $xc $y 0.62
-}
-
-# top plates: TopMetal1 straps between neighbours of one net, dummies tied down to the sheet.
-# C crosses the channel only at its drop, to keep the switched net small.
-for {set row 0} {$row < 16} {incr row} {
-    for {set col 0} {$col < 16} {incr col} {
-        set net [unit_net $row $col]
-        set x [cx $col]
-        set y [cy $row]
-        if {$col < 15 && [unit_net $row [expr {$col + 1}]] eq $net && ($net ne "vx" || $y == $vx_drop)} {
-            set next [cx [expr {$col + 1}]]
-            rect m6 $x [expr {$y - $strap}] $next [expr {$y + $strap}]
-            if {$net eq "VSS"} { square via5 [expr {($x + $next) / 2.0}] $y 0.62 }
-        }
-        if {$row < 15 && [unit_net [expr {$row + 1}] $col] eq $net} {
-            rect m6 [expr {$x - $strap}] $y [expr {$x + $strap}] [cy [expr {$row + 1}]]
-            if {$net eq "VSS"} { square via5 $x [expr {$y + $pitch / 2.0}] 0.62 }
-        }
-    }
-}
+set xc [unit_block array_net 16 16 0 0 VSS {vx 7 vsc 4}]
 
 # switches under C, beside the vx drop; clocks leave southwards on Metal2 under the sheet
 set ys [expr {$vx_drop - 2.5}]
 set x2 [expr {$xc - 3}]
 set x1 [expr {$xc + 3}]
 set xh [expr {$xc + 8}]
+set switch [magic::gencell_makecell sg13g2::sg13_hv_nmos w [lindex $size(switch) 0] l [lindex $size(switch) 1] nf 1 guard 1]
+set hold [magic::gencell_makecell sg13g2::sg13_hv_nmos w [lindex $size(hold) 0] l [lindex $size(hold) 1] nf 1 guard 1]
 getcell $switch child 0 0 parent ${x2}um ${ys}um
 getcell $switch child 0 0 parent ${x1}um ${ys}um
 getcell $hold child 0 0 parent ${xh}um ${ys}um
@@ -162,8 +203,250 @@ trunk sc_hold m2 $xh 0.23 [expr {$ys - 0.65}]
 trunk vsc m3 $xsc 0.4 $ys
 trunk VREF m3 $xref 0.4 $ys
 pin VSS m5 0 0 2 2
+set array_pins [list phi2 $x2 m2 phi1 $x1 m2 sc_hold $xh m2 vsc $xsc m3 VREF $xref m3]
+
+# ---------------------------------------------------------------------------------------
+# servo_ota, drawn in the frame of sc_core below the array's pins
+#
+# Rows run from north to south, each below its routing channel. The first list of a row
+# gives the channel's tracks from south to north. A device is its kind, size, segments,
+# the nets of its diffusions from west to east ("-" where two series segments share one),
+# its gate and its guard ring; "gap" starts a new well. Pair and sinks are common centroid:
+# M1 as two halves either side of M2, MS1 and MS2 crossed over two rows around MSB.
+set rows {
+    {
+        {VDD vt a1 f1 f2 vbn vgp vsc VREF sc_hold phi2 phi1}
+        {p tail 2 {VDD - vt} vgp VDD}
+        {p sinkbias 2 {VDD - vbn} vgp VDD}
+        gap
+        {p pair 1 {vt vt} vt vt}
+        {p pair 2 {a1 - vt} vsc vt}
+        {p pair 4 {vt - - - f2} VREF vt}
+        {p pair 2 {f1 - a1} vsc vt}
+        {p pair 1 {vt vt} vt vt}
+    }
+    {
+        {VSS vbn f1 f2 s1 sb s2}
+        {n sink 1 {VSS VSS} VSS VSS}
+        {n sink 4 {f1 - - - s1} vbn VSS}
+        {n sink 4 {vbn - - - sb} vbn VSS}
+        {n sink 4 {f2 - - - s2} vbn VSS}
+        {n sink 1 {VSS VSS} VSS VSS}
+    }
+    {
+        {VSS vbn s1 sb s2}
+        {n sink 1 {VSS VSS} VSS VSS}
+        {n sink 4 {s2 - - - VSS} vbn VSS}
+        {n sink 4 {sb - - - VSS} vbn VSS}
+        {n sink 4 {s1 - - - VSS} vbn VSS}
+        {n sink 1 {VSS VSS} VSS VSS}
+    }
+    {
+        {VDD d1 d2 x1 op m1 m2 n1 vcp vcn vgp vota}
+        {p mirror 1 {d1 VDD} m1 VDD}
+        {p cascode 1 {m1 d1} vcp VDD}
+        {p mirror 1 {d2 VDD} m2 VDD}
+        {p cascode 1 {m2 d2} vcp VDD}
+        {p mirror 1 {x1 VDD} m2 VDD}
+        {p cascode 1 {n1 x1} vcp VDD}
+        {p mirror 5 {op - - - - VDD} m1 VDD}
+        {p cascode 1 {vota op} vcp VDD}
+        {p mirror 3 {vcp - - VDD} vcp VDD}
+        {p cbias 2 {vcn - VDD} vgp VDD}
+    }
+    {
+        {phi2 phi1 VSS vota bn dn ono f1 f2 m1 m2 n1 vcp vcn cz vcz}
+        {n fold 1 {m1 f1} vcn VSS}
+        {n fold 1 {m2 f2} vcn VSS}
+        {n fold 1 {vcn bn} vcn VSS}
+        {n mirror 1 {bn VSS} bn VSS}
+        {n mirror 1 {vcp VSS} bn VSS}
+        {n cascode 1 {n1 dn} vcn VSS}
+        {n mirror 2 {dn - VSS} n1 VSS}
+        gap
+        {n switch 1 {vota cz} phi1 VSS}
+        {n switch 1 {cz vcz} phi2 VSS}
+        gap
+        {n mirror 10 {ono - - - - - - - - - VSS} n1 VSS}
+        {n cascode 1 {vota ono} vcn VSS}
+    }
+}
+
+# trunks on Metal4 join a net's tracks in several channels: these run west of the rows,
+# those of the capacitor nets rise from their drops
+array set trunk_x {
+    VSS 1.0 phi2 1.8 phi1 2.6 vgp 3.4 vbn 4.2 f1 5.0 f2 5.8 m1 6.6 m2 7.4
+    VDD 9.0 n1 9.8 vcp 10.6 vcn 11.4 s1 12.2 s2 13.0 sb 13.8
+}
+array set drop_offset {vota -2.0 cz 0.0 vcz 2.0}
+
+# ports: the channel whose track runs out to the west edge
+set ports {phi1 1 phi2 1 sc_hold 1 vsc 1 VREF 1 vgp 1 VDD 1 VSS 2 vota 5 vcz 5}
+
+# OTA capacitors: Cz, Cc and C2 inside a ring of dummies, on a Metal5 sheet on VDD
+proc ota_net {row col} {
+    if {$row == 0 || $row == 9 || $col == 0 || $col == 9} { return VDD }
+    if {$row == 8 && ($col == 4 || $col == 5) || $row == 7 && $col == 5} { return cz }
+    if {$row == 7 && $col == 4} { return vota }
+    return vcz
+}
+set ota_drops {cz 8 vota 7 vcz 5}
+set block_x 8.0
+
+load servo_ota
+box values 0 0 0 0
+
+set track_pitch 0.8
+set row_x 20.0
+set well_gap 4.0
+set stubs {}
+
+# Metal2 from a terminal to its track, with the via at each end
+proc stub {x y net track {via1 1}} {
+    lappend ::stubs [list $x [expr {min($y, $track)}] [expr {max($y, $track)}] $net]
+    lappend ::span($::channel_no,$net) $x
+    if {$via1} {
+        rect m1 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]
+        square via1 $x $y 0.2
+    }
+    rect m2 [expr {$x - 0.1}] [expr {min($y, $track) - 0.15}] [expr {$x + 0.1}] [expr {max($y, $track) + 0.15}]
+    square via2 $x $track 0.2
+}
+
+set y [expr {$south - 1.0}]
+set channel_no 0
+foreach row $rows {
+    incr channel_no
+    set tracks [lindex $row 0]
+    set devices [lrange $row 1 end]
+
+    # channel
+    set y [expr {$y - 0.5 - [llength $tracks] * $track_pitch}]
+    foreach net $tracks {
+        set track($channel_no,$net) [expr {$y + 0.5 + [lsearch $tracks $net] * $track_pitch}]
+    }
+
+    # row height from its widest device
+    set height 0
+    foreach device $devices {
+        if {$device eq "gap"} continue
+        set height [expr {max($height, [lindex $size([lindex $device 1]) 0] / 2.0 + 1.4)}]
+    }
+    set center [expr {$y - 1.0 - $height}]
+    set y [expr {$center - $height - 1.0}]
+
+    # devices abutted on their guard rings; the shared side keeps the contacts of its east device
+    set x $row_x
+    set previous ""
+    for {set i 0} {$i < [llength $devices]} {incr i} {
+        set device [lindex $devices $i]
+        if {$device eq "gap"} {
+            set x [expr {$x + $well_gap}]
+            set previous ""
+            continue
+        }
+        lassign $device kind key segments columns gate ring
+        lassign $size($key) w l
+        set step [expr {$l + 0.38}]
+        set reach [expr {$segments * $step / 2.0 + 0.51}]
+        set east [expr {$i == [llength $devices] - 1 || [lindex $devices [expr {$i + 1}]] eq "gap"}]
+        set xd [expr {$x + $reach}]
+        getcell [device $kind $key $segments $east] child 0 0 parent ${xd}um ${center}um
+        set x [expr {$xd + $reach}]
+
+        set sd_y [expr {$center + max(0, $w / 2.0 - 0.25)}]
+        for {set k 0} {$k <= $segments} {incr k} {
+            set net [lindex $columns $k]
+            if {$net ne "-"} { stub [expr {$xd + ($k - $segments / 2.0) * $step}] $sd_y $net $track($channel_no,$net) }
+        }
+        stub [expr {$xd + (0.5 - $segments / 2.0) * $step}] [expr {$center + $w / 2.0 + 0.22}] $gate $track($channel_no,$gate)
+        if {$previous ne $ring} {
+            stub [expr {$xd - $reach}] [expr {$center + $w / 2.0 + 0.59}] $ring $track($channel_no,$ring)
+        }
+        set previous $ring
+    }
+
+    # the array's pins come down into the first channel
+    if {$channel_no == 1} {
+        foreach {net xp layer} $array_pins {
+            set yp [expr {$south - 0.35}]
+            if {$layer eq "m3"} {
+                rect m3 [expr {$xp - 0.2}] [expr {$south - 0.5}] [expr {$xp + 0.2}] [expr {$south + 0.1}]
+                stub $xp $yp $net $track(1,$net) 0
+                square via2 $xp $yp 0.2
+            } else {
+                stub $xp [expr {$south + 0.1}] $net $track(1,$net) 0
+            }
+        }
+    }
+}
+set band_bottom $y
+
+# capacitors, their drops and the bottom plate tie
+set block_y [expr {$band_bottom - 3.0 - [cy 9] - $half}]
+array set count {cz 0 vota 0 vcz 0 VDD 0}
+for {set row 0} {$row < 10} {incr row} {
+    for {set col 0} {$col < 10} {incr col} { incr count([ota_net $row $col]) }
+}
+if {$count(cz) != 3 || $count(vcz) != 60 || $count(vota) != 1} { error "unit plan gives Cz $count(cz), Cc $count(vcz), C2 $count(vota)" }
+set ota_xc [unit_block ota_net 10 10 $block_x $block_y VDD $ota_drops]
+
+foreach {net row} $ota_drops {
+    set trunk_x($net) [expr {$ota_xc + $drop_offset($net)}]
+    set yd [expr {$block_y + [cy $row]}]
+    stack $ota_xc $yd 4 5
+    rect m4 [expr {min($ota_xc, $trunk_x($net)) - 0.15}] [expr {$yd - 0.15}] [expr {max($ota_xc, $trunk_x($net)) + 0.15}] [expr {$yd + 0.15}]
+    set trunk_end($net) $yd
+}
+set trunk_end(VDD) [expr {$block_y + [cy 9] + 4.0}]
+stack $trunk_x(VDD) $trunk_end(VDD) 4 5
+set trunk_end(VSS) 1.0
+stack $trunk_x(VSS) $trunk_end(VSS) 4 5
+
+# trunks, and the tracks out to them and to the ports
+foreach net [array names trunk_x] {
+    set ys {}
+    if {[info exists trunk_end($net)]} { lappend ys $trunk_end($net) }
+    for {set ch 1} {$ch <= $channel_no} {incr ch} {
+        if {[info exists track($ch,$net)]} {
+            lappend ys $track($ch,$net)
+            lappend span($ch,$net) $trunk_x($net)
+            square via3 $trunk_x($net) $track($ch,$net) 0.2
+        }
+    }
+    set ys [lsort -real $ys]
+    rect m4 [expr {$trunk_x($net) - 0.15}] [expr {[lindex $ys 0] - 0.15}] [expr {$trunk_x($net) + 0.15}] [expr {[lindex $ys end] + 0.15}]
+}
+foreach {net ch} $ports { lappend span($ch,$net) 0.15 }
+foreach key [array names span] {
+    set xs [lsort -real $span($key)]
+    set yt $track($key)
+    rect m3 [expr {[lindex $xs 0] - 0.15}] [expr {$yt - 0.15}] [expr {[lindex $xs end] + 0.15}] [expr {$yt + 0.15}]
+}
+
+# no two Metal2 stubs of different nets may meet
+foreach a $stubs {
+    foreach b $stubs {
+        lassign $a xa lowa higha neta
+        lassign $b xb lowb highb netb
+        if {$neta ne $netb && abs($xa - $xb) < 0.41 && $lowa < $highb + 0.3 && $lowb < $higha + 0.3} {
+            error "stubs of $neta and $netb meet at x $xa, $xb"
+        }
+    }
+}
+
+# ---------------------------------------------------------------------------------------
+# sc_core: both cells in one frame, and every port labelled at the west edge
+load sc_core
+box values 0 0 0 0
+getcell sc_switch_array child 0 0 parent 0 0
+getcell servo_ota child 0 0 parent 0 0
+foreach {net ch} $ports {
+    rect m3 0 [expr {$track($ch,$net) - 0.15}] 0.6 [expr {$track($ch,$net) + 0.15}]
+    pin $net m3 0 [expr {$track($ch,$net) - 0.15}] 0.6 [expr {$track($ch,$net) + 0.15}]
+}
 
 select top cell
-puts "sc_switch_array: [box values] um"
-gds write sc_switch_array.gds
+puts "sc_core: [box values] um"
+gds write sc_core.gds
 quit -noprompt
