@@ -80,7 +80,7 @@ layout: build/layout/sc_core.gds doc/sc_core_layout.png
 build/layout/sc_core.gds: layout/sc_core.tcl
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/sc_core.tcl < /dev/null > magic.log 2>&1
-	@test -s $@ || { tail build/layout/magic.log; exit 1; }
+	@test -s $@ -a -s build/layout/cap_unit.gds || { tail build/layout/magic.log; exit 1; }
 
 doc/sc_core_layout.png: build/layout/sc_core.gds layout/picture.py
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@

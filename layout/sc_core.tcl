@@ -449,4 +449,14 @@ foreach {net ch} $ports {
 select top cell
 puts "sc_core: [box values] um"
 gds write sc_core.gds
+
+# a lone unit, whose extraction shows what Magic puts on every top plate
+load cap_unit
+box values 0 0 0 0
+getcell $unit child 0 0 parent ${half}um ${half}um
+rect m6 [expr {$half - $strap}] [expr {$half - 1}] [expr {$half + $strap}] [expr {$half + 1}]
+pin top m6 [expr {$half - $strap}] [expr {$half - 1}] [expr {$half + $strap}] [expr {$half + 1}]
+rect m5 0 0 1 1
+pin VSS m5 0 0 1 1
+gds write cap_unit.gds
 quit -noprompt
