@@ -42,13 +42,3 @@ C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CH model=cap_cmim w=12.8e-6 l=12.8e-6
 C {lab_pin.sym} 400 -30 0 0 {name=l15 lab=vsc}
 C {lab_pin.sym} 400 30 0 0 {name=l16 lab=VSS}
 T {Ch, 160 units, so C/2Ch is 2.5%} 440 -20 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/cap_cpara.sym} 400 200 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 400 170 0 0 {name=l17 lab=vx}
-C {lab_pin.sym} 400 230 0 0 {name=l18 lab=VSS}
-T {switched net wiring, estimate} 440 180 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/cap_cpara.sym} 400 400 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 400 370 0 0 {name=l19 lab=vsc}
-C {lab_pin.sym} 400 430 0 0 {name=l20 lab=VSS}
-T {vsc straps, estimate} 440 380 0 0 0.2 0.2 {}

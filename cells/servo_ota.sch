@@ -231,13 +231,3 @@ C {sg13g2_pr/cap_cmim.sym} 1900 -180 0 0 {name=C2 model=cap_cmim w=12.8e-6 l=12.
 C {lab_pin.sym} 1900 -210 0 0 {name=l117 lab=vota}
 C {lab_pin.sym} 1900 -150 0 0 {name=l118 lab=VDD}
 T {C2 one unit, the clock-ripple pole with Cz} 1940 -200 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/cap_cpara.sym} 1900 -80 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1900 -110 0 0 {name=l119 lab=vota}
-C {lab_pin.sym} 1900 -50 0 0 {name=l120 lab=VSS}
-T {vota wiring, estimate} 1940 -100 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/cap_cpara.sym} 1900 20 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1900 -10 0 0 {name=l121 lab=cz}
-C {lab_pin.sym} 1900 50 0 0 {name=l122 lab=VSS}
-T {Cz wiring, estimate} 1940 0 0 0 0.2 0.2 {}
