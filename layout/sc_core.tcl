@@ -4,10 +4,10 @@
 set size(unit)     {12.8 12.8}    ;# XCS XCH, XCZ XCC XC2
 set size(switch)   {0.5 0.45}     ;# MS1 MS2 of the array, MSZ1 MSZ2
 set size(hold)     {1.0 0.45}     ;# MSH
-set size(pair)     {30 10}        ;# M1 M2 and their dummies
+set size(pair)     {60 10}        ;# M1 M2 and their dummies
 set size(tail)     {30 10}        ;# MT
 set size(sinkbias) {16.2 10}      ;# MSBP
-set size(sink)     {3.2 10}       ;# MS1 MS2 MSB of the OTA and their dummies
+set size(sink)     {4.8 10}       ;# MS1 MS2 MSB of the OTA and their dummies
 set size(fold)     {1 2}          ;# MC1 MC2 MBNT
 set size(mirror)   {0.5 10}       ;# MD1 MD2 MPX MOP MBP MDN MON MBN MBNC
 set size(cascode)  {1 1}          ;# MDC1 MDC2 MPXC MOPC MDNC MONC
@@ -212,33 +212,36 @@ set array_pins [list phi2 $x2 m2 phi1 $x1 m2 sc_hold $xh m2 vsc $xsc m3 VREF $xr
 # gives the channel's tracks from south to north. A device is its kind, size, segments,
 # the nets of its diffusions from west to east ("-" where two series segments share one),
 # its gate and its guard ring; "gap" starts a new well. Pair and sinks are common centroid:
-# M1 as two halves either side of M2, MS1 and MS2 crossed over two rows around MSB.
+# M1 as two halves either side of M2, MS1 and MS2 crossed over two rows around MSB. M2 is
+# drawn as two devices too, because four 60 um segments in one ring put P+ more than 20 um
+# from the well tie (LU.a).
 set rows {
     {
-        {VDD vt a1 f1 f2 vbn vgp vsc VREF sc_hold phi2 phi1}
+        {VDD vt a1 a2 f1 f2 vbn vgp vsc VREF sc_hold phi2 phi1}
         {p tail 2 {VDD - vt} vgp VDD}
         {p sinkbias 2 {VDD - vbn} vgp VDD}
         gap
         {p pair 1 {vt vt} vt vt}
         {p pair 2 {a1 - vt} vsc vt}
-        {p pair 4 {vt - - - f2} VREF vt}
+        {p pair 2 {vt - a2} VREF vt}
+        {p pair 2 {a2 - f2} VREF vt}
         {p pair 2 {f1 - a1} vsc vt}
         {p pair 1 {vt vt} vt vt}
     }
     {
         {VSS vbn f1 f2 s1 sb s2}
         {n sink 1 {VSS VSS} VSS VSS}
-        {n sink 4 {f1 - - - s1} vbn VSS}
-        {n sink 4 {vbn - - - sb} vbn VSS}
-        {n sink 4 {f2 - - - s2} vbn VSS}
+        {n sink 6 {f1 - - - - - s1} vbn VSS}
+        {n sink 6 {vbn - - - - - sb} vbn VSS}
+        {n sink 6 {f2 - - - - - s2} vbn VSS}
         {n sink 1 {VSS VSS} VSS VSS}
     }
     {
         {VSS vbn s1 sb s2}
         {n sink 1 {VSS VSS} VSS VSS}
-        {n sink 4 {s2 - - - VSS} vbn VSS}
-        {n sink 4 {sb - - - VSS} vbn VSS}
-        {n sink 4 {s1 - - - VSS} vbn VSS}
+        {n sink 6 {s2 - - - - - VSS} vbn VSS}
+        {n sink 6 {sb - - - - - VSS} vbn VSS}
+        {n sink 6 {s1 - - - - - VSS} vbn VSS}
         {n sink 1 {VSS VSS} VSS VSS}
     }
     {
@@ -249,7 +252,7 @@ set rows {
         {p cascode 1 {m2 d2} vcp VDD}
         {p mirror 1 {x1 VDD} m2 VDD}
         {p cascode 1 {n1 x1} vcp VDD}
-        {p mirror 5 {op - - - - VDD} m1 VDD}
+        {p mirror 6 {op - - - - - VDD} m1 VDD}
         {p cascode 1 {vota op} vcp VDD}
         {p mirror 3 {vcp - - VDD} vcp VDD}
         {p cbias 2 {vcn - VDD} vgp VDD}
@@ -267,7 +270,7 @@ set rows {
         {n switch 1 {vota cz} phi1 VSS}
         {n switch 1 {cz vcz} phi2 VSS}
         gap
-        {n mirror 10 {ono - - - - - - - - - VSS} n1 VSS}
+        {n mirror 12 {ono - - - - - - - - - - - VSS} n1 VSS}
         {n cascode 1 {vota ono} vcn VSS}
     }
 }
