@@ -31,10 +31,10 @@ XCW4 vota 0 cparasitic C=10f
 XCW5 vgp VDD cparasitic C=10f
 XCW6 sc_hold 0 cparasitic C=10f
 
-* The preset timer counts clock edges, and this bench has no clock. 1 MOhm holds the timer
-* in its finished state, where it carries no current; without it the operating point at
-* ff, 125 C came out with the preset still closed around vota.
-Rtimer xstart.ct VDD 1meg
+* The preset ends on a clocked flop, and this bench has no clock. 10 kOhm holds the flop's
+* master node high, its state once the preset has ended, where it carries no current.
+* Without it the operating point can come out with the preset still closed around vota.
+Rtimer xstart.m VDD 10k
 
 * rhigh stand-in for 1/(f*C), its length set below at this corner and temperature
 Vmref vsc rsc 0

@@ -31,9 +31,10 @@ XCW4 vota 0 cparasitic C=10f
 XCW5 vgp VDD cparasitic C=10f
 XCW6 sc_hold 0 cparasitic C=10f
 
-* The preset timer counts clock edges, and this bench has no clock. 1 MOhm holds the timer
-* in its finished state, where it carries no current.
-Rtimer xstart.ct VDD 1meg
+* The preset ends on a clocked flop, and this bench has no clock. 10 kOhm holds the flop's
+* master node high, its state once the preset has ended, where it carries no current.
+* Without it the operating point can come out with the preset still closed around vota.
+Rtimer xstart.m VDD 10k
 
 * rhigh stand-ins for 1/(f*C) and 1/(f*Cz), their lengths set below at this corner and temperature.
 * They and their calibration pieces carry no mismatch, so that a sample measures the OTA and not them.

@@ -88,14 +88,14 @@ C {lab_pin.sym} -380 220 0 0 {name=l42 lab=VSS}
 T {minimum inverter} -340 200 0 0 0.2 0.2 {}
 
 T {kick} -400 300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -400 380 0 0 {name=MK[1:0] l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 350 0 0 {name=l43 lab=vcz,k1}
-C {lab_pin.sym} -420 380 0 0 {name=l44 lab=x,pre_n}
-C {lab_pin.sym} -380 410 0 0 {name=l45 lab=k1,k2}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 380 0 0 {name=MK[2:0] l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 350 0 0 {name=l43 lab=vcz,k1,k2}
+C {lab_pin.sym} -420 380 0 0 {name=l44 lab=x,pre_n,pd_hv_n}
+C {lab_pin.sym} -380 410 0 0 {name=l45 lab=k1,k2,k3}
 C {lab_pin.sym} -380 380 0 0 {name=l46 lab=VSS}
-T {on while no current flows and the preset is over} -340 360 0 0 0.2 0.2 {}
+T {on while no current flows, the preset is over and the macro is not powered down} -340 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -400 480 0 0 {name=MKL[9:0] l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 450 0 0 {name=l205 lab=k2,kl[1:9]}
+C {lab_pin.sym} -380 450 0 0 {name=l205 lab=k3,kl[1:9]}
 C {lab_pin.sym} -420 480 0 0 {name=l206 lab=VDD12}
 C {lab_pin.sym} -380 510 0 0 {name=l207 lab=kl[1:9],VSS}
 C {lab_pin.sym} -380 480 0 0 {name=l208 lab=VSS}
@@ -358,8 +358,8 @@ C {lab_pin.sym} 1420 150 0 0 {name=l190 lab=VSS}
 T {thick oxide input stage as in the bias_ok shifter, then a minimum 1.2 V inverter} 1460 130 0 0 0.2 0.2 {}
 
 T {wiring of the kick and sense stack nodes, estimates, so that they cannot ring outside the rails} -400 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -400 960 0 0 {name=CW1[1:0] model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} -400 930 0 0 {name=l247 lab=k1,k2}
+C {sg13g2_pr/cap_cpara.sym} -400 960 0 0 {name=CW1[2:0] model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} -400 930 0 0 {name=l247 lab=k1,k2,k3}
 C {lab_pin.sym} -400 990 0 0 {name=l248 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} -300 960 0 0 {name=CW2[1:0] model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} -300 930 0 0 {name=l249 lab=kp1,ss1}
