@@ -14,9 +14,9 @@ export OMP_NUM_THREADS := 1
 CELLS := clkgen sc_core mirror_bank startup
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl venv test typical duty robust check signoff layout clean
+.PHONY: all netlists rtl venv test typical duty robust crossings check signoff layout clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -54,8 +54,11 @@ test: all venv
 typical: all venv
 	signoff sim signoff/jointbias.toml wakeup --corner tt --samples 0
 
+# both configurations run even when the first fails, so CI prints both verdicts
 signoff: all venv
-	signoff run signoff/jointbias.toml
+	status=0; for config in signoff/jointbias.toml signoff/core.toml; do \
+	    signoff run $$config || status=1; \
+	done; exit $$status
 
 # steady at 48% and 52% clock duty, tt; not part of CI. The duty is a parameter of
 # the deck, so the run folder that signoff writes is copied and run again with it set.
@@ -111,6 +114,19 @@ robust: all venv
 	done; \
 	echo "robust: $$ran of $(ROBUST_RUNS) runs ran through, $$stopped stopped with timestep too small, $$failed failed otherwise"; \
 	[ $$ran -eq $(ROBUST_RUNS) ] && [ $$((ran + stopped + failed)) -eq $(ROBUST_RUNS) ]
+
+# Crossings of the specification's ranges, outside CI: the shortest bench of each block at
+# each corner of benches/crossings.toml. The temperature is given again with --at, because
+# the accuracy rows of steady would otherwise sweep their own temperatures.
+CROSSINGS := ss_hot_high:125 ff_cold_low:-40 ff_hot_low:125 ss_cold_bcs:-40 ff_hot_wcs:125
+crossings: all venv
+	rm -rf build/crossings && mkdir -p build/crossings
+	status=0; for crossing in $(CROSSINGS); do \
+	    corner=$${crossing%%:*}; temp=$${crossing##*:}; \
+	    signoff sim benches/crossings.toml steady loop pd startup --corner $$corner --samples 0 -j 4 \
+	        --at temp=$$temp --at ramp_us=1 --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || status=1; \
+	    grep -E '^(row|[a-z]+ $$corner)' build/crossings/$$corner.log; \
+	done; exit $$status
 
 # everything CI runs: the measurement tests, then the whole sign-off
 check: test signoff

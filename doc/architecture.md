@@ -8,7 +8,7 @@ jointbias turns a clock frequency, a capacitor and a voltage into a current, I =
  +-v-----v-----v--+  phi1, phi2    +-----------------+--------------------+
  |     clkgen     |--------------->| sc_core (drawn core)                 |
  | gate, shift,   |  pd_hv         |  sc_switch_array  C = 8 u, Ch = 160 u |
- | non-overlap    |---+   sc_hold  |  servo_ota  Gm = gm/5, Rz, Cc  VREF   |
+ | non-overlap    |---+   sc_hold  |  servo_ota  gm/6, Cz 3 u, Cc 60 u     |
  +------^---------+   |  +-------->+---vsc-------------vota------vcz------+
         |             |  |             ^                 |         ^
         |             |  |         iref|                 v         | preset
@@ -32,10 +32,10 @@ The sawtooth on `vsc` is about I/(f·Ch) = 25 mV. Sampling it at the end of a co
 |---|---|---|---|
 | clkgen | cells/clkgen.sch | PD gates CLK in the 1.2 V domain, two level shifters, phi1 and phi2 drivers, `pd_hv` forced high while VDD12 is absent, phi1 held open while `sc_hold` is high | 1.5 uA at 1 MHz, 0 in power-down |
 | sc_switch_array | cells/sc_switch_array.sch | C and Ch of 248 fF units, the phi1 and phi2 switches, the switch that holds `vsc` at VREF while `sc_hold` is high | switched net 8 fF or less |
-| servo_ota | cells/servo_ota.sch | PMOS pair (0.4 V overdrive) into NMOS diodes, mirrored 1:5 to the output, Rz (rppd) and Cc from `vota` to VDD, C2 from `vota` to VDD, tail from `vgp` | 2.4 uA |
+| servo_ota | cells/servo_ota.sch | folded cascode: PMOS pair (0.15 V overdrive) folded into NMOS cascodes, cascoded PMOS mirror loads, output copies six units long, a switched-capacitor Rz (Cz toggled between `vota` and `vcz`), Cc from `vcz` to VDD and C2 from `vota` to VDD, all of the array's cap_cmim unit, tail and sinks biased from `vgp` | 3 uA, offset 1.5 mV or less at three sigma |
 | sc_core | cells/sc_core.sch | sc_switch_array and servo_ota, the drawn core | |
 | mirror_bank | cells/mirror_bank.sch | PMOS source follower from `vota` (the gate buffer), Rf, reference device and cascode, two sourcing copies, a PMOS copy into a low-voltage cascode NMOS mirror with two sinking copies, cascode bias | 8 uA including the 2 uA sourced |
-| startup | cells/startup.sch | power-down clamps, preset replica driving `vota` and `vcz`, preset timer, `sc_hold`, kick, `bias_ok` comparator and its shift into VDD12, VDD12 power-on reset | 0.5 uA once settled, 0 in power-down |
+| startup | cells/startup.sch | power-down clamps, preset replica fed from a Vgs/R source and driving `vota` and `vcz`, charge-sharing timer with a clocked flop that ends the preset, `sc_hold`, kick, `bias_ok` comparator and its shift into VDD12, VDD12 power-on reset from the clock generator's VDD12 detector | 0.5 uA once settled, 0 in power-down |
 | jointbias | netlist/jointbias.spice | top level, hand-written SPICE | |
 | wake_sequencer | rtl/wake_sequencer.sv | asynchronous reset, two-flop synchroniser, 7-bit counter, READY | |
 
@@ -43,37 +43,42 @@ The sawtooth on `vsc` is about I/(f·Ch) = 25 mV. Sampling it at the end of a co
 
 The loop runs from `vsc` through the OTA, the Rz-Cc network, the gate buffer and Rf to the reference device, whose current charges Ch in parallel with R = 1/(f·C) = 500 kOhm. That node has a pole at 1/(2π·R·Ch) = 8 kHz, and the zero of Rz and Cc is placed on it (Rz·Cc = Ch/(f·C) = 20 us), so the loop is a single integrator with crossover fc = A·Gm·gm_ref·R/(2π·Cc), where A is the gain of the gate buffer.
 
+Rz is a switched capacitor. Cz is connected to `vota` while phi1 is high and to `vcz` while phi2 is high, so Rz = 1/(f·Cz) and Rz·Cc = Cc/(f·Cz). With Cz of 3 units and Cc of 60 units of the same cap_cmim unit as C (8) and Ch (160), the zero sits on the node pole at every corner and temperature, because both are the same ratio of unit counts divided by f. A poly Rz would spread by 20% or more against the pole and leave a slow doublet in the settling.
+
 The gate buffer is there because the mirror gates are large. About 8 pF of gate area sits on `vgp`, and without a buffer it would load `vota` through Rf. Rz would then see Cc in series with the gates, which puts a second pole near the crossover. The buffer is a PMOS source follower in weak inversion, biased by a 1 uA copy of the reference. Its bias follows `vgp`, so its gain A is about 0.7 rather than 1, and Cc is sized for that.
 
 | quantity | value |
 |---|---|
-| OTA pair gm (each side, 1 uA) | about 5 uS |
-| output division N | 5 |
-| Cc | 14 pF (cap_cmim) |
-| Rz | 1.43 MOhm (rppd over an n-well on VDD, tracks temperature within 2%) |
-| C2 | 0.7 pF, pole near 160 kHz with Rz |
-| Rf with the buffer's output resistance and 8 pF of gates | pole near 160 kHz |
-| OTA slew at `vcz` | 0.4 uA / 14 pF = 29 mV/us |
-| target crossover and phase margin | 15 to 30 kHz, 60 degrees |
+| OTA pair | 60/40 in four segments each side, 0.5 uA each, 0.15 V overdrive |
+| output division N | 6 (each output copy is six mirror units in series) |
+| Cc | 60 units, 14.8 pF |
+| Cz | 3 units, 0.74 pF, Rz = 1/(f·Cz) = 1.35 MOhm at 1 MHz |
+| C2 | 1 unit, 0.25 pF, the clock-ripple pole with Cz |
+| Rf | 55 kOhm rppd over an n-well on VDD, pole near 240 kHz with the gates |
+| target crossover and phase margin | 15 to 30 kHz, 60 degrees after the sampling delay |
 
-The loop break is an AC bench. ngspice has no periodic analysis, so in that bench the clock is stopped with phi1 open and a kit rhigh resistor stands in for the switched capacitor. The deck measures rhigh at its own corner and temperature, sets its length to 1/(f·C), and the post fails unless the DC reference current is within 2% of f·C·Vref.
+The loop break is an AC bench. ngspice has no periodic analysis, so in that bench the clock is stopped with phi1 open and kit rhigh resistors stand in for both switched capacitors, one for 1/(f·C) at `vsc` and one for 1/(f·Cz) between `vota` and `vcz`. The deck measures rhigh at its own corner and temperature and sets both lengths, and the post fails unless the DC reference current is within 2% of f·C·Vref. A resistor has no sampling delay, so the post takes 360·fc·T/2 degrees (T the clock period) off the phase margin. The same operating point, taken over mismatch samples, gives the OTA's input offset as V(`vsc`) less VREF (the `ota` bench).
 
 ## Power-down, start-up and wake-up
 
 The OTA and the buffer take their bias from `vgp`, so zero current is a stable state. In power-down `pd_hv` stops the switch clocks with phi1 open and phi2 closed, pulls `vgp` and `vota` to VDD and `vgn` to VSS, and holds `vsc` at VREF. `pd_hv` stays high while VDD12 is absent.
 
-At release a preset runs. A replica chain (a ten-times copy of the reference device and of the gate buffer, fed by a 10 uA sink from a kit resistor) produces the voltage that `vota` has in regulation. Transmission gates tie both `vota` and the Rz-Cc node `vcz` to it, so Cc needs no slew after release. The 10 uA sink pulls Cc down from VDD at about 1 V/us. A timer counts clock periods by charge sharing (59 fF pumped into 0.6 pF on each clock), so the preset ends about eight periods after release, however late the clock starts. During the preset `sc_hold` keeps `vsc` at VREF and phi1 open, so the loop starts from the right node voltage and the right current at the same moment.
+At release a preset runs. A replica chain (a twenty-times copy of the reference device and of the gate buffer) produces the voltage that `vota` has in regulation. Its current comes from a Vgs/R source (a wide NMOS whose Vgs sits across a 38 kOhm rppd), which follows f·C·Vref within -9% to -3% over the corners, where a resistor across VDD gave -28% to +42%. Transmission gates tie both `vota` and the Rz-Cc node `vcz` to the replica, so Cc needs no slew after release, and the replica's sink pulls Cc down from VDD at about 1.2 V/us. During the preset `sc_hold` keeps `vsc` at VREF and phi1 open, so the loop starts from the right node voltage and the right current at the same moment.
 
-A kick pulls `vota` down whenever a quarter copy of the reference current is below about half its nominal value, and is off otherwise. The same comparator gives `bias_ok`, which is shifted into VDD12 by an inverter that reads low while VDD is absent.
+The preset ends on a clocked edge. A timer pumps a small capacitor into 0.43 pF on each clock, and a plain inverter reads it. Its output passes three inverters of gain to a master-slave flop clocked on the falling edge of `clk_hv`, half a period after each charge step, and the flop's output drives the preset gates through a strong inverter. The preset therefore ends 4 to 5 us after release, never without a clock, and no regenerative loop is ever driven by a slowly rising node. The flop's clock stops once the preset has ended.
 
-The sequencer is held in reset while PD is high, while `bias_ok` is low and during the VDD12 power-on reset. READY rises on the 101st clock edge after the last release, so it never comes earlier than 100 full periods.
+A kick sinks a small current (15 to 90 nA over the corners, limited by a 0.5/100 device with its gate at VDD12) from `vcz` whenever a copy of the reference current is below about half its nominal value, the preset is over and the macro is not powered down. It is too slow to disturb a wake-up, but zero current is then no operating point even without a clock. The same comparator gives `bias_ok`, which is shifted into VDD12 by an inverter that reads low while VDD is absent.
+
+The sequencer is held in reset while PD is high, while `bias_ok` is low and during the VDD12 power-on reset. The reset comes from the clock generator's VDD12 detector, which has hysteresis, so it also holds on a slow VDD12 ramp, and from `pd_hv`, shifted into VDD12. READY rises on the 101st clock edge after the last release, so it never comes earlier than 100 full periods.
 
 | wake-up term (every corner) | budget |
 |---|---|
-| preset, including the Cc pull-down | 10 us |
-| slew of the residual preset error on Cc at 29 mV/us | 3 us |
+| preset, ended by the flop | 5 us |
+| residual preset error, up to 9% of the current, approached from one side | 10 us |
 | small-signal settling to 1%, 4.6/(2π·fc) at 15 kHz | 50 us |
-| margin to the 100 us row | 37 us |
+| margin to the 100 us row | 35 us |
+
+The wake-up bench also prints the largest period-averaged excess of an output over its final value (`overshoot_pct`), which a project goal holds at 20% or less.
 
 ## Budgets
 
@@ -88,7 +93,7 @@ The sequencer is held in reset while PD is high, while `bias_ok` is low and duri
 | mirror copy error at 1.5 V | 0.15% |
 | sum | 1.2% |
 
-Mismatch adds the OTA offset (about 1 mV sigma, 0.6% at three sigma) and the mirrors. The sinking path crosses a PMOS mirror of 600 um² devices and an NMOS mirror of 1000 um² devices, 1.0% at three sigma.
+Mismatch adds the OTA offset (1.5 mV or less at three sigma, 0.3%) and the mirrors. The sinking path crosses a PMOS mirror of 600 um² devices and an NMOS mirror of 1000 um² devices, 1.0% at three sigma.
 
 | other budget | target | limit |
 |---|---|---|
@@ -102,8 +107,8 @@ Mismatch adds the OTA offset (about 1 mV sigma, 0.6% at three sigma) and the mir
 
 ## Verification
 
-Each locked row names a bench and a figure. The decks are `wakeup` (whole macro and sequencer from PD release, released in each clock phase, and with CLK starting 50 us and 1 ms late), `steady`, `line`, `outz`, `ripple`, `pd`, `loop` and `startup` (ramps of 1 us and 200 us from zero with PD low, both supply orders). Each deck measures C at its own corner from a kit cap_cmim of the switched array's geometry with mismatch off. The sequencer runs inside the whole-macro benches (`wakeup`, `startup`) through ngspice's d_cosim with Verilator, because an Icarus co-simulation cannot run again after a reset and those decks run several transients each. The benches in which READY plays no part use `jointbias_analog`, the top level without the sequencer, which keeps the co-simulation out of the runs that do not need it.
+Each locked row names a bench and a figure. The decks are `ota` (the OTA's offset over mismatch), `wakeup` (whole macro and sequencer from PD release, released in each clock phase, and with CLK starting 50 us and 1 ms late), `steady`, `line`, `outz`, `ripple`, `pd`, `loop` and `startup` (ramps of 1 us and 200 us from zero with PD low, both supply orders). Each deck measures C at its own corner from a kit cap_cmim of the switched array's geometry with mismatch off. The sequencer runs inside the whole-macro benches (`wakeup`, `startup`) through ngspice's d_cosim with Verilator, because an Icarus co-simulation cannot run again after a reset and those decks run several transients each. The benches in which READY plays no part use `jointbias_analog`, the top level without the sequencer, which keeps the co-simulation out of the runs that do not need it.
 
 ## Layout
 
-The core is sc_core, drawn by one Magic Tcl script: the 168-unit cap_cmim array with a ring of dummies, C as one compact block at the centre of Ch, the phi1 and phi2 switches beside it, top plates of C strapped over their own units, clocks on lower metals under Metal5 bottom plates on VSS, and the OTA's pair and diodes interdigitated with dummies. The extracted core then replaces the sc_core schematic in every bench.
+The core is sc_core, drawn by one Magic Tcl script with the kit's device generators. It holds two cap_cmim unit arrays of the same 12.8 um unit. The first is 16 by 16 units on a Metal5 sheet on VSS: C as a compact 4 by 2 block at the centre, a ring of VSS dummies between C and Ch so that no edge of the switched net faces `vsc`, Ch of 160 units, and an outer ring of dummies. The phi1 and phi2 switches sit under C, top plates are strapped over their own units, and the clocks run on Metal2 under the sheet. The second array is 10 by 10 units on a Metal5 sheet on VDD and holds Cc, Cz and C2 inside a ring of dummies. The OTA lies in rows between the two, its pair and folding sinks common-centroid with dummies, and each row has a channel above it with one Metal3 track per net. The extracted core (capacitance only) replaces the sc_core schematic in every bench, and its own configuration holds its DRC, LVS and the reference current delivered into it.
