@@ -44,15 +44,15 @@ XCW6 sc_hold 0 cparasitic C=10f
 XCW7 bias_ok12 0 cparasitic C=10f
 XCW8 por12_n 0 cparasitic C=10f
 
-* outputs into their next stages at 1.5 V
+* outputs into their next stages at 1.5 V, which come up with the supply
 Xl1 ISRC1 m_src1 0 next_stage
 Xl2 ISRC2 m_src2 0 next_stage
 Xl3 ISNK1 m_snk1 0 next_stage
 Xl4 ISNK2 m_snk2 0 next_stage
-Vm_src1 m_src1 0 1.5
-Vm_src2 m_src2 0 1.5
-Vm_snk1 m_snk1 0 1.5
-Vm_snk2 m_snk2 0 1.5
+Vm_src1 m_src1 0 pwl(0 0 1u 1.5)
+Vm_src2 m_src2 0 pwl(0 0 1u 1.5)
+Vm_snk1 m_snk1 0 pwl(0 0 1u 1.5)
+Vm_snk2 m_snk2 0 pwl(0 0 1u 1.5)
 
 * C reference, ramped by 1 V in 1 us
 Vcref cref 0 pwl(0 0 0.1u 0 1.1u 1)

@@ -22,15 +22,15 @@ Xref vref_i VREF 0 vref_source
 * macro without its sequencer, which plays no part in this bench
 Xdut VDD 0 VDD12 CLK PD VREF ISRC1 ISRC2 ISNK1 ISNK2 bias_ok12 por12_n jointbias_analog
 
-* every output at 1.5 V, then 0.6 V from 140 us, then VDD - 0.6 V from 240 us
+* every output at 1.5 V once the supply is up, then 0.6 V from 140 us, then VDD - 0.6 V from 240 us
 Xl1 ISRC1 m_src1 0 next_stage
 Xl2 ISRC2 m_src2 0 next_stage
 Xl3 ISNK1 m_snk1 0 next_stage
 Xl4 ISNK2 m_snk2 0 next_stage
-Vm_src1 m_src1 0 pwl(0 1.5 140u 1.5 141u 0.6 240u 0.6 241u {vdd-0.6})
-Vm_src2 m_src2 0 pwl(0 1.5 140u 1.5 141u 0.6 240u 0.6 241u {vdd-0.6})
-Vm_snk1 m_snk1 0 pwl(0 1.5 140u 1.5 141u 0.6 240u 0.6 241u {vdd-0.6})
-Vm_snk2 m_snk2 0 pwl(0 1.5 140u 1.5 141u 0.6 240u 0.6 241u {vdd-0.6})
+Vm_src1 m_src1 0 pwl(0 0 1u 1.5 140u 1.5 141u 0.6 240u 0.6 241u {vdd-0.6})
+Vm_src2 m_src2 0 pwl(0 0 1u 1.5 140u 1.5 141u 0.6 240u 0.6 241u {vdd-0.6})
+Vm_snk1 m_snk1 0 pwl(0 0 1u 1.5 140u 1.5 141u 0.6 240u 0.6 241u {vdd-0.6})
+Vm_snk2 m_snk2 0 pwl(0 0 1u 1.5 140u 1.5 141u 0.6 240u 0.6 241u {vdd-0.6})
 
 * Each reading is twenty whole clock periods at the end of its step, and the twenty before it
 * must agree with it.

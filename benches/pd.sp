@@ -22,15 +22,16 @@ Xref vref_i VREF 0 vref_source
 * macro without its sequencer, which plays no part in this bench
 Xdut VDD 0 VDD12 CLK PD VREF ISRC1 ISRC2 ISNK1 ISNK2 bias_ok12 por12_n jointbias_analog
 
-* outputs into their next stages at 1.5 V
+* outputs into their next stages at 1.5 V, which come up with the supply: held at 1.5 V from
+* the start, they forward-biased the output junctions into a 0.2 V VDD and stopped the run
 Xl1 ISRC1 m_src1 0 next_stage
 Xl2 ISRC2 m_src2 0 next_stage
 Xl3 ISNK1 m_snk1 0 next_stage
 Xl4 ISNK2 m_snk2 0 next_stage
-Vm_src1 m_src1 0 1.5
-Vm_src2 m_src2 0 1.5
-Vm_snk1 m_snk1 0 1.5
-Vm_snk2 m_snk2 0 1.5
+Vm_src1 m_src1 0 pwl(0 0 1u 1.5)
+Vm_src2 m_src2 0 pwl(0 0 1u 1.5)
+Vm_snk1 m_snk1 0 pwl(0 0 1u 1.5)
+Vm_snk2 m_snk2 0 pwl(0 0 1u 1.5)
 
 * ten whole clock periods, once the start-up charge has settled
 .meas tran idd avg i(vdd) from=40u to=50u

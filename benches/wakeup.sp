@@ -25,15 +25,16 @@ Xref vref_i VREF 0 vref_source
 * macro
 Xdut VDD 0 VDD12 CLK PD VREF ISRC1 ISRC2 ISNK1 ISNK2 READY jointbias
 
-* outputs into their next stages at 1.5 V
+* outputs into their next stages at 1.5 V, which come up with the supply: held at 1.5 V from
+* the start, they forward-biased the output junctions into a 0.2 V VDD and stopped the run
 Xl1 ISRC1 m_src1 0 next_stage
 Xl2 ISRC2 m_src2 0 next_stage
 Xl3 ISNK1 m_snk1 0 next_stage
 Xl4 ISNK2 m_snk2 0 next_stage
-Vm_src1 m_src1 0 1.5
-Vm_src2 m_src2 0 1.5
-Vm_snk1 m_snk1 0 1.5
-Vm_snk2 m_snk2 0 1.5
+Vm_src1 m_src1 0 pwl(0 0 1u 1.5)
+Vm_src2 m_src2 0 pwl(0 0 1u 1.5)
+Vm_snk1 m_snk1 0 pwl(0 0 1u 1.5)
+Vm_snk2 m_snk2 0 pwl(0 0 1u 1.5)
 XCready READY 0 cparasitic C=20f
 
 * C reference, ramped by 1 V in 1 us
@@ -60,12 +61,13 @@ set wr_vecnames
 echo "cases = 4"
 save i(vm_src1) i(vm_src2) i(vm_snk1) i(vm_snk2) v(ready) i(vcref)
 
+* Each record ends about 60 us after READY, which leaves the post a settled tail.
 * CLK 1 ms late runs first, while the process is fresh: after three resets of the
 * co-simulation it stopped at release with "timestep too small". The step may grow
 * through the millisecond without a clock.
 alterparam tclk=1010.25u
 reset
-tran 20n 1240u 0 100n uic
+tran 20n 1170u 0 100n uic
 let isrc1 = i(vm_src1)
 let isrc2 = i(vm_src2)
 let isnk1 = -i(vm_snk1)
@@ -75,7 +77,7 @@ wrdata wave4.txt isrc1 isrc2 isnk1 isnk2 ready
 
 alterparam tclk=0
 reset
-tran 20n 230u uic
+tran 20n 170u uic
 let isrc1 = i(vm_src1)
 let isrc2 = i(vm_src2)
 let isnk1 = -i(vm_snk1)
@@ -85,7 +87,7 @@ wrdata wave1.txt isrc1 isrc2 isnk1 isnk2 ready
 
 alterparam trel=10.75u
 reset
-tran 20n 230u uic
+tran 20n 170u uic
 let isrc1 = i(vm_src1)
 let isrc2 = i(vm_src2)
 let isnk1 = -i(vm_snk1)
@@ -96,7 +98,7 @@ wrdata wave2.txt isrc1 isrc2 isnk1 isnk2 ready
 alterparam trel=10.25u
 alterparam tclk=60u
 reset
-tran 20n 230u uic
+tran 20n 220u uic
 let isrc1 = i(vm_src1)
 let isrc2 = i(vm_src2)
 let isnk1 = -i(vm_snk1)

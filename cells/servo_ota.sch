@@ -227,7 +227,7 @@ C {lab_pin.sym} 1900 -310 0 0 {name=l115 lab=vcz}
 C {lab_pin.sym} 1900 -250 0 0 {name=l116 lab=VDD}
 T {Cc sixty units, 14.8 pF, 24 kHz crossover at tt; returned to VDD like the gates} 1940 -300 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 1900 -180 0 0 {name=C2 model=cap_cmim w=12.8e-6 l=12.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1900 -180 0 0 {name=C2 model=cap_cmim w=12.8e-6 l=12.8e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 1900 -210 0 0 {name=l117 lab=vota}
 C {lab_pin.sym} 1900 -150 0 0 {name=l118 lab=VDD}
-T {C2 one unit, the clock-ripple pole with Cz} 1940 -200 0 0 0.2 0.2 {}
+T {C2 four units, 1 pF: the clock-ripple pole with Cz near 120 kHz, and a VDD return 35 times the wiring to VSS at vota} 1940 -200 0 0 0.2 0.2 {}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read twice against the specification before any circuit was drawn, with each case worked out on paper and nothing simulated. The first reading (R1 to R9) found faults in the first plan, which was corrected. The second reading of the corrected plan found the gate-load fault R10 and the start-up faults R11 and R12. The architecture then changed (gate buffer, OTA divided by five, preset of the Rz-Cc node, clock-counted preset, kick and `bias_ok` from their own copy of the reference current), and a fresh reviewer who saw only the specification and the changed plan (`doc/architecture.md`) found F1 to F3.
+The plan was read twice against the specification before any circuit was drawn, with each case worked out on paper and nothing simulated. The first reading (R1 to R9) found faults in the first plan, which was corrected. The second reading of the corrected plan found the gate-load fault R10 and the start-up faults R11 and R12. The architecture then changed (gate buffer, OTA divided by five, preset of the Rz-Cc node, clock-counted preset, kick and `bias_ok` from their own copy of the reference current), and a fresh reviewer who saw only the specification and the changed plan (`doc/architecture.md`) found F1 to F3. The first cut was then reviewed against its own runs (R13 to R21). After the folded-cascode OTA, the switched-capacitor Rz, the larger C2 and the current-starved delay stages, a second fresh reviewer, again given only the specification and the changed plan, worked the cases F4 to F11 by hand.
 
 Each row names the test or run that covers it. Where the covering part is not built yet, the row says so and the part stands on ``signoff/pending``.
 
@@ -33,7 +33,7 @@ Each row names the test or run that covers it. Where the covering part is not bu
      - C spread through Ch needs 300 um of strap, 25 to 75 fF on the switched net.
      - serious
      - C as one compact block at the centre of Ch, top plates strapped over their own units, 8 fF or less after extraction.
-     - not built yet: the drawn core and its extracted runs (``signoff/pending``, ``core_layout``)
+     - ``signoff/core.toml`` (DRC, LVS, ``core_function`` on the extracted core) and the ``wiring`` bench, which prints the switched net's capacitance to ground and to `vsc`
    * - R5
      - The accuracy budget summed to 3.35% against 3%.
      - serious
@@ -58,7 +58,7 @@ Each row names the test or run that covers it. Where the covering part is not bu
      - Both gaps taken from phi1 give D = 0.46 at 48% duty and 0.23% error.
      - minor
      - phi1 is CLK through two equal pairs of slow inverters, both gaps come out of phi2, so D equals the duty.
-     - ``make duty`` runs ``steady`` at 48% and 52% duty outside CI; not run yet (``signoff/pending``, ``duty_sweep``)
+     - ``make duty`` runs ``steady`` at 48% and 52% duty outside CI: 0.093% per two points of duty (design notes, "Clock duty")
    * - R10
      - The 15 pF of mirror gates load `vota` through a 66 kOhm filter resistor, so Rz sees Cc in series with the gates, a pole near 16 kHz, crossover near 10 kHz and 102 us settling.
      - serious
@@ -89,3 +89,88 @@ Each row names the test or run that covers it. Where the covering part is not bu
      - minor
      - Output cascodes on both sides of the OTA, with their own bias from `vgp`.
      - ``line`` and ``accuracy`` at every corner
+   * - R13
+     - The ripple bench put no ripple on VDD, because an ngspice source keeps only its last waveform keyword, so supply_ripple measured clock ripple alone.
+     - serious
+     - The 50 mV, 200 kHz tone sits in a source of its own in series with the supply. The post reads `v(VDD)` and fails unless it sees 50 mV ±10% peak to peak at 200 kHz.
+     - ``ripple`` at every corner; ``tests/test_measure_ripple.py`` feeds a flat supply, which must fail
+   * - R14
+     - Line regulation and output compliance were read 76 to 96 us after release, while at ff_hot the output still moved by about 0.3%.
+     - serious
+     - Every reading is taken once settled. The post fails unless the window before each reading agrees with it within 0.05%.
+     - ``line`` and ``outz`` at every corner; their tests fail on a record that still settles
+   * - R15
+     - A poly Rz spreads against the node pole Ch/(f·C), which left a 34 us tail and -0.83% settle error at ff_hot.
+     - serious
+     - Rz is a switched capacitor of the same cap_cmim unit (Cz 3 units toggled between `vota` and `vcz`), so Rz·Cc = Cc/(f·Cz) = Ch/(f·C) as 60/3 = 160/8 at every corner.
+     - ``wakeup`` at every corner, with a project goal holding ``wakeup.settle_error_pct`` within ±0.5%
+   * - R16
+     - The servo OTA was a current-mirror OTA with about 2.1 mV of offset sigma, not the folded cascode of the specification.
+     - serious
+     - A folded cascode: PMOS pair of 60/10 in four segments each side folded into twelve-segment NMOS sinks, cascoded mirror loads, outputs six units long.
+     - ``ota`` over 30 samples held by the project row ``ota_offset`` (1.5 mV at three sigma); ``loop`` and ``accuracy_mismatch``
+   * - R17
+     - The power-on reset was an RC of 1.9 us, which never asserts on a VDD12 ramp slower than about 5 us.
+     - serious
+     - The reset comes from the clock generator's VDD12 detector, which has hysteresis.
+     - ``startup`` prints the VDD12 level at which the reset releases for both ramps (``por_release_vdd12_1`` and ``_2``)
+   * - R18
+     - Runs stopped with "timestep too small" within 30 ns of the end of the preset, where a latch closed on a slowly rising node.
+     - serious
+     - The preset ends on a clocked master-slave flop driving the preset gates through a strong inverter. Stack and latch nodes carry estimated wire loads. The later stops in the clock generator and the VDD12 detector had their own causes and fixes (design notes, "Timestep too small").
+     - every run of every bench, and ``make robust`` (40 short wake-ups a corner, release stepped across a clock period, VDD 3.0 to 3.6 V); its count is in the design notes
+   * - R19
+     - The loop bench's resistor stand-in has no sampling delay, so the phase margin read about 6 degrees high.
+     - minor
+     - The post takes 360·fc·T/2 degrees off the phase margin and prints ``sampling_delay_deg``.
+     - ``loop`` at every corner; ``tests/test_measure_loop.py`` checks the deduction
+   * - R20
+     - With C inside Ch, coupling from the switched node to `vsc` moves every cycle like C itself.
+     - serious
+     - A ring of VSS dummies separates C from Ch in the drawn array.
+     - ``wiring`` (capacitance of the switched node to ground and to `vsc`, extracted) with a project goal of 8 fF or less; the goal stands open for a Magic artefact (design notes and ``signoff/pending``)
+   * - R21
+     - Every wake-up overshot by 140% to 270% before settling, because the preset landed far from the operating point.
+     - serious
+     - A preset that lands near the operating point (replica of the reference device and gate buffer, both `vota` and `vcz` tied to it).
+     - ``wakeup`` prints ``overshoot_pct`` at every corner, held at 20% or less by a project goal
+   * - F4
+     - With the buffer gain of 0.7 set by a bias copy on `vgp`, a weak-inversion follower at -40 C would give gm_ref of about 14 uS and a 60 kHz crossover with 44 degrees of margin.
+     - high, if the device figures assumed hold
+     - None. The device figures assumed were not borne out: the measured crossover is 15.6 to 26.7 kHz over the corners, with 52 degrees or more after the sampling delay.
+     - ``loop`` at every corner (extracted core)
+   * - F5
+     - Capacitance from `vota` to VSS beside C2 passes supply ripple to the mirror gates; with the follower's overlap the ripple could reach 2.4%.
+     - medium
+     - C2 went from one unit to four, and the clock trunks moved away from `vgp` in the layout (design notes, "Clock ripple on the mirror gates").
+     - ``ripple`` at every corner
+   * - F6
+     - Cz shares its charge with C2 once a period, so the C2 pole sits near 89 kHz rather than 119 kHz, which the resistor stand-in of the loop bench cannot show.
+     - medium
+     - No change. The clocked loop's margin shows in the wake-up transients, where overshoot and settling are measured with the real switched Rz.
+     - ``wakeup`` at every corner (``overshoot_pct`` and ``settle_error_pct`` goals)
+   * - F7
+     - Read from the plan, phi2 = NOR(CLK, delayed phi1) would rise as soon as phi1 falls, with no gap.
+     - medium
+     - No circuit change. phi2 is the NOR of the clock and `late`, which is phi1 delayed again by a second pair of slow stages, so it rises only a full gap after phi1 falls. The plan's wording was made exact.
+     - the gaps measured on the clock generator (design notes, "Clock generator rewritten")
+   * - F8
+     - With VDD12 up first and a slow VDD ramp, nothing holds the macro in power-down, so the preset ends at a VDD of about 1.3 V and the loop restarts with no current.
+     - medium
+     - See the design notes, "Start-up on a slow VDD ramp".
+     - ``startup`` at every corner, 200 us ramps in both supply orders
+   * - F9
+     - The 1 ms late-clock wake-up case and the other whole-macro transients need over an hour of CPU at three corners.
+     - medium
+     - Each wake-up record now ends about 60 us after READY. The CPU time of every bench is recorded in the design notes.
+     - the whole sign-off run's time (design notes, "Run time"; ``cpu_ci`` in ``signoff/pending`` while over 30 minutes)
+   * - F10
+     - The block budgets add to 13 uA against the 12 uA active target, and the wake-up terms to 65 us against 60 us.
+     - low
+     - None. The limits are 25 uA and 100 us, and the measured values are in the datasheet's table.
+     - ``steady`` (``active_current``) and ``wakeup`` at every corner
+   * - F11
+     - The gates that read the slow 30 fF nodes conduct through both devices for about 16 ns per edge, about 0.5 uA each at 1 MHz.
+     - low
+     - None. The clock generator's 1.8 to 2.4 uA is recorded as a miss of its 1.5 uA budget line, inside the active-current row.
+     - ``steady`` (``active_current``)

@@ -276,9 +276,11 @@ set rows {
 }
 
 # trunks on Metal4 join a net's tracks in several channels: these run west of the rows,
-# those of the capacitor nets rise from their drops
+# those of the capacitor nets rise from their drops. The clocks keep to the west edge with
+# the VSS trunk between them and vgp: beside phi1 the vgp trunk took 10 fF from it, whose
+# 3.5 V step moved the source mirrors by 3 mV every half period.
 array set trunk_x {
-    VSS 1.0 phi2 1.8 phi1 2.6 vgp 3.4 vbn 4.2 f1 5.0 f2 5.8 m1 6.6 m2 7.4
+    phi2 1.0 phi1 1.8 VSS 2.6 vgp 3.4 vbn 4.2 f1 5.0 f2 5.8 m1 6.6 m2 7.4
     VDD 9.0 n1 9.8 vcp 10.6 vcn 11.4 s1 12.2 s2 13.0 sb 13.8
 }
 array set drop_offset {vota -2.0 cz 0.0 vcz 2.0}
@@ -286,14 +288,19 @@ array set drop_offset {vota -2.0 cz 0.0 vcz 2.0}
 # ports: the channel whose track runs out to the west edge
 set ports {phi1 1 phi2 1 sc_hold 1 vsc 1 VREF 1 vgp 1 VDD 1 VSS 2 vota 5 vcz 5}
 
-# OTA capacitors: Cz, Cc and C2 inside a ring of dummies, on a Metal5 sheet on VDD
+# OTA capacitors: Cz, Cc and C2 inside a ring of dummies, on a Metal5 sheet on VDD. Ten
+# columns by eleven rows: C2 takes four units as a square west of the centre channel, and
+# five spare units of the top inner row stay dummies.
+set ota_rows 11
 proc ota_net {row col} {
-    if {$row == 0 || $row == 9 || $col == 0 || $col == 9} { return VDD }
-    if {$row == 8 && ($col == 4 || $col == 5) || $row == 7 && $col == 5} { return cz }
-    if {$row == 7 && $col == 4} { return vota }
+    set top [expr {$::ota_rows - 1}]
+    if {$row == 0 || $row == $top || $col == 0 || $col == 9} { return VDD }
+    if {$row == 9 && ($col == 4 || $col == 5) || $row == 8 && $col == 5} { return cz }
+    if {($row == 8 || $row == 7) && ($col == 3 || $col == 4)} { return vota }
+    if {$row == 9 && $col != 6} { return VDD }
     return vcz
 }
-set ota_drops {cz 8 vota 7 vcz 5}
+set ota_drops {cz 9 vota 8 vcz 5}
 set block_x 8.0
 
 load servo_ota
@@ -386,13 +393,13 @@ foreach row $rows {
 set band_bottom $y
 
 # capacitors, their drops and the bottom plate tie
-set block_y [expr {$band_bottom - 3.0 - [cy 9] - $half}]
+set block_y [expr {$band_bottom - 3.0 - [cy [expr {$ota_rows - 1}]] - $half}]
 array set count {cz 0 vota 0 vcz 0 VDD 0}
-for {set row 0} {$row < 10} {incr row} {
+for {set row 0} {$row < $ota_rows} {incr row} {
     for {set col 0} {$col < 10} {incr col} { incr count([ota_net $row $col]) }
 }
-if {$count(cz) != 3 || $count(vcz) != 60 || $count(vota) != 1} { error "unit plan gives Cz $count(cz), Cc $count(vcz), C2 $count(vota)" }
-set ota_xc [unit_block ota_net 10 10 $block_x $block_y VDD $ota_drops]
+if {$count(cz) != 3 || $count(vcz) != 60 || $count(vota) != 4} { error "unit plan gives Cz $count(cz), Cc $count(vcz), C2 $count(vota)" }
+set ota_xc [unit_block ota_net 10 $ota_rows $block_x $block_y VDD $ota_drops]
 
 foreach {net row} $ota_drops {
     set trunk_x($net) [expr {$ota_xc + $drop_offset($net)}]
@@ -401,7 +408,7 @@ foreach {net row} $ota_drops {
     rect m4 [expr {min($ota_xc, $trunk_x($net)) - 0.15}] [expr {$yd - 0.15}] [expr {max($ota_xc, $trunk_x($net)) + 0.15}] [expr {$yd + 0.15}]
     set trunk_end($net) $yd
 }
-set trunk_end(VDD) [expr {$block_y + [cy 9] + 4.0}]
+set trunk_end(VDD) [expr {$block_y + [cy [expr {$ota_rows - 1}]] + 4.0}]
 stack $trunk_x(VDD) $trunk_end(VDD) 4 5
 set trunk_end(VSS) 1.0
 stack $trunk_x(VSS) $trunk_end(VSS) 4 5

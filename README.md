@@ -8,7 +8,7 @@ jointbias is a switched-capacitor current reference hard macro for IHP SG13G2. A
  +-v-----v-----v--+  phi1, phi2    +-----------------+--------------------+
  |     clkgen     |--------------->| sc_core (drawn core)                 |
  | gate, shift,   |  pd_hv         |  sc_switch_array  C = 8 u, Ch = 160 u |
- | non-overlap    |---+   sc_hold  |  servo_ota  Gm = gm/5, Rz, Cc  VREF   |
+ | non-overlap    |---+   sc_hold  |  servo_ota  folded cascode, SC Rz     |
  +------^---------+   |  +-------->+---vsc-------------vota------vcz------+
         |             |  |             ^                 |         ^
         |             |  |         iref|                 v         | preset

@@ -30,7 +30,7 @@ The sawtooth on `vsc` is about I/(f·Ch) = 25 mV. Sampling it at the end of a co
 
 | block | file | contents | budget |
 |---|---|---|---|
-| clkgen | cells/clkgen.sch | PD gates CLK in the 1.2 V domain, two level shifters, phi1 and phi2 drivers, `pd_hv` forced high while VDD12 is absent, phi1 held open while `sc_hold` is high | 1.5 uA at 1 MHz, 0 in power-down |
+| clkgen | cells/clkgen.sch | PD gates CLK in the 1.2 V domain, two level shifters, phi1 delayed from CLK by two pairs of current-starved slow inverters into 30 fF (the 10 um devices at the rails with their gates tied on, short switches at the output), phi2 = NOR of the clock and `late` (phi1 delayed again by a second pair of the same stages), so each phase starts a full gap after the other ends, phi1 and phi2 drivers, `pd_hv` forced high while VDD12 is absent and while VDD is below VDD12 plus two PMOS gate-source voltages (2.2 to 2.5 V over the corners), phi1 held open while `sc_hold` is high | 1.5 uA at 1 MHz, 0 in power-down |
 | sc_switch_array | cells/sc_switch_array.sch | C and Ch of 248 fF units, the phi1 and phi2 switches, the switch that holds `vsc` at VREF while `sc_hold` is high | switched net 8 fF or less |
 | servo_ota | cells/servo_ota.sch | folded cascode: PMOS pair (0.15 V overdrive) folded into NMOS cascodes, cascoded PMOS mirror loads, output copies six units long, a switched-capacitor Rz (Cz toggled between `vota` and `vcz`), Cc from `vcz` to VDD and C2 from `vota` to VDD, all of the array's cap_cmim unit, tail and sinks biased from `vgp` | 3 uA, offset 1.5 mV or less at three sigma |
 | sc_core | cells/sc_core.sch | sc_switch_array and servo_ota, the drawn core | |
@@ -53,7 +53,7 @@ The gate buffer is there because the mirror gates are large. About 8 pF of gate 
 | output division N | 6 (each output copy is six mirror units in series) |
 | Cc | 60 units, 14.8 pF |
 | Cz | 3 units, 0.74 pF, Rz = 1/(f·Cz) = 1.35 MOhm at 1 MHz |
-| C2 | 1 unit, 0.25 pF, the clock-ripple pole with Cz |
+| C2 | 4 units, 1 pF, the clock-ripple pole with Cz near 120 kHz; it also returns `vota` to VDD about 35 times more strongly than its wiring to VSS, so supply ripple reaches the mirror gates weakly |
 | Rf | 55 kOhm rppd over an n-well on VDD, pole near 240 kHz with the gates |
 | target crossover and phase margin | 15 to 30 kHz, 60 degrees after the sampling delay |
 
@@ -61,7 +61,7 @@ The loop break is an AC bench. ngspice has no periodic analysis, so in that benc
 
 ## Power-down, start-up and wake-up
 
-The OTA and the buffer take their bias from `vgp`, so zero current is a stable state. In power-down `pd_hv` stops the switch clocks with phi1 open and phi2 closed, pulls `vgp` and `vota` to VDD and `vgn` to VSS, and holds `vsc` at VREF. `pd_hv` stays high while VDD12 is absent.
+The OTA and the buffer take their bias from `vgp`, so zero current is a stable state. In power-down `pd_hv` stops the switch clocks with phi1 open and phi2 closed, pulls `vgp` and `vota` to VDD and `vgn` to VSS, and holds `vsc` at VREF. `pd_hv` stays high while VDD12 is absent, and while VDD is below a detector threshold of VDD12 plus two PMOS gate-source voltages, which is about what the replica, the gate buffer and the OTA output need below VDD. The detector has a header that is off in power-down.
 
 At release a preset runs. A replica chain (a twenty-times copy of the reference device and of the gate buffer) produces the voltage that `vota` has in regulation. Its current comes from a Vgs/R source (a wide NMOS whose Vgs sits across a 38 kOhm rppd), which follows f·C·Vref within -9% to -3% over the corners, where a resistor across VDD gave -28% to +42%. Transmission gates tie both `vota` and the Rz-Cc node `vcz` to the replica, so Cc needs no slew after release, and the replica's sink pulls Cc down from VDD at about 1.2 V/us. During the preset `sc_hold` keeps `vsc` at VREF and phi1 open, so the loop starts from the right node voltage and the right current at the same moment.
 
@@ -111,4 +111,4 @@ Each locked row names a bench and a figure. The decks are `ota` (the OTA's offse
 
 ## Layout
 
-The core is sc_core, drawn by one Magic Tcl script with the kit's device generators. It holds two cap_cmim unit arrays of the same 12.8 um unit. The first is 16 by 16 units on a Metal5 sheet on VSS: C as a compact 4 by 2 block at the centre, a ring of VSS dummies between C and Ch so that no edge of the switched net faces `vsc`, Ch of 160 units, and an outer ring of dummies. The phi1 and phi2 switches sit under C, top plates are strapped over their own units, and the clocks run on Metal2 under the sheet. The second array is 10 by 10 units on a Metal5 sheet on VDD and holds Cc, Cz and C2 inside a ring of dummies. The OTA lies in rows between the two, its pair and folding sinks common-centroid with dummies, and each row has a channel above it with one Metal3 track per net. The extracted core (capacitance only) replaces the sc_core schematic in every bench, and its own configuration holds its DRC, LVS and the reference current delivered into it.
+The core is sc_core, drawn by one Magic Tcl script with the kit's device generators. It holds two cap_cmim unit arrays of the same 12.8 um unit. The first is 16 by 16 units on a Metal5 sheet on VSS: C as a compact 4 by 2 block at the centre, a ring of VSS dummies between C and Ch so that no edge of the switched net faces `vsc`, Ch of 160 units, and an outer ring of dummies. The phi1 and phi2 switches sit under C, top plates are strapped over their own units, and the clocks run on Metal2 under the sheet. The second array is 10 by 11 units on a Metal5 sheet on VDD and holds Cc, Cz and C2 inside a ring of dummies. The Metal4 trunks of phi1 and phi2 run at the west edge with the VSS trunk between them and the `vgp` trunk, so no clock line runs beside a mirror gate line. The OTA lies in rows between the two, its pair and folding sinks common-centroid with dummies, and each row has a channel above it with one Metal3 track per net. The extracted core (capacitance only) replaces the sc_core schematic in every bench, and its own configuration holds its DRC, LVS and the reference current delivered into it.

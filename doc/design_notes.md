@@ -1,6 +1,6 @@
 # Design notes
 
-Short notes on what went wrong on the way and how it was fixed, then the loop numbers and the CPU time of each bench. Every figure names the run that made it. All of them come from the schematic (xschem netlists with estimated wire loads), nothing yet from an extracted layout.
+Short notes on what went wrong on the way and how it was fixed, then the loop numbers and the CPU time of each bench. Every figure names the run that made it and says whether it comes from the schematic or from the extracted core. Since the core was drawn, every bench simulates sc_core as its capacitance-only extraction, with the other blocks as schematics.
 
 ## Failures met and their fixes
 
@@ -36,7 +36,9 @@ Transients stopped with "timestep too small", always near an edge of CLK or PD, 
 - The bench drivers fed the CLK and PD pins through 1 kOhm into 20 fF, a 20 ps time constant against steps of a nanosecond, which trap integration does not damp. Four of thirty mismatch samples of the steady deck and the start-up run at ff, 125 C with the 1 us ramp stopped at a CLK edge, always with the CLK pin as the trouble node. A cshunt of 1 fF on every node moved the failures to other runs. With 1 pF at the pin (pad, wire and pin, 1 ns with the driver) seven of the eight failed run folders of two whole sign-off runs ran through when run again by hand, and the wake-up deck at tt did not. In the next whole run, mismatch samples 4 and 23 and the start-up deck at tt still stopped at a CLK edge.
 - Once Newton failed at one point, each cut of the step made the next attempt harder, down to steps of 1e-19 s. With abstol at 10 pA instead of 1 pA, the wake-up cases 2 to 4 and a mismatch sample of the steady deck, which had failed this way, ran through, but the start-up deck still failed at tt with the 200 us ramp. At 100 pA that run went through too. We take this to be rounding noise in the device charges divided by the tiny step, which exceeds abstol, but that was not shown directly.
 
-With KLU, pivot and gmin settings the same decks failed at the same time point, and with gear integration three of nine steady runs failed at other edges. The project's simulator setting is trap integration, reltol 1e-3, vntol 10 uV, abstol 100 pA, rshunt 10 TOhm and cshunt 0.1 fF. The loop bench sets abstol back to 1 pA for its operating point. rshunt stays that high because power-down current is read from the supply, and 1 TOhm would already add 0.7 nA at 3.6 V.
+With KLU, pivot and gmin settings the same decks failed at the same time point, and with gear integration three of nine steady runs failed at other edges. The simulator setting was then trap integration, reltol 1e-3, vntol 10 uV, abstol 100 pA, rshunt 10 TOhm and cshunt 0.1 fF. The loop bench sets abstol back to 1 pA for its operating point. rshunt stays that high because power-down current is read from the supply, and 1 TOhm would already add 0.7 nA at 3.6 V.
+
+With the core drawn, the whole CI run had ten runs stop. The steady deck at tt reproduced its stop by hand at the same time point (75.5748 us), which made it possible to save every node up to the stop. Three physical causes were found and fixed, each described in its own note below: long-channel gates of the clock generator switched by fast edges, the limiter chain of the VDD12 detector enabled by a fast edge, and output meters held at 1.5 V before the supply was up. After these fixes one run of 32 at tt in the steady deck still stopped (mismatch sample 12), and the 1 ms late-clock case of the wake-up deck stopped once in an earlier form of the deck. Both stopped exactly at a rising edge of the CLK source, after a quiet stretch of 20 ns steps, with the CLK pin named and no node out of its rails at the last accepted point. A limit of 100 Newton iterations per point instead of 10 stopped at the same point. With gear integration both cases ran through, but one of the first 19 mismatch samples of the steady deck then stopped during the supply ramp (that population was not finished). Saving every node up to the stop of the steady deck at ff, -40 C, with a smooth clock in place of the pulse source, showed trap ringing: in the quiet stretch before the edge the level shifter, the 1.2 V input stage and `pd_hv` alternated in sign at every 20 ns step (`clk12` ±2.7 mV, `clk_hv_n` ±0.8 mV), the undamped error of trapezoidal integration on nodes whose time constants are picoseconds. A clock whose edges were a smooth function of time (no source breakpoint) stopped at its rising edges too, and `xmu` of 0.4 left the run unchanged to the step. The final design with trap, in a run of every bench at every corner that was stopped after the steady and wake-up decks had finished (35 runs), had three stops, all at a rising CLK edge (the steady deck at ff_hot at -40 C and at 27 C, and the wake-up deck at tt in its late-clock case). Gear integration damps that error, but the same set of runs with gear had three of its first 26 runs stop: the steady deck at ff_hot, -40 C, again at a rising CLK edge, the steady deck at tt during the 1 us supply ramp (in an earlier gear run a regenerative node rose by 0.4 V within one 20 ns step there), and the wake-up deck at tt, in three of its four cases. The ringing is therefore not the cause, and the project stays with trap, which also takes fewer time points. What the stops have in common is that once Newton fails on a step, every shorter step from the same point fails too, down to 1e-20 s, even where the shorter step does not reach the edge. The runs that stop in the last whole run are listed in `signoff/pending`, and `make robust` counts the stops of short wake-ups (section "Robustness sweep").
 
 ### Late-clock wake-up case after three resets
 The wake-up deck ran its four cases in one ngspice process, the 1 ms late clock last. At tt that case stopped 0.28 us after release with "timestep too small" and no trouble node, in a whole sign-off run and again by hand, while the same case alone in a fresh process ran through with every step limit tried (100 ns, 50 ns and none). That case now runs first. Runs: the wake-up run folder at tt, by hand, and `signoff sim signoff/jointbias.toml wakeup`, which then met every wake-up row at all three corners.
@@ -51,25 +53,44 @@ The start-up deck first ran an operating point to read the ramp time into its co
 The output compliance bench measured its 1.5 V point 56 us after release, when at ff, 125 C the loop was still 0.6% from its final value, and read 0.87% against the 0.5% row. The first point is now read 76 us after release and the steps follow at 100 us and 150 us, and the same corner reads 0.33%. Run: `signoff sim signoff/jointbias.toml outz --corner ff_hot`, schematic.
 
 ### Loop bench with the preset still closed
-The preset timer counts clock edges, and the loop bench has none. At ff, 125 C its operating point came out with the timer unfinished, the preset tying `vota` and `vcz` to the replica, and a loop gain of 2e-4. A nodeset did not hold it. The bench now ties the timer node to VDD through 1 MOhm, which carries no current in the finished state, and the corner reads 14.1 kHz and 68.7 degrees. Run: `signoff sim signoff/jointbias.toml loop --corner ff_hot`, schematic.
+The preset timer counts clock edges, and the loop bench has none. At ff, 125 C its operating point came out with the timer unfinished, the preset tying `vota` and `vcz` to the replica, and a loop gain of 2e-4. A nodeset did not hold it. The bench now ties the timer node to VDD through 1 MOhm, which carries no current in the finished state, and the corner reads 14.1 kHz and 68.7 degrees. Run: `signoff sim signoff/jointbias.toml loop --corner ff_hot`, schematic. Since the preset ends on a clocked flop, the loop and OTA benches hold the flop's master node at VDD through 10 kOhm instead, its state once the preset has ended.
 
 ### Clock generator rewritten
 The first clock generator made phi1 from two ramp-and-latch delays. Its latch was the node on which the 29 us standalone run failed. Its phase part was replaced by two pairs of slow inverters (0.75/10 and 0.3/10 into 30 fF), each slow stage driven by a squared edge so that a pair adds the same delay to both edges. phi1 minus CLK duty is 0.1 to 0.4 ns and the gaps are 30 to 39 ns at tt, ss and ff (scratch deck, 30 fF loads). Its supply current is 1.8 to 2.4 uA at 1 MHz, over the 1.5 uA share of the budget, which is recorded here as a miss of the budget line (the active-current row is met with margin).
 
+### Clock ripple on the mirror gates
+After the core was drawn, the ripple deck read 7.06% at tt against the 2% row, 1.25% on the sinks and 7.1% on the sources. `VDD - vgp` stepped by about 3 mV at every phi1 edge and held between edges. The extraction showed 10.2 fF from phi1 to `vgp`, where the Metal4 trunk of `vgp` ran beside that of phi1 through four channels of the OTA. The clock trunks now keep to the west edge with the VSS trunk between them and `vgp`, and the ripple fell to 2.72%. The rest was 0.6% at 200 kHz from the supply, through 29 fF of wiring from `vota` to VSS against one 0.25 pF unit of C2 to VDD, and 0.6% at 1 MHz from Cz's charge sharing. C2 is now four units (1 pF), which moves its pole with Cz to about 120 kHz, and the ripple is 1.11% at tt. The phase margin went from 62.4 to 56.8 degrees at tt and from 58.8 to 52.1 degrees at ss_cold. Runs: `signoff sim signoff/jointbias.toml ripple --corner tt` and `loop`, extracted core, before and after each change.
+
+### Long channels switched by fast edges
+The slow stages of the clock generator were 0.75/10 and 0.3/10 inverters driven by squared edges. When such a gate switches in a nanosecond, the quasi-static model puts some 20 fF of channel charge onto the 30 fF delay node at once, and those nodes swung from -0.77 V to 3.9 V, which forward-biases the drain junctions. The steady deck at tt (extracted core) stopped with "timestep too small" at every such edge where phi2 rose, 74 ns after CLK fell. The stages are now current-starved: the 10 um devices sit at the rails with their gates tied on, and 0.45 um switches take the fast input. The same effect drove the first node of the VDD12 detector's limiter chain to -1.2 V when its 1 ns enable edge turned on eleven 10 um channels at PD release (a steady mismatch sample stopped 8.9 ns after release). The enable pull-ups are now 2 um long with 30 fF on the enable node, and the chain nodes carry 3 fF each. Runs: the steady deck at tt and mismatch sample 2, by hand, with all node voltages saved up to the stop.
+
+### Outputs held up before the supply
+The benches held the output meters at 1.5 V from time zero while VDD ramped from 0 V. The wake-up deck stopped 0.18 us into the ramp with VDD at 0.6 V, where the sourcing outputs at 1.36 V forward-biased the output devices' drain junctions into the n-well. A next stage is supplied from the same rail, so the meters now rise with the supply (1.5 V at the end of its ramp). Run: the wake-up run folder at tt, by hand.
+
+### Start-up on a slow VDD ramp
+With VDD12 up first and VDD ramping over 200 us, the outputs stayed near zero until 125 us after VDD was full, and the start-up post failed at tt. Nothing held the macro in power-down while VDD was low, so the preset timer counted its clocks on a VDD of about 1.3 V and the loop restarted with no current, which only the 15 nA kick recovers. Run: `signoff sim signoff/jointbias.toml startup --corner tt`, extracted core. The clock generator now has a VDD detector that pulls `pd_ls_n` low beside the VDD12 detector, so `pd_hv` stays high until VDD exceeds VDD12 plus two PMOS gate-source voltages. DC sweeps of the clock generator put the rising threshold at 2.43 V at tt, 2.52 V at ss_cold and 2.22 V at ff_hot, with 50 to 90 mV of hysteresis, and 2.84 V at ss, -40 C with VDD12 at 1.32 V. Its header is off in power-down, and it draws 30 to 110 nA while running. Its sense node needs a pull-down while the header is off: left floating, it sat at 1.45 V, and the tt start-up with VDD first stopped with timestep too small when VDD12 came up. The same start-up run then met its row with both ramps and READY margins of 46.6 us or more.
+
+### Kick during power-down
+When the end of the preset moved to a clocked flop, the kick's enable no longer included power-down, and the kick sank current from `vcz` while the macro was powered down. A third series device gated by `pd_hv_n` takes it out, and the power-down deck reads 10.5 nA at ff_hot. Run: `signoff sim signoff/jointbias.toml pd --corner ff_hot`, schematic.
+
+### Well ties of the input pair
+Four 60 um segments of one side of the OTA pair in a single guard ring put P+ diffusion more than 20 um from the nearest well tie (rule LU.a). Each side is now drawn as two devices of two segments, each in its own ring. Run: `signoff run signoff/core.toml` (DRC).
+
 ## Loop numbers at tt
 
-Runs: `signoff sim signoff/jointbias.toml loop --corner tt` (crossover and phase margin), and an AC run of servo_ota alone at the loop bench's operating point (`vgp` 2.435 V, `vota` 1.746 V, inputs at 0.5 V) for Gm. All from the schematic.
+Runs: `signoff sim signoff/jointbias.toml loop` (crossover and phase margin at each corner, extracted core), and for Gm the same deck's operating point at tt run again by hand with a 1 kHz AC point, Gm being the OTA's output current (through the Rz stand-in and C2) over `vsc` less VREF.
 
 | quantity | value |
 |---|---|
-| OTA output transconductance Gm | 0.71 uS (pair about 3.5 uS, divided by five) |
-| OTA supply current | 2.7 uA |
-| Cc | 14 pF, cap_cmim 96.6 um square |
-| Rz | 1.43 MOhm drawn (eight rppd 0.5/348 um in series) |
-| crossover | 22.2 kHz |
-| phase margin | 66.2 degrees |
+| OTA output transconductance Gm | 0.89 uS |
+| OTA supply current | 2.3 uA (the OTA alone at the loop's `vgp` of 2.435 V) |
+| Cc | 60 units, 14.9 pF |
+| Rz | 1/(f·Cz), Cz 3 units (0.74 pF), 1.35 MOhm at 1 MHz |
+| C2 | 4 units, 0.99 pF |
+| crossover | 21.6 kHz |
+| phase margin | 56.8 degrees after the 3.9 degree sampling delay |
 
-Over the corners (same bench): crossover 33.1 kHz and 56.6 degrees at ss_cold, 14.1 kHz and 68.7 degrees at ff_hot.
+Over the corners (same bench): 26.7 kHz and 52.1 degrees at ss_cold, 15.6 kHz and 62.6 degrees at ff_hot.
 
 ## Run time
 
@@ -77,4 +98,6 @@ A whole sign-off run (`.ci/run` on a clean clone, 8 cores) took 24 minutes. Per-
 
 The longest whole-macro transients are those of the start-up deck. Its tt run with the 200 us ramp, two transients of 531 us with the co-simulated sequencer, took 7 min 56 s of CPU while seven other runs shared the machine, which is about 2.2 minutes for 300 us. Run: that deck's run folder from `signoff sim signoff/jointbias.toml startup`, run again by hand with abstol 100 pA.
 
-`make duty` has not been run yet, so R9 of the design review has no result here.
+## Clock duty
+
+`make duty` runs the steady deck at tt with the clock at 48% and 52% duty (extracted core). The error against f·C·Vref is 0.631% at 48%, 0.724% at 50% and 0.817% at 52%, so two points of duty move the output by 0.093%, inside the 0.13% of the plan's estimate for 48% (design review, R9). Run: `make duty`.
