@@ -36,6 +36,12 @@ XCW6 sc_hold 0 cparasitic C=10f
 * Without it the operating point can come out with the preset still closed around vota.
 Rtimer xstart.m VDD 10k
 
+* The VDD detector of the clock generator has hysteresis, and with it the operating point
+* failed every gmin and source step and came out of the transient fallback with the loop
+* still slewing (iref 59% low at tt). 10 kOhm holds the detector's output low, its state
+* at any VDD above the threshold, where it carries about 1 nA inside the clock generator.
+Rdet xclk.vdd_low 0 10k
+
 * rhigh stand-in for 1/(f*C), its length set below at this corner and temperature
 Vmref vsc rsc 0
 XRsc rsc 0 0 rhigh w=0.5e-6 l={lsc} b=0 m=1 mm_ok=0

@@ -64,10 +64,12 @@ save i(vm_src1) i(vm_src2) i(vm_snk1) i(vm_snk2) v(ready) i(vcref)
 * Each record ends about 60 us after READY, which leaves the post a settled tail.
 * CLK 1 ms late runs first, while the process is fresh: after three resets of the
 * co-simulation it stopped at release with "timestep too small". The step may grow
-* through the millisecond without a clock.
+* through the millisecond without a clock. Its record ends 30 us after READY (the
+* outputs settle within 50 us of the first edge): at 1170 us the tt run stopped at
+* the rising CLK edge of 1158.25 us with "timestep too small".
 alterparam tclk=1010.25u
 reset
-tran 20n 1170u 0 100n uic
+tran 20n 1140u 0 100n uic
 let isrc1 = i(vm_src1)
 let isrc2 = i(vm_src2)
 let isnk1 = -i(vm_snk1)
