@@ -118,7 +118,7 @@ Each row names the test or run that covers it. Where the covering part is not bu
      - Runs stopped with "timestep too small" within 30 ns of the end of the preset, where a latch closed on a slowly rising node.
      - serious
      - The preset ends on a clocked master-slave flop driving the preset gates through a strong inverter. Stack and latch nodes carry estimated wire loads. The later stops in the clock generator and the VDD12 detector had their own causes and fixes (design notes, "Timestep too small").
-     - every run of every bench, and ``make robust`` (40 short wake-ups a corner, release stepped across a clock period, VDD 3.0 to 3.6 V); its count is in the design notes
+     - every run of every bench, and ``make robust`` (40 short wake-ups a corner, release stepped across a clock period, VDD 3.0 to 3.6 V); that sweep was not run on the present design (design notes, "Robustness sweep"); two of 84 runs of the last run of every bench stopped, one of them still open in ``signoff/pending``
    * - R19
      - The loop bench's resistor stand-in has no sampling delay, so the phase margin read about 6 degrees high.
      - minor
@@ -132,8 +132,8 @@ Each row names the test or run that covers it. Where the covering part is not bu
    * - R21
      - Every wake-up overshot by 140% to 270% before settling, because the preset landed far from the operating point.
      - serious
-     - A preset that lands near the operating point (replica of the reference device and gate buffer, both `vota` and `vcz` tied to it).
-     - ``wakeup`` prints ``overshoot_pct`` at every corner, held at 20% or less by a project goal
+     - A preset that lands near the operating point (replica of the reference device and gate buffer, both `vota` and `vcz` tied to it). At ss, 3.0 V, 125 C it still lands 46 mV from the operating point, and the loop takes about 170 us to settle there (design notes, "Slow wake-up at ss, 125 C"; open in ``signoff/pending`` under the accuracy row).
+     - ``wakeup`` prints ``overshoot_pct`` at every corner, held at 20% or less by a project goal; ``steady`` at 125 C
    * - F4
      - With the buffer gain of 0.7 set by a bias copy on `vgp`, a weak-inversion follower at -40 C would give gm_ref of about 14 uS and a 60 kHz crossover with 44 degrees of margin.
      - high, if the device figures assumed hold

@@ -22,23 +22,27 @@ jointbias is a switched-capacitor current reference hard macro for IHP SG13G2. A
 
 ## Results
 
-All figures are from the schematic (no extracted layout yet): the whole sign-off run (`.ci/run`) on a clean clone of the commit before the last change to the wake-up deck, and for the function, settling and READY rows `signoff sim signoff/jointbias.toml wakeup` after that change. The last sign-off run ended SIGNOFF FAIL, because start-up and two mismatch runs stopped in ngspice; `signoff/pending` lists them.
+Every figure below is from one run: `.ci/run` on a clean clone (51 minutes on 8 cores), whose `signoff run signoff/jointbias.toml` simulated every bench with sc_core as its capacitance-only extraction of the drawn layout and the clock generator, mirror bank and start-up block as schematics. That run ended SIGNOFF FAIL only because three project goals named bench figures that a goal cannot read; they now read the rows, and nothing else in the design or the benches changed. The mismatch statistics for the row that has no value were computed from the 29 post logs of the same run. `signoff/pending` lists every row that is missed or has no value, with its reason.
 
 | row | limit | worst over corners | where |
 |---|---|---|---|
-| function_typical, output against f·C·Vref, whole macro | within 3% | 0.16% | tt |
-| function, every corner | within 3% | 0.16% | tt |
-| accuracy, steady state, -40 C to 125 C | within 3% | 0.19% | tt, -40 C |
-| accuracy_mismatch, mean plus and minus three sigma | within 3% | 2.49% (28 of 30 samples ran) | tt |
-| line regulation | 0.5 %/V | 0.12 %/V | ff_hot |
-| output compliance | 0.5% | 0.32% | ff_hot |
-| supply ripple, 50 mV at 200 kHz | 2% | 0.31% | ff_hot |
-| wake-up settling, 100 us after release | within 1% | -0.83% | ff_hot |
-| READY margin | 0 us or more | 41.7 us | ff_hot |
-| power-down current | 200 nA | 7.9 nA | ff_hot |
-| active current | 25 uA | 10.6 uA | tt |
-| phase margin | 45 degrees | 56.6 degrees | ss_cold |
-| start-up from zero | within 3% | no value: the tt runs stopped; 0.15% worst of the other four | ss_cold |
+| function_typical, output against f·C·Vref, whole macro with its sequencer | within 3% | 0.72% | tt |
+| function, every corner | within 3% | 0.78% | ff_hot |
+| accuracy, steady state, -40 C to 125 C | within 3% | **-11.4%, missed**: the loop has not settled when the deck reads (0.54% to 0.89% at the other eight points) | ss, 3.0 V, 125 C |
+| accuracy_mismatch, mean plus and minus three sigma | within 3% | **no value**: sample 28 stopped in ngspice; the other 29 give 1.88% and 0.10% | tt |
+| line regulation | 0.5 %/V | 0.021 %/V | ff_hot |
+| output compliance | 0.5% | 0.16% | ff_hot |
+| supply ripple, 50 mV at 200 kHz | 2% | 1.14% | ss_cold |
+| wake-up settling, 100 us after release | within 1% | 0.061% | ss_cold |
+| READY margin after wake-up | 0 us or more | 38.8 us | ff_hot |
+| power-down current | 200 nA | 11.4 nA | ff_hot |
+| active current | 25 uA | 16.5 uA | tt |
+| phase margin, after the sampling delay | 45 degrees | 52.1 degrees | ss_cold |
+| start-up from zero, 1 us and 200 us ramps | within 3% | 0.78% | ff_hot, 1 us |
+| servo OTA offset, three sigma of 30 samples (project row) | 1.5 mV | 1.41 mV | tt |
+| model agreement, sequencer bench and reset test, routed sequencer | | not built yet | |
+
+The drawn core has its own configuration, `signoff/core.toml`: DRC, LVS and extraction of sc_core pass, its row core_function is met (0.80% worst, at ff_hot), and the capacitance of the switched node to ground (13.8 fF extracted, 5.1 fF beyond the eight capacitor units) is open against the 8 fF goal for a reason of the extraction tool (`signoff/pending`). Its run ended SIGNOFF OPEN. The design notes give the loop numbers, the run time of each bench and every failure met on the way.
 
 ## Ports
 
@@ -55,7 +59,7 @@ All figures are from the schematic (no extracted layout yet): the whole sign-off
 
 ## Getting started
 
-The project needs the sign-off tool `signoff`, which must be on PATH, together with ngspice, xschem, Verilator and the IHP SG13G2 kit under `$PDK_ROOT`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. At present the run ends SIGNOFF OPEN, and `signoff/pending` lists every figure not yet met and every part not yet built.
+The project needs the sign-off tool `signoff`, which must be on PATH, together with ngspice, xschem, Verilator and the IHP SG13G2 kit under `$PDK_ROOT`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. At present the run does not end SIGNOFF PASS: `signoff/pending` lists every figure not yet met and every part not yet built, and the run ends SIGNOFF OPEN when nothing fails beyond that list.
 
 On a fresh machine, these two commands do all the set-up themselves (netlists from the xschem sources, the sequencer's co-simulation library, a Python environment with numpy, scipy and pytest):
 
@@ -75,4 +79,5 @@ On a fresh machine, these two commands do all the set-up themselves (netlists fr
 | measure/ | post-processing of the decks' waveforms (Python, numpy and scipy) |
 | tests/ | pytest tests of the measurements |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | architecture, design review and design notes |
+| layout/ | the Magic Tcl script of the drawn core and the script of its picture |
+| doc/ | architecture, design review, design notes and the picture of the drawn core |

@@ -38,7 +38,7 @@ Transients stopped with "timestep too small", always near an edge of CLK or PD, 
 
 With KLU, pivot and gmin settings the same decks failed at the same time point, and with gear integration three of nine steady runs failed at other edges. The simulator setting was then trap integration, reltol 1e-3, vntol 10 uV, abstol 100 pA, rshunt 10 TOhm and cshunt 0.1 fF. The loop bench sets abstol back to 1 pA for its operating point. rshunt stays that high because power-down current is read from the supply, and 1 TOhm would already add 0.7 nA at 3.6 V.
 
-With the core drawn, the whole CI run had ten runs stop. The steady deck at tt reproduced its stop by hand at the same time point (75.5748 us), which made it possible to save every node up to the stop. Three physical causes were found and fixed, each described in its own note below: long-channel gates of the clock generator switched by fast edges, the limiter chain of the VDD12 detector enabled by a fast edge, and output meters held at 1.5 V before the supply was up. After these fixes one run of 32 at tt in the steady deck still stopped (mismatch sample 12), and the 1 ms late-clock case of the wake-up deck stopped once in an earlier form of the deck. Both stopped exactly at a rising edge of the CLK source, after a quiet stretch of 20 ns steps, with the CLK pin named and no node out of its rails at the last accepted point. A limit of 100 Newton iterations per point instead of 10 stopped at the same point. With gear integration both cases ran through, but one of the first 19 mismatch samples of the steady deck then stopped during the supply ramp (that population was not finished). Saving every node up to the stop of the steady deck at ff, -40 C, with a smooth clock in place of the pulse source, showed trap ringing: in the quiet stretch before the edge the level shifter, the 1.2 V input stage and `pd_hv` alternated in sign at every 20 ns step (`clk12` ±2.7 mV, `clk_hv_n` ±0.8 mV), the undamped error of trapezoidal integration on nodes whose time constants are picoseconds. A clock whose edges were a smooth function of time (no source breakpoint) stopped at its rising edges too, and `xmu` of 0.4 left the run unchanged to the step. The final design with trap, in a run of every bench at every corner that was stopped after the steady and wake-up decks had finished (35 runs), had three stops, all at a rising CLK edge (the steady deck at ff_hot at -40 C and at 27 C, and the wake-up deck at tt in its late-clock case). Gear integration damps that error, but the same set of runs with gear had three of its first 26 runs stop: the steady deck at ff_hot, -40 C, again at a rising CLK edge, the steady deck at tt during the 1 us supply ramp (in an earlier gear run a regenerative node rose by 0.4 V within one 20 ns step there), and the wake-up deck at tt, in three of its four cases. The ringing is therefore not the cause, and the project stays with trap, which also takes fewer time points. What the stops have in common is that once Newton fails on a step, every shorter step from the same point fails too, down to 1e-20 s, even where the shorter step does not reach the edge. The runs that stop in the last whole run are listed in `signoff/pending`, and `make robust` counts the stops of short wake-ups (section "Robustness sweep").
+With the core drawn, the whole CI run had ten runs stop. The steady deck at tt reproduced its stop by hand at the same time point (75.5748 us), which made it possible to save every node up to the stop. Three physical causes were found and fixed, each described in its own note below: long-channel gates of the clock generator switched by fast edges, the limiter chain of the VDD12 detector enabled by a fast edge, and output meters held at 1.5 V before the supply was up. After these fixes one run of 32 at tt in the steady deck still stopped (mismatch sample 12), and the 1 ms late-clock case of the wake-up deck stopped once in an earlier form of the deck. Both stopped exactly at a rising edge of the CLK source, after a quiet stretch of 20 ns steps, with the CLK pin named and no node out of its rails at the last accepted point. A limit of 100 Newton iterations per point instead of 10 stopped at the same point. With gear integration both cases ran through, but one of the first 19 mismatch samples of the steady deck then stopped during the supply ramp (that population was not finished). Saving every node up to the stop of the steady deck at ff, -40 C, with a smooth clock in place of the pulse source, showed trap ringing: in the quiet stretch before the edge the level shifter, the 1.2 V input stage and `pd_hv` alternated in sign at every 20 ns step (`clk12` ±2.7 mV, `clk_hv_n` ±0.8 mV), the undamped error of trapezoidal integration on nodes whose time constants are picoseconds. A clock whose edges were a smooth function of time (no source breakpoint) stopped at its rising edges too, and `xmu` of 0.4 left the run unchanged to the step. The final design with trap, in a run of every bench at every corner that was stopped after the steady and wake-up decks had finished (35 runs), had three stops, all at a rising CLK edge (the steady deck at ff_hot at -40 C and at 27 C, and the wake-up deck at tt in its late-clock case). Gear integration damps that error, but the same set of runs with gear had three of its first 26 runs stop: the steady deck at ff_hot, -40 C, again at a rising CLK edge, the steady deck at tt during the 1 us supply ramp (in an earlier gear run a regenerative node rose by 0.4 V within one 20 ns step there), and the wake-up deck at tt, in three of its four cases. The ringing is therefore not the cause, and the project stays with trap, which also takes fewer time points. What the stops have in common is that once Newton fails on a step, every shorter step from the same point fails too, down to 1e-20 s, even where the shorter step does not reach the edge. The fast nodes of the clock generator's 1.2 V input stage and level shifter (`clk12`, `clk12_n`, `clk12_m`, `ls_foot`, `clk_hv`, `clk_hv_n`) carry 10 fF of estimated wiring each in the schematic. In the last run of every bench at every corner (`signoff sim signoff/jointbias.toml` with all nine benches, extracted core, 84 runs, section "Run time"), two runs stopped: mismatch sample 28 of the steady deck, 8.13 us into the run and 133 ns after a rising CLK edge, with the CLK pin named, and the wake-up deck at tt in its late-clock case at 1158.25 us, exactly at a rising CLK edge. The second no longer occurs, since that record now ends earlier (note "Late-clock record"); the first is listed in `signoff/pending`. `make robust`, which counts the stops of short wake-ups, was not run on this design (section "Robustness sweep").
 
 ### Late-clock wake-up case after three resets
 The wake-up deck ran its four cases in one ngspice process, the 1 ms late clock last. At tt that case stopped 0.28 us after release with "timestep too small" and no trouble node, in a whole sign-off run and again by hand, while the same case alone in a fresh process ran through with every step limit tried (100 ns, 50 ns and none). That case now runs first. Runs: the wake-up run folder at tt, by hand, and `signoff sim signoff/jointbias.toml wakeup`, which then met every wake-up row at all three corners.
@@ -71,7 +71,16 @@ The benches held the output meters at 1.5 V from time zero while VDD ramped from
 With VDD12 up first and VDD ramping over 200 us, the outputs stayed near zero until 125 us after VDD was full, and the start-up post failed at tt. Nothing held the macro in power-down while VDD was low, so the preset timer counted its clocks on a VDD of about 1.3 V and the loop restarted with no current, which only the 15 nA kick recovers. Run: `signoff sim signoff/jointbias.toml startup --corner tt`, extracted core. The clock generator now has a VDD detector that pulls `pd_ls_n` low beside the VDD12 detector, so `pd_hv` stays high until VDD exceeds VDD12 plus two PMOS gate-source voltages. DC sweeps of the clock generator put the rising threshold at 2.43 V at tt, 2.52 V at ss_cold and 2.22 V at ff_hot, with 50 to 90 mV of hysteresis, and 2.84 V at ss, -40 C with VDD12 at 1.32 V. Its header is off in power-down, and it draws 30 to 110 nA while running. Its sense node needs a pull-down while the header is off: left floating, it sat at 1.45 V, and the tt start-up with VDD first stopped with timestep too small when VDD12 came up. The same start-up run then met its row with both ramps and READY margins of 46.6 us or more.
 
 ### Kick during power-down
-When the end of the preset moved to a clocked flop, the kick's enable no longer included power-down, and the kick sank current from `vcz` while the macro was powered down. A third series device gated by `pd_hv_n` takes it out, and the power-down deck reads 10.5 nA at ff_hot. Run: `signoff sim signoff/jointbias.toml pd --corner ff_hot`, schematic.
+When the end of the preset moved to a clocked flop, the kick's enable no longer included power-down, and the kick sank current from `vcz` while the macro was powered down. A third series device gated by `pd_hv_n` takes it out, and the power-down deck reads 11.4 nA at ff_hot against the 200 nA row. Run: the run of every bench at every corner (section "Run time"), extracted core.
+
+### Late-clock record
+The wake-up deck's case with CLK starting 1 ms late ended at 1170 us. At tt it stopped at 1158.25 us, on a rising CLK edge 148 periods after the clock started, with "timestep too small" and no node named; READY had risen at 1110.25 us and the outputs had settled within 20 us of the first edge. The record now ends at 1140 us, which still leaves the post its 20 settled periods and READY. The tran line gives its maximum step, so the steps up to 1140 us are those of the run that stopped later, and the deck at tt then met function_typical (0.72%), wakeup_settle (0.006%) and ready_never_early (46.6 us). This moves the end of the record away from the stop; it does not explain the stop. Run: `signoff sim signoff/jointbias.toml wakeup --corner tt`, extracted core.
+
+### Operating point with the VDD detector
+After the VDD detector went into the clock generator, the loop bench at tt and ss_cold failed its own check (the DC reference current 59% and 47% under f·C·Vref), and all 30 samples of the OTA bench failed or gave no operating point. Every gmin and source step failed, and the transient fallback returned a state with the loop still slewing. The loop deck at tt with the earlier clock generator converged by gmin stepping, and so did the new one with the detector's pull-down on `pd_ls_n` taken out, so the detector's hysteresis loop is what Newton could not follow. Nodesets on the detector's nodes, a larger gmin, more gmin and source steps and a ramped transient operating point (`optran`) did not help. Both DC benches now hold the detector's output `vdd_low` at VSS through 10 kOhm, its state at any VDD above the threshold; it carries 1.4 nA there. The loop bench then reads 21.6 kHz and 56.8 degrees at tt, 26.7 kHz and 52.1 degrees at ss_cold and 15.6 kHz and 62.6 degrees at ff_hot, and the OTA offset is 1.41 mV at three sigma from 30 of 30 samples. Runs: the loop run folder at tt by hand, then `signoff sim signoff/jointbias.toml loop ota`, extracted core.
+
+### Slow wake-up at ss, 125 C
+The steady deck reads -11.4% at ss, 3.0 V, 125 C, where the other eight corner and temperature points read 0.54% to 0.89%. Saving the loop nodes showed that the loop had not settled when the deck reads, 80 to 100 us after release: the preset leaves `vgp` at 2.203 V against a final 2.157 V, so the output starts 26% low; `vsc` follows that current down with the node pole (Ch over f·C, 20 us), and the OTA then moves `vota` at about 0.6 mV/us, which is about 9 nA into Cc. The same deck run by hand to 400 us passes its final 1.096 uA at about 130 us, reads 1.131 uA at 150 us and holds +0.64% from 200 us on. It is one failure with two parts: the preset's replica does not track the loop's need at hot, slow silicon, and the OTA's output current (a sixth of the folded branch) is small. The preset's replica current is Vgs/R of a wide NMOS across an rppd resistor, and a DC deck of that bias alone against f·C·Vref (scratch deck, `signoff sim` at the three corners and three temperatures) reads -27% at ss, 125 C, -17% at tt, 125 C and +23% at ff, -40 C, but -8.8% at ss_cold, -2.7% at tt and -4.1% at ff_hot: the pairing of slow devices with the cold end and fast ones with the hot end hides a temperature coefficient of about -0.17%/K. Attempt 1, not kept: rhigh, whose resistance falls with temperature, in place of the rppd resistor or in series with a shorter one. rhigh alone turned the coefficient positive and spread the corners from -35% to +74%; rppd of 45 um in series with rhigh of 4 um moved each corner by 3.5 to 11 points over temperature but spread the corners from -18% to +31%, so the worst case over corners and temperatures grew. The accuracy row at that point stays in `signoff/pending`; the wake-up rows are run at ss, -40 C and do not see it. Runs: the steady run folder at ss_cold, 125 C, by hand, to 50 us with the extracted core, the schematic core, and the schematics of all four blocks from the commit before the VDD detector; all three read `vsc` of 0.42 to 0.43 V at 40 us, so the failure is older than that change.
 
 ### Well ties of the input pair
 Four 60 um segments of one side of the OTA pair in a single guard ring put P+ diffusion more than 20 um from the nearest well tie (rule LU.a). Each side is now drawn as two devices of two segments, each in its own ring. Run: `signoff run signoff/core.toml` (DRC).
@@ -94,10 +103,35 @@ Over the corners (same bench): 26.7 kHz and 52.1 degrees at ss_cold, 15.6 kHz an
 
 ## Run time
 
-A whole sign-off run (`.ci/run` on a clean clone, 8 cores) took 24 minutes. Per-bench times were not recorded yet.
+Time of each ngspice run, from its deck being written to its log being closed, in the run of every bench at every corner (`signoff sim signoff/jointbias.toml wakeup startup steady line outz ripple pd loop ota -j 8`, extracted core, eight runs sharing the 8 cores, one thread each). The loop and OTA figures are from the run after their operating point was repaired (`signoff sim signoff/jointbias.toml loop ota -j 8`). Each run is one single-threaded ngspice process, so these are close to its CPU time.
 
-The longest whole-macro transients are those of the start-up deck. Its tt run with the 200 us ramp, two transients of 531 us with the co-simulated sequencer, took 7 min 56 s of CPU while seven other runs shared the machine, which is about 2.2 minutes for 300 us. Run: that deck's run folder from `signoff sim signoff/jointbias.toml startup`, run again by hand with abstol 100 pA.
+| bench | runs | time a run | sum |
+|---|---|---|---|
+| steady (9 corner and temperature points, 30 mismatch samples, one more typical) | 40 | 132 to 192 s | 101 min |
+| startup (3 corners, 1 us and 200 us ramps, two supply orders a run) | 6 | 495 to 1180 s | 82 min |
+| wakeup (3 corners, four cases a run) | 3 | 1075 to 1182 s | 56 min |
+| outz | 3 | 627 to 658 s | 32 min |
+| line | 3 | 423 to 462 s | 22 min |
+| ripple | 3 | 292 to 308 s | 15 min |
+| ota (30 mismatch samples, operating point) | 30 | up to 31 s | 13 min |
+| loop | 3 | up to 33 s | 2 min |
+| pd | 1 | 23 s | 0.4 min |
+
+The sum is about 5.4 hours, which on 8 cores is at least 40 minutes of simulation, so the whole CI run cannot stay under 30 minutes in this form; `signoff/pending` lists that. The whole-macro transients run at about 1.9 s per microsecond of record with the extracted core (the output compliance deck, 340 us in 627 to 658 s), so a 300 us transient takes about 9.5 minutes, against the 3 minutes planned for the first cut, which the schematic core met (2.2 minutes for 300 us in the start-up deck at tt, run by hand before the core was drawn). With the extracted core the output compliance deck has 639 nodes (the count of capacitors that cshunt adds, in its log).
 
 ## Clock duty
 
 `make duty` runs the steady deck at tt with the clock at 48% and 52% duty (extracted core). The error against f·C·Vref is 0.631% at 48%, 0.724% at 50% and 0.817% at 52%, so two points of duty move the output by 0.093%, inside the 0.13% of the plan's estimate for 48% (design review, R9). Run: `make duty`.
+
+## Switched node of C
+
+`signoff sim signoff/core.toml wiring` reads the capacitance-only extraction of the drawn core. The switched node (the top plates of C's eight units and the switches beside them) has 13.83 fF to ground and 0.059 fF to `vsc`. A lone cap_cmim unit drawn by the same script reads 1.096 fF to ground, almost all of it from its TopMetal1 strap to the substrate through the Metal5 sheet, so eight units alone account for 8.77 fF and the wiring beyond them is 5.06 fF. The project goal of 8 fF to ground (design review, R20) is missed on the whole node; `signoff/pending` carries that goal with the reason, and the goal on the wiring beyond the units holds it. Run: `signoff sim signoff/core.toml wiring`, extracted core.
+
+## Robustness sweep
+
+`make robust` (40 short wake-ups a corner, release stepped across a clock period, VDD from 3.0 to 3.6 V) was not run on this design, so there is no count of stops to record for it. The only count is that of the run of every bench at every corner above: two of 84 runs stopped (section "Timestep too small").
+
+## Crossings
+
+`make crossings` (the shortest bench of each block at ss, 3.6 V, 125 C, at ff, 3.0 V, -40 C, and each MOS corner against the opposite passive corner) was not run on this design, so no crossing result is recorded here.
+
