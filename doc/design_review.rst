@@ -118,7 +118,7 @@ Each row names the test or run that covers it. Where the covering part is not bu
      - Runs stopped with "timestep too small" within 30 ns of the end of the preset, where a latch closed on a slowly rising node.
      - serious
      - The preset ends on a clocked master-slave flop driving the preset gates through a strong inverter. Stack and latch nodes carry estimated wire loads. The later stops in the clock generator and the VDD12 detector had their own causes and fixes (design notes, "Timestep too small").
-     - every run of every bench, and ``make robust`` (40 short wake-ups a corner, release stepped across a clock period, VDD 3.0 to 3.6 V); that sweep was not run on the present design (design notes, "Robustness sweep"); two of 84 runs of the last run of every bench stopped, one of them still open in ``signoff/pending``
+     - every run of every bench, and ``make robust`` (40 short wake-ups a corner, release stepped across a clock period, VDD 3.0 to 3.6 V); 2 of its 120 wake-ups stopped on the present design, and 2 of 84 runs of the last run of every bench, one of them still open in ``signoff/pending`` (design notes, "Robustness sweep" and "Timestep too small")
    * - R19
      - The loop bench's resistor stand-in has no sampling delay, so the phase margin read about 6 degrees high.
      - minor

@@ -38,7 +38,7 @@ Transients stopped with "timestep too small", always near an edge of CLK or PD, 
 
 With KLU, pivot and gmin settings the same decks failed at the same time point, and with gear integration three of nine steady runs failed at other edges. The simulator setting was then trap integration, reltol 1e-3, vntol 10 uV, abstol 100 pA, rshunt 10 TOhm and cshunt 0.1 fF. The loop bench sets abstol back to 1 pA for its operating point. rshunt stays that high because power-down current is read from the supply, and 1 TOhm would already add 0.7 nA at 3.6 V.
 
-With the core drawn, the whole CI run had ten runs stop. The steady deck at tt reproduced its stop by hand at the same time point (75.5748 us), which made it possible to save every node up to the stop. Three physical causes were found and fixed, each described in its own note below: long-channel gates of the clock generator switched by fast edges, the limiter chain of the VDD12 detector enabled by a fast edge, and output meters held at 1.5 V before the supply was up. After these fixes one run of 32 at tt in the steady deck still stopped (mismatch sample 12), and the 1 ms late-clock case of the wake-up deck stopped once in an earlier form of the deck. Both stopped exactly at a rising edge of the CLK source, after a quiet stretch of 20 ns steps, with the CLK pin named and no node out of its rails at the last accepted point. A limit of 100 Newton iterations per point instead of 10 stopped at the same point. With gear integration both cases ran through, but one of the first 19 mismatch samples of the steady deck then stopped during the supply ramp (that population was not finished). Saving every node up to the stop of the steady deck at ff, -40 C, with a smooth clock in place of the pulse source, showed trap ringing: in the quiet stretch before the edge the level shifter, the 1.2 V input stage and `pd_hv` alternated in sign at every 20 ns step (`clk12` ±2.7 mV, `clk_hv_n` ±0.8 mV), the undamped error of trapezoidal integration on nodes whose time constants are picoseconds. A clock whose edges were a smooth function of time (no source breakpoint) stopped at its rising edges too, and `xmu` of 0.4 left the run unchanged to the step. The final design with trap, in a run of every bench at every corner that was stopped after the steady and wake-up decks had finished (35 runs), had three stops, all at a rising CLK edge (the steady deck at ff_hot at -40 C and at 27 C, and the wake-up deck at tt in its late-clock case). Gear integration damps that error, but the same set of runs with gear had three of its first 26 runs stop: the steady deck at ff_hot, -40 C, again at a rising CLK edge, the steady deck at tt during the 1 us supply ramp (in an earlier gear run a regenerative node rose by 0.4 V within one 20 ns step there), and the wake-up deck at tt, in three of its four cases. The ringing is therefore not the cause, and the project stays with trap, which also takes fewer time points. What the stops have in common is that once Newton fails on a step, every shorter step from the same point fails too, down to 1e-20 s, even where the shorter step does not reach the edge. The fast nodes of the clock generator's 1.2 V input stage and level shifter (`clk12`, `clk12_n`, `clk12_m`, `ls_foot`, `clk_hv`, `clk_hv_n`) carry 10 fF of estimated wiring each in the schematic. In the last run of every bench at every corner (`signoff sim signoff/jointbias.toml` with all nine benches, extracted core, 84 runs, section "Run time"), two runs stopped: mismatch sample 28 of the steady deck, 8.13 us into the run and 133 ns after a rising CLK edge, with the CLK pin named, and the wake-up deck at tt in its late-clock case at 1158.25 us, exactly at a rising CLK edge. The second no longer occurs, since that record now ends earlier (note "Late-clock record"); the first is listed in `signoff/pending`. `make robust`, which counts the stops of short wake-ups, was not run on this design (section "Robustness sweep").
+With the core drawn, the whole CI run had ten runs stop. The steady deck at tt reproduced its stop by hand at the same time point (75.5748 us), which made it possible to save every node up to the stop. Three physical causes were found and fixed, each described in its own note below: long-channel gates of the clock generator switched by fast edges, the limiter chain of the VDD12 detector enabled by a fast edge, and output meters held at 1.5 V before the supply was up. After these fixes one run of 32 at tt in the steady deck still stopped (mismatch sample 12), and the 1 ms late-clock case of the wake-up deck stopped once in an earlier form of the deck. Both stopped exactly at a rising edge of the CLK source, after a quiet stretch of 20 ns steps, with the CLK pin named and no node out of its rails at the last accepted point. A limit of 100 Newton iterations per point instead of 10 stopped at the same point. With gear integration both cases ran through, but one of the first 19 mismatch samples of the steady deck then stopped during the supply ramp (that population was not finished). Saving every node up to the stop of the steady deck at ff, -40 C, with a smooth clock in place of the pulse source, showed trap ringing: in the quiet stretch before the edge the level shifter, the 1.2 V input stage and `pd_hv` alternated in sign at every 20 ns step (`clk12` ±2.7 mV, `clk_hv_n` ±0.8 mV), the undamped error of trapezoidal integration on nodes whose time constants are picoseconds. A clock whose edges were a smooth function of time (no source breakpoint) stopped at its rising edges too, and `xmu` of 0.4 left the run unchanged to the step. The final design with trap, in a run of every bench at every corner that was stopped after the steady and wake-up decks had finished (35 runs), had three stops, all at a rising CLK edge (the steady deck at ff_hot at -40 C and at 27 C, and the wake-up deck at tt in its late-clock case). Gear integration damps that error, but the same set of runs with gear had three of its first 26 runs stop: the steady deck at ff_hot, -40 C, again at a rising CLK edge, the steady deck at tt during the 1 us supply ramp (in an earlier gear run a regenerative node rose by 0.4 V within one 20 ns step there), and the wake-up deck at tt, in three of its four cases. The ringing is therefore not the cause, and the project stays with trap, which also takes fewer time points. What the stops have in common is that once Newton fails on a step, every shorter step from the same point fails too, down to 1e-20 s, even where the shorter step does not reach the edge. The fast nodes of the clock generator's 1.2 V input stage and level shifter (`clk12`, `clk12_n`, `clk12_m`, `ls_foot`, `clk_hv`, `clk_hv_n`) carry 10 fF of estimated wiring each in the schematic. In the last run of every bench at every corner (`signoff sim signoff/jointbias.toml` with all nine benches, extracted core, 84 runs, section "Run time"), two runs stopped: mismatch sample 28 of the steady deck, 8.13 us into the run and 133 ns after a rising CLK edge, with the CLK pin named, and the wake-up deck at tt in its late-clock case at 1158.25 us, exactly at a rising CLK edge. The second no longer occurs, since that record now ends earlier (note "Late-clock record"); the first is listed in `signoff/pending`. `make robust` had two of its 120 short wake-ups stop the same way (section "Robustness sweep").
 
 ### Late-clock wake-up case after three resets
 The wake-up deck ran its four cases in one ngspice process, the 1 ms late clock last. At tt that case stopped 0.28 us after release with "timestep too small" and no trouble node, in a whole sign-off run and again by hand, while the same case alone in a fresh process ran through with every step limit tried (100 ns, 50 ns and none). That case now runs first. Runs: the wake-up run folder at tt, by hand, and `signoff sim signoff/jointbias.toml wakeup`, which then met every wake-up row at all three corners.
@@ -129,7 +129,7 @@ The sum is about 5.4 hours, which on 8 cores is at least 40 minutes of simulatio
 
 ## Robustness sweep
 
-`make robust` (40 short wake-ups a corner, release stepped across a clock period, VDD from 3.0 to 3.6 V) was not run on this design, so there is no count of stops to record for it. The only count is that of the run of every bench at every corner above: two of 84 runs stopped (section "Timestep too small").
+`make robust` ran 120 short wake-ups (40 a corner at tt, ss_cold and ff_hot: release at eight points across a clock period, VDD at 3.0, 3.15, 3.3, 3.45 and 3.6 V; 18 us each, extracted core). 118 ran through, with the preset ending 4.13 to 5.01 us after release. Two stopped with "timestep too small" and the CLK pin named: at ff_hot, release at 4.25 us and VDD 3.15 V, 10 ns after release; at tt, release at 4.625 us and VDD 3.0 V, at 9.013 us, 13 ns after a rising CLK edge. So about 2% of whole-macro runs still stop, in line with two of 84 in the run of every bench. Run: `make robust` on the committed design, after the last CI run.
 
 ## Crossings
 
