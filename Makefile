@@ -123,8 +123,10 @@ crossings: all venv
 	rm -rf build/crossings && mkdir -p build/crossings
 	status=0; for crossing in $(CROSSINGS); do \
 	    corner=$${crossing%%:*}; temp=$${crossing##*:}; \
-	    signoff sim benches/crossings.toml steady loop pd startup --corner $$corner --samples 0 -j 4 \
-	        --at temp=$$temp --at ramp_us=1 --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || status=1; \
+	    signoff sim benches/crossings.toml steady loop pd --corner $$corner --samples 0 -j 4 \
+	        --at temp=$$temp --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || status=1; \
+	    signoff sim benches/crossings.toml startup --corner $$corner -j 4 \
+	        --at temp=$$temp --at ramp_us=1 --out build/crossings/$$corner-startup >> build/crossings/$$corner.log 2>&1 || status=1; \
 	    grep -E '^(row|[a-z]+ $$corner)' build/crossings/$$corner.log; \
 	done; exit $$status
 
