@@ -69,7 +69,7 @@ On a fresh machine, these two commands do all the set-up themselves (netlists fr
     make typical    # the whole macro with its sequencer at typical, from power-down release; prints its figures
     make check      # the measurement tests, then the whole sign-off run (what CI runs through .ci/run)
 
-`make duty` runs the steady-state bench at 48% and 52% clock duty, outside CI. `make robust` runs 120 short wake-ups over release time, supply and corner and counts those that stop in ngspice (118 of 120 ran through, design notes), and `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (not yet run on this design); both are outside CI.
+`make duty` runs the steady-state bench at 48% and 52% clock duty, outside CI. `make robust` runs 120 short wake-ups over release time, supply and corner and counts those that stop in ngspice (118 of 120 ran through, design notes), and `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (results and misses in the design notes, section "Crossings"); both are outside CI.
 
 ## Layout of the repository
 

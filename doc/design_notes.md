@@ -140,7 +140,7 @@ The sum is about 5.4 hours, which on 8 cores is at least 40 minutes of simulatio
 | ss, 3.6 V, 125 C | **-9.7%**, loop not settled at the reading | 68.6 deg | **no value**: case 1 not settled within 1% by the end of its record | 12.6 uA | 2.8 nA |
 | ff, 3.0 V, -40 C | 0.59% | **41.5 deg** | **no value**: stopped at 2.77 us, timestep too small | 18.4 uA | 0.5 nA |
 | ff, 3.0 V, 125 C | 0.64% | 62.5 deg | 0.77%, READY margin 36.1 us | 9.6 uA | 8.8 nA |
-| ss MOS, fast passives, -40 C | -1.54% | 45.3 deg | 0.81%, READY margin 5.6 us | 20.8 uA | 0.4 nA |
-| ff MOS, slow passives, 125 C | **-43.4%**, loop not settled at the reading | 66.8 deg | **no value**: case 1 not settled within 1% by the end of its record | 9.8 uA | 11.4 nA |
+| ss MOS, fast passives, 3.0 V, -40 C | -1.54% | 45.3 deg | 0.81%, READY margin 5.6 us | 20.8 uA | 0.4 nA |
+| ff MOS, slow passives, 3.6 V, 125 C | **-43.4%**, loop not settled at the reading | 66.8 deg | **no value**: case 1 not settled within 1% by the end of its record | 9.8 uA | 11.4 nA |
 
 The two hot misses are the slow wake-up of the note "Slow wake-up at ss, 125 C" made worse: the preset's Vgs/R current falls with temperature and with slow (high-ohmic) passives, while f·C·Vref rises with slow (large) capacitors, so at ff MOS with slow passives at 125 C the preset starts the loop far under its final current. The phase margin of 41.5 degrees at ff, -40 C comes from the crossover rising where the OTA and mirror devices are fast and cold; the margin at the sign-off corners is 52.1 degrees or more.
