@@ -39,7 +39,7 @@ Rtimer xstart.m VDD 10k
 * The VDD detector of the clock generator has hysteresis, and with it the operating point
 * failed every gmin and source step and came out of the transient fallback with the loop
 * still slewing (iref 59% low at tt). 10 kOhm holds the detector's output low, its state
-* at any VDD above the threshold, where it carries about 1 nA inside the clock generator.
+* at any VDD above the threshold, where it carries about 1.4 nA inside the clock generator.
 Rdet xclk.vdd_low 0 10k
 
 * rhigh stand-in for 1/(f*C), its length set below at this corner and temperature
