@@ -33,7 +33,7 @@ Every figure below is from one run: `.ci/run` on a clean clone (51 minutes on 8 
 | line regulation | 0.5 %/V | 0.021 %/V | ff_hot |
 | output compliance | 0.5% | 0.16% | ff_hot |
 | supply ripple, 50 mV at 200 kHz | 2% | 1.14% | ss_cold |
-| wake-up settling, 100 us after release | within 1% | 0.061% | ss_cold |
+| wake-up settling, 100 us after release (project goal: within 0.5%) | within 1% | 0.061% | ss_cold |
 | READY margin after wake-up | 0 us or more | 38.8 us | ff_hot |
 | power-down current | 200 nA | 11.4 nA | ff_hot |
 | active current | 25 uA | 16.5 uA | tt |
@@ -42,7 +42,6 @@ Every figure below is from one run: `.ci/run` on a clean clone (51 minutes on 8 
 | servo OTA offset, three sigma of 30 samples (project row) | 1.5 mV | 1.41 mV | tt |
 | READY margin after start-up from zero (project goal) | 0 us or more | 27.0 us | ff_hot, 200 us ramp |
 | wake-up overshoot (project goal) | 20% | 10.2% | tt |
-| wake-up settling error (project goal) | within 0.5% | 0.061% | ss_cold |
 | model agreement, sequencer bench and reset test, routed sequencer | | not built yet | |
 
 The drawn core has its own configuration, `signoff/core.toml`: DRC, LVS and extraction of sc_core pass, its row core_function is met (0.80% worst, at ff_hot), and the capacitance of the switched node to ground (13.8 fF extracted, 5.1 fF beyond the eight capacitor units) is open against the 8 fF goal for a reason of the extraction tool (`signoff/pending`). Its run ended SIGNOFF OPEN. The design notes give the loop numbers, the run time of each bench and every failure met on the way.

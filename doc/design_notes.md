@@ -141,6 +141,6 @@ The sum is about 5.4 hours, which on 8 cores is at least 40 minutes of simulatio
 | ff, 3.0 V, -40 C | 0.59% | **41.5 deg** | **no value**: stopped at 2.77 us, timestep too small | 18.4 uA | 0.5 nA |
 | ff, 3.0 V, 125 C | 0.64% | 62.5 deg | 0.77%, READY margin 36.1 us | 9.6 uA | 8.8 nA |
 | ss MOS, fast passives, 3.0 V, -40 C | -1.54% | 45.3 deg | 0.81%, READY margin 5.6 us | 20.8 uA | 0.4 nA |
-| ff MOS, slow passives, 3.6 V, 125 C | **-43.4%**, loop not settled at the reading | 66.8 deg | **no value**: case 1 not settled within 1% by the end of its record | 9.8 uA | 11.4 nA |
+| ff MOS, slow passives, 3.6 V, 125 C | **-43.4%**, probably the loop not settled (nodes not saved) | 66.8 deg | **no value**: case 1 not settled within 1% by the end of its record | 9.8 uA | 11.4 nA |
 
-The two hot misses are the slow wake-up of the note "Slow wake-up at ss, 125 C" made worse: the preset's Vgs/R current falls with temperature and with slow (high-ohmic) passives, while f·C·Vref rises with slow (large) capacitors, so at ff MOS with slow passives at 125 C the preset starts the loop far under its final current. The phase margin of 41.5 degrees at ff, -40 C comes from the crossover rising where the OTA and mirror devices are fast and cold; the margin at the sign-off corners is 52.1 degrees or more.
+The two hot misses look like the slow wake-up of the note "Slow wake-up at ss, 125 C" made worse: the preset's Vgs/R current falls with temperature and with slow (high-ohmic) passives, while f·C·Vref rises with slow (large) capacitors, and the start-up deck at both points ends its record with the outputs still more than 1% from their final value. The loop nodes were not saved at these points, so that reading is an inference. The cold points have the highest crossovers (32.9 kHz at ff, 3.0 V, -40 C with 41.5 degrees; 30.5 kHz at ss MOS with fast passives, -40 C with 45.3 degrees; 26.7 kHz and 52.1 degrees at ss_cold), so the margin falls as the crossover rises; fast (small) capacitors at the cold end raise it.
