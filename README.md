@@ -22,7 +22,7 @@ jointbias is a switched-capacitor current reference hard macro for IHP SG13G2. A
 
 ## Results
 
-Every figure below is from one run: `.ci/run` on a clean clone (51 minutes on 8 cores), whose `signoff run signoff/jointbias.toml` simulated every bench with sc_core as its capacitance-only extraction of the drawn layout and the clock generator, mirror bank and start-up block as schematics. That run ended SIGNOFF OPEN on both configurations (`signoff/jointbias.toml` and `signoff/core.toml`). The mismatch statistics for the row that has no value were computed from the 29 post logs of the same run. `signoff/pending` lists every row that is missed or has no value, with its reason.
+The row figures below are from `.ci/run` on a clean clone of commit c9dc48d (51 minutes on 8 cores), whose `signoff run signoff/jointbias.toml` simulated every bench with sc_core as its capacitance-only extraction of the drawn layout and the clock generator, mirror bank and start-up block as schematics. That run ended SIGNOFF FAIL only in its goals, which then named bench figures that a goal cannot read. The three goal figures are from the next clean-clone run, of b313439 (52 minutes), whose circuits and benches were the same and which ended SIGNOFF OPEN on both configurations (`signoff/jointbias.toml` and `signoff/core.toml`). The mismatch statistics for the row that has no value were computed from the 29 post logs of the c9dc48d run. `signoff/pending` lists every row that is missed or has no value, with its reason.
 
 | row | limit | worst over corners | where |
 |---|---|---|---|
