@@ -31,16 +31,8 @@ XCW4 vota 0 cparasitic C=10f
 XCW5 vgp VDD cparasitic C=10f
 XCW6 sc_hold 0 cparasitic C=10f
 
-* The preset ends on a clocked flop, and this bench has no clock. 10 kOhm holds the flop's
-* master node high, its state once the preset has ended, where it carries no current.
-* Without it the operating point can come out with the preset still closed around vota.
-Rtimer xstart.m VDD 10k
-
-* The VDD detector of the clock generator has hysteresis, and with it the operating point
-* failed every gmin and source step and came out of the transient fallback with the loop
-* still slewing (iref 59% low at tt). 10 kOhm holds the detector's output low, its state
-* at any VDD above the threshold, where it carries about 1.4 nA inside the clock generator.
-Rdet xclk.vdd_low 0 10k
+* running state of the preset flop and the VDD detector
+.include $ROOT/benches/dc_hold.spice
 
 * rhigh stand-in for 1/(f*C), its length set below at this corner and temperature
 Vmref vsc rsc 0

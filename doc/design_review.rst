@@ -132,7 +132,7 @@ Each row names the test or run that covers it. Where the covering part is not bu
    * - R21
      - Every wake-up overshot by 140% to 270% before settling, because the preset landed far from the operating point.
      - serious
-     - A preset that lands near the operating point (replica of the reference device and gate buffer, both `vota` and `vcz` tied to it). At ss, 3.0 V, 125 C it still lands 46 mV from the operating point, and the loop takes about 170 us to settle there (design notes, "Slow wake-up at ss, 125 C"; open in ``signoff/pending`` under the accuracy row).
+     - A preset that lands near the operating point (replica of the reference device and gate buffer, both `vota` and `vcz` tied to it). At ss, 3.0 V, 125 C it still lands 46 mV from the operating point, and the loop takes about 170 us to settle there. Four repairs were tried and none kept (a preset bias without temperature drift, faster OTA slewing by larger folding sinks or by a boost beyond a dead zone, and rhigh in the bias); each moved the miss to another corner or broke another row (design notes, "Slow wake-up at ss, 125 C"; open in ``signoff/pending`` under the accuracy row).
      - ``wakeup`` prints ``overshoot_pct`` at every corner, held at 20% or less by a project goal; ``steady`` at 125 C
    * - F4
      - With the buffer gain of 0.7 set by a bias copy on `vgp`, a weak-inversion follower at -40 C would give gm_ref of about 14 uS and a 60 kHz crossover with 44 degrees of margin.

@@ -40,6 +40,8 @@ With KLU, pivot and gmin settings the same decks failed at the same time point, 
 
 With the core drawn, the whole CI run had ten runs stop. The steady deck at tt reproduced its stop by hand at the same time point (75.5748 us), which made it possible to save every node up to the stop. Three physical causes were found and fixed, each described in its own note below: long-channel gates of the clock generator switched by fast edges, the limiter chain of the VDD12 detector enabled by a fast edge, and output meters held at 1.5 V before the supply was up. After these fixes one run of 32 at tt in the steady deck still stopped (mismatch sample 12), and the 1 ms late-clock case of the wake-up deck stopped once in an earlier form of the deck. Both stopped exactly at a rising edge of the CLK source, after a quiet stretch of 20 ns steps, with the CLK pin named and no node out of its rails at the last accepted point. A limit of 100 Newton iterations per point instead of 10 stopped at the same point. With gear integration both cases ran through, but one of the first 19 mismatch samples of the steady deck then stopped during the supply ramp (that population was not finished). Saving every node up to the stop of the steady deck at ff, -40 C, with a smooth clock in place of the pulse source, showed trap ringing: in the quiet stretch before the edge the level shifter, the 1.2 V input stage and `pd_hv` alternated in sign at every 20 ns step (`clk12` ±2.7 mV, `clk_hv_n` ±0.8 mV), the undamped error of trapezoidal integration on nodes whose time constants are picoseconds. A clock whose edges were a smooth function of time (no source breakpoint) stopped at its rising edges too, and `xmu` of 0.4 left the run unchanged to the step. The final design with trap, in a run of every bench at every corner that was stopped after the steady and wake-up decks had finished (35 runs), had three stops, all at a rising CLK edge (the steady deck at ff_hot at -40 C and at 27 C, and the wake-up deck at tt in its late-clock case). Gear integration damps that error, but the same set of runs with gear had three of its first 26 runs stop: the steady deck at ff_hot, -40 C, again at a rising CLK edge, the steady deck at tt during the 1 us supply ramp (in an earlier gear run a regenerative node rose by 0.4 V within one 20 ns step there), and the wake-up deck at tt, in three of its four cases. The ringing is therefore not the cause, and the project stays with trap, which also takes fewer time points. What the stops have in common is that once Newton fails on a step, every shorter step from the same point fails too, down to 1e-20 s, even where the shorter step does not reach the edge. The fast nodes of the clock generator's 1.2 V input stage and level shifter (`clk12`, `clk12_n`, `clk12_m`, `ls_foot`, `clk_hv`, `clk_hv_n`) carry 10 fF of estimated wiring each in the schematic. In the last run of every bench at every corner (`signoff sim signoff/jointbias.toml` with all nine benches, extracted core, 84 runs, section "Run time"), two runs stopped: mismatch sample 28 of the steady deck, 8.13 us into the run and 133 ns after a rising CLK edge, with the CLK pin named, and the wake-up deck at tt in its late-clock case at 1158.25 us, exactly at a rising CLK edge. The second no longer occurs, since that record now ends earlier (note "Late-clock record"); the first is listed in `signoff/pending`. `make robust` had two of its 120 short wake-ups stop the same way (section "Robustness sweep").
 
+With the preset's bias of attempt 2 in the note "Slow wake-up at ss, 125 C" (not kept), the steady deck at ff_hot, -40 C stopped 1 ns into a rising CLK edge at 14.0 us, with the CLK pin named. By hand, the same run folder stopped earlier with tighter settings (reltol 1e-4 at 0.19 us, during the supply ramp, with the PD pin named, and a maximum step of 5 ns at 8.0 us), at the same point with gmin of 1e-10, and ran through with abstol of 1 nA or with gear integration. A stop that comes sooner as the tolerances tighten fits the reading above, that the residual noise of the device currents at very short steps exceeds abstol. abstol of 1 nA was then tried on the whole design. It moved the power-down reading at ff_hot from 11.36 nA to 11.42 nA, and in the 30 mismatch samples of the steady deck at tt sample 28 ran through but sample 25 stopped, at 11.5056 us, 5.6 ns after a falling CLK edge, with the CLK pin named. In its last accepted step (0.54 ns) the clock generator's `x` fell from 3.0 V to 2.0 V and the stack node `q_m` below it rose from 1.31 V to 2.35 V. That folder ran through with any one of abstol 10 nA, gear, cshunt 1 fF, reltol 3e-3 or vntol 100 uV. The wake-up deck at ff_hot then stopped at 1013.25 us in its late-clock case with no node named. One stop in 30 runs is the rate of the present setting, so abstol stays at 100 pA and the stops stay unexplained. Runs: the two run folders by hand, `signoff sim signoff/jointbias.toml steady --corner tt --samples 30` and `wakeup --corner ff_hot`, extracted core, with the preset of attempt 2.
+
 ### Late-clock wake-up case after three resets
 The wake-up deck ran its four cases in one ngspice process, the 1 ms late clock last. At tt that case stopped 0.28 us after release with "timestep too small" and no trouble node, in a whole sign-off run and again by hand, while the same case alone in a fresh process ran through with every step limit tried (100 ns, 50 ns and none). That case now runs first. Runs: the wake-up run folder at tt, by hand, and `signoff sim signoff/jointbias.toml wakeup`, which then met every wake-up row at all three corners.
 
@@ -81,6 +83,10 @@ After the VDD detector went into the clock generator, the loop bench at tt and s
 
 ### Slow wake-up at ss, 125 C
 The steady deck reads -11.4% at ss, 3.0 V, 125 C, where the other eight corner and temperature points read 0.54% to 0.89%. Saving the loop nodes showed that the loop had not settled when the deck reads, 80 to 100 us after release: the preset leaves `vgp` at 2.203 V against a final 2.157 V, so the output starts 26% low; `vsc` follows that current down with the node pole (Ch over f·C, 20 us), and the OTA then moves `vota` at about 0.6 mV/us, which is about 9 nA into Cc. The same deck run by hand to 400 us passes its final 1.096 uA at about 130 us, reads 1.131 uA at 150 us and holds +0.64% from 200 us on. It is one failure with two parts: the preset's replica does not track the loop's need at hot, slow silicon, and the OTA's output current (a sixth of the folded branch) is small. The preset's replica current is Vgs/R of a wide NMOS across an rppd resistor, and a DC deck of that bias alone against f·C·Vref (scratch deck, `signoff sim` at the three corners and three temperatures) reads -27% at ss, 125 C, -17% at tt, 125 C and +23% at ff, -40 C, but -8.8% at ss_cold, -2.7% at tt and -4.1% at ff_hot: the pairing of slow devices with the cold end and fast ones with the hot end hides a temperature coefficient of about -0.17%/K. Attempt 1, not kept: rhigh, whose resistance falls with temperature, in place of the rppd resistor or in series with a shorter one. rhigh alone turned the coefficient positive and spread the corners from -35% to +74%; rppd of 45 um in series with rhigh of 4 um moved each corner by 3.5 to 11 points over temperature but spread the corners from -18% to +31%, so the worst case over corners and temperatures grew. The accuracy row at that point stays in `signoff/pending`; the wake-up rows are run at ss, -40 C and do not see it. Runs: the steady run folder at ss_cold, 125 C, by hand, to 50 us with the extracted core, the schematic core, and the schematics of all four blocks from the commit before the VDD detector; all three read `vsc` of 0.42 to 0.43 V at 40 us, so the failure is older than that change.
+
+Attempt 2, not kept: MBA of 16.5/5 in place of 80/5, with RB of 91 um in place of 75 um. A DC deck places a copy of the preset's replica beside the closed loop at its operating point and reads the replica voltage against the loop's `vota` (scratch deck, the three corners at -40, 27 and 125 C). With 80/5 the difference runs from -33 mV (ff, -40 C) to +71 mV (ss, 125 C) and rises by 40 to 57 mV from -40 to 125 C at each corner. At 16.5/5 the bias runs at a density where the Vgs/R current and the replica diodes drift together, and the drift at tt fell from 48 mV to 17 mV. The corners still lie about 30 mV apart, because rppd and cap_cmim spread in opposite directions, so the whole range was -43 to +38 mV. The steady deck then met the accuracy row at all nine points (+1.71% at ss, 125 C, -2.69% at ff, 125 C, +1.96% at ff, -40 C, the rest 0.64% to 0.75%), but at ff_hot itself the preset moved from +7 mV to -37 mV. There the start-up deck overshot by 52% and settled 95.6 us after release with the 1 us ramp, and with the 200 us ramp it did not settle within its record. The same DC deck with an ideal resistor of k/(f·C) in place of RB, which a switched-capacitor bias would give, narrows the range to -25 to +16 mV. That bias was not built, because the preset lasts only four to five clock periods, too short for it to settle.
+
+Attempt 3, not kept, made on top of attempt 2: the OTA's folding sinks at 0.70 of the tail instead of 0.54 (MSBP 21 um wide instead of 16.2 um). With the sinks just above half the tail, the input device that takes the whole tail pushes the excess into the other side, so the active folded branch carries only twice the excess of the sinks over half the tail, and the output slews at a sixth of that (about 11 nA at ss, 125 C). At 0.70 the output slews at about 67 nA. With both changes the steady deck read +0.02% at ss, 125 C and +0.59% at ff, -40 C, and the loop bench 30.4 kHz and 53.0 degrees at ss_cold. The OTA offset, however, came to 4.94 mV at three sigma (sigma 0.97 mV, mean about -2 mV) over 30 samples at tt against the 1.5 mV row, because the mismatch and systematic imbalance of the load mirrors grow with the branch current. A slew boost that acts only beyond a dead zone would leave the offset alone, and attempt 4 tried one on the schematic: a second PMOS pair of 10/10 on a quarter of the tail, each side loaded by an NMOS sink of 0.81 of that tail with a diode beside it, so that only the excess beyond about 50 mV of input (at 27 C) reached `vota`, twice over, through NMOS and PMOS mirrors. It was not kept. At tt the boost drove the current up within a few microseconds of the release while `vsc` still lagged behind it by the node pole, the output overshot, and the OTA then slewed back inside the dead zone at its own rate, so at tt `vsc` still wandered between 0.459 V and 0.512 V from 40 us to 99 us and the steady deck read +4.30%. It read -10.2% at ss, 125 C and +0.13% at ff, -40 C, and the run at ff, 125 C stopped at 92.5 us with timestep too small. A boost has to be limited in rate to what the node pole allows, or a faster mode has to last only the first tens of microseconds. Neither is built, and the accuracy row at ss, 125 C stays in `signoff/pending` after these four attempts. Runs: `signoff sim signoff/jointbias.toml steady`, `startup`, `ota` and `loop` at the corners named, extracted core (for attempt 3 with the OTA redrawn by the layout script), and for attempt 4 the steady deck with `--schematic`, whose run folder at tt was run again by hand with the loop nodes saved.
 
 ### Well ties of the input pair
 Four 60 um segments of one side of the OTA pair in a single guard ring put P+ diffusion more than 20 um from the nearest well tie (rule LU.a). Each side is now drawn as two devices of two segments, each in its own ring. Run: `signoff run signoff/core.toml` (DRC).
