@@ -123,7 +123,7 @@ Time of each ngspice run, from its deck being written to its log being closed, i
 | loop | 3 | up to 33 s | 2 min |
 | pd | 1 | 23 s | 0.4 min |
 
-The sum is about 5.4 hours, which on 8 cores is at least 40 minutes of simulation (the last two whole CI runs, `.ci/run` on a clean clone, took 51 and 52 minutes), so the whole CI run cannot stay under 30 minutes in this form; `signoff/pending` lists that. The whole-macro transients run at about 1.9 s per microsecond of record with the extracted core (the output compliance deck, 340 us in 627 to 658 s), so a 300 us transient takes about 9.5 minutes, against the 3 minutes planned for the first cut, which the schematic core met (2.2 minutes for 300 us in the start-up deck at tt, run by hand before the core was drawn). With the extracted core the output compliance deck has 639 nodes (the count of capacitors that cshunt adds, in its log).
+The sum is about 5.4 hours, which on 8 cores is at least 40 minutes of simulation (four whole CI runs, `.ci/run` on clean clones of c9dc48d, b313439, ad7e41f and c9e5c22, took 51, 52, 49 and 57 minutes, the last with 5.9 hours of user CPU time), so the whole CI run cannot stay under 30 minutes in this form; `signoff/pending` lists that. The whole-macro transients run at about 1.9 s per microsecond of record with the extracted core (the output compliance deck, 340 us in 627 to 658 s), so a 300 us transient takes about 9.5 minutes, against the 3 minutes planned for the first cut, which the schematic core met (2.2 minutes for 300 us in the start-up deck at tt, run by hand before the core was drawn). With the extracted core the output compliance deck has 639 nodes (the count of capacitors that cshunt adds, in its log).
 
 ## Clock duty
 
