@@ -14,7 +14,7 @@ export OMP_NUM_THREADS := 1
 CELLS := clkgen sc_core mirror_bank startup
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl venv test typical duty robust crossings check signoff layout clean
+.PHONY: all netlists rtl venv test typical duty robust crossings check signoff layout plots datasheet clean
 
 all: netlists rtl layout
 
@@ -44,7 +44,7 @@ venv: $(VENV)/.done
 
 $(VENV)/.done:
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet numpy scipy pytest
+	$(VENV)/bin/pip install --quiet numpy scipy pytest matplotlib
 	touch $@
 
 test: all venv
@@ -129,6 +129,16 @@ crossings: all venv
 	        --at temp=$$temp --at ramp_us=1 --out build/crossings/$$corner-startup >> build/crossings/$$corner.log 2>&1 || status=1; \
 	    grep -E '^(row|[a-z]+ $$corner)' build/crossings/$$corner.log; \
 	done; exit $$status
+
+# the datasheet's curves and rows from the last whole sign-off run, not part of CI. RUN names
+# that run in the plots and the table, for example RUN="clean-clone CI run of 193da75".
+RUN ?= the last signoff run in build/signoff
+plots: venv
+	$(PYTHON) doc/plots.py build/signoff/jointbias/spec "$(RUN), sc_core extracted"
+
+datasheet: venv
+	$(PYTHON) -m measure.datasheet doc/datasheet.md --run "$(RUN)" \
+	    --table jointbias=build/signoff/jointbias/spec/table.md --table core=build/signoff/core/spec/table.md
 
 # everything CI runs: the measurement tests, then the whole sign-off
 check: test signoff

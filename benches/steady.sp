@@ -37,16 +37,23 @@ Vm_snk2 m_snk2 0 pwl(0 0 1u 1.5)
 Vcref cref 0 pwl(0 0 0.1u 0 1.1u 1)
 Xcref cref 0 c_reference
 
-* average over twenty whole clock periods once the loop has settled
+* average over ten whole clock periods once the loop has settled, and the ten before
+* them, which must agree
 .meas tran icref avg i(vcref) from=0.3u to=0.9u
 .meas tran iideal param='-icref*1e-6*fclk*vref'
-.meas tran isrc1 avg i(vm_src1) from=80u to=100u
-.meas tran isrc2 avg i(vm_src2) from=80u to=100u
-.meas tran isnk1_in avg i(vm_snk1) from=80u to=100u
-.meas tran isnk2_in avg i(vm_snk2) from=80u to=100u
+.meas tran isrc1 avg i(vm_src1) from=90u to=100u
+.meas tran isrc2 avg i(vm_src2) from=90u to=100u
+.meas tran isnk1_in avg i(vm_snk1) from=90u to=100u
+.meas tran isnk2_in avg i(vm_snk2) from=90u to=100u
 .meas tran isnk1 param='-isnk1_in'
 .meas tran isnk2 param='-isnk2_in'
-.meas tran idd avg i(vdd) from=80u to=100u
+.meas tran isrc1_before avg i(vm_src1) from=80u to=90u
+.meas tran isrc2_before avg i(vm_src2) from=80u to=90u
+.meas tran isnk1_before_in avg i(vm_snk1) from=80u to=90u
+.meas tran isnk2_before_in avg i(vm_snk2) from=80u to=90u
+.meas tran isnk1_before param='-isnk1_before_in'
+.meas tran isnk2_before param='-isnk2_before_in'
+.meas tran idd avg i(vdd) from=90u to=100u
 .meas tran idd_ua param='-idd*1e6'
 
 .control

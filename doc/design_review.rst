@@ -95,10 +95,10 @@ Each row names the test or run that covers it. Where the covering part is not bu
      - The 50 mV, 200 kHz tone sits in a source of its own in series with the supply. The post reads `v(VDD)` and fails unless it sees 50 mV ±10% peak to peak at 200 kHz.
      - ``ripple`` at every corner; ``tests/test_measure_ripple.py`` feeds a flat supply, which must fail
    * - R14
-     - Line regulation and output compliance were read 76 to 96 us after release, while at ff_hot the output still moved by about 0.3%.
+     - Line regulation and output compliance were read 76 to 96 us after release, while at ff_hot the output still moved by about 0.3%. The steady deck had no such check either, and at ss, 3.0 V, 125 C it read -11.4% from an output that still rose by about 5% from one window to the next.
      - serious
-     - Every reading is taken once settled. The post fails unless the window before each reading agrees with it within 0.05%.
-     - ``line`` and ``outz`` at every corner; their tests fail on a record that still settles
+     - Every reading is taken once settled. The post fails unless the window before each reading agrees with it within 0.05%. The steady deck reads ten whole periods from 90 us and compares them with the ten before.
+     - ``line``, ``outz`` and ``steady`` at every corner; their tests fail on a record that still settles
    * - R15
      - A poly Rz spreads against the node pole Ch/(f·C), which left a 34 us tail and -0.83% settle error at ff_hot.
      - serious

@@ -6,8 +6,11 @@ from test_measure_common import LOG_CORRUPTIONS, assert_fails, figures_of, run_m
 IIDEAL = 1e-6
 
 
-def write_currents(folder, isrc1, isrc2, isnk1, isnk2, iideal=IIDEAL):
-    write_log(folder, {"iideal": iideal, "isrc1": isrc1, "isrc2": isrc2, "isnk1": isnk1, "isnk2": isnk2})
+def write_currents(folder, isrc1, isrc2, isnk1, isnk2, iideal=IIDEAL, before=None):
+    currents = {"isrc1": isrc1, "isrc2": isrc2, "isnk1": isnk1, "isnk2": isnk2}
+    earlier = {f"{name}_before": value for name, value in currents.items()}
+    earlier.update(before or {})
+    write_log(folder, {"iideal": iideal, **currents, **earlier})
 
 
 @pytest.mark.parametrize("currents, worst", [
@@ -35,6 +38,18 @@ def test_mismatch(tmp_path, capsys, currents, source, sink):
     figures = figures_of(steady, tmp_path, capsys)
     assert figures["mismatch_source_pct"] == pytest.approx(source, rel=1e-6)
     assert figures["mismatch_sink_pct"] == pytest.approx(sink, rel=1e-6)
+
+
+# the slow wake-up at ss, 125 C: still 1.8% low and rising 0.3% from one window to the next
+@pytest.mark.parametrize("name", ["isrc1", "isrc2", "isnk1", "isnk2"])
+def test_still_settling(tmp_path, capsys, name):
+    write_currents(tmp_path, 0.985e-6, 0.985e-6, 0.985e-6, 0.985e-6, before={f"{name}_before": 0.982e-6})
+    assert_fails(steady, tmp_path, capsys, f"{name} still moves")
+
+
+def test_settled_within_tolerance(tmp_path, capsys):
+    write_currents(tmp_path, 1.0e-6, 1.0e-6, 1.0e-6, 1.0e-6, before={"isnk2_before": 1.0004e-6})
+    assert figures_of(steady, tmp_path, capsys)["iout_error_pct"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_iideal_must_be_positive(tmp_path, capsys):

@@ -1,0 +1,147 @@
+"""Datasheet curves from the run folders of a signoff run: python3 doc/plots.py SPEC_FOLDER "RUN" [OUT_FOLDER]"""
+
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+CORNERS = ("ss_cold", "tt", "ff_hot")
+COLOURS = {"ss_cold": "tab:blue", "tt": "tab:green", "ff_hot": "tab:red"}
+OUTPUTS = ("isrc1", "isrc2", "isnk1", "isnk2")
+
+
+def values(path):
+    """Every 'name = number' of a log; an absent log is an error."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"\s*(\w+)\s*=\s*([-+0-9.eE]+)", line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def table(path):
+    lines = Path(path).read_text().splitlines()
+    names = lines[0].split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def figure(title, run):
+    fig, axis = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    axis.set_title(f"{title}\n{run}", fontsize=9)
+    axis.grid(True, alpha=0.3)
+    return fig, axis
+
+
+def save(fig, path):
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+    print(f"wrote {path}")
+
+
+def temperature(spec, run, out):
+    fig, axis = figure("Output against f·C·Vref over temperature, worst of four outputs", run)
+    for corner in CORNERS:
+        points = []
+        for temp in (-40, 27, 125):
+            post = spec / "steady" / f"{corner}_temp_{temp}" / "post.log"
+            found = values(post) if post.exists() else {}
+            if "iout_error_pct" in found:
+                points.append((temp, found["iout_error_pct"]))
+            else:
+                axis.annotate("no value", (temp, 0), color=COLOURS[corner], fontsize=8)
+        if points:
+            axis.plot(*zip(*points), "o-", color=COLOURS[corner], label=corner)
+    axis.axhspan(-3, 3, color="0.9", zorder=0, label="limit, within 3%")
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("error (%)")
+    axis.legend(fontsize=8)
+    save(fig, out / "plot_temperature.png")
+
+
+def supply(spec, run, out):
+    fig, axis = figure("Output change over supply, against the reading at 3.0 V", run)
+    for corner in CORNERS:
+        found = values(spec / "line" / corner / "run.log")
+        for name, style in (("isrc1", "o-"), ("isnk1", "s--")):
+            low, high = found[f"{name}_lo"], found[f"{name}_hi"]
+            axis.plot([found["vdd_lo"], found["vdd_hi"]], [0, 100 * (high / low - 1)], style, color=COLOURS[corner],
+                      label=f"{corner} {name}")
+    axis.set_xlabel("VDD (V)")
+    axis.set_ylabel("change (%)")
+    axis.legend(fontsize=8)
+    save(fig, out / "plot_supply.png")
+
+
+def compliance(spec, run, out, supplies={"ss_cold": 3.0, "tt": 3.3, "ff_hot": 3.6}):
+    fig, axis = figure("Output change over output voltage, against the reading at 1.5 V", run)
+    for corner in CORNERS:
+        found = values(spec / "outz" / corner / "run.log")
+        for name, style in (("isrc1", "o-"), ("isnk1", "s--")):
+            middle = found[f"{name}_mid"]
+            voltages = [0.6, 1.5, supplies[corner] - 0.6]
+            changes = [100 * (found[f"{name}_{end}"] / middle - 1) for end in ("lo", "mid", "hi")]
+            axis.plot(voltages, changes, style, color=COLOURS[corner], label=f"{corner} {name}")
+    axis.set_xlabel("output voltage (V)")
+    axis.set_ylabel("change (%)")
+    axis.legend(fontsize=8)
+    save(fig, out / "plot_compliance.png")
+
+
+def wakeup(spec, run, out):
+    folder = spec / "wakeup" / "tt"
+    found = values(folder / "run.log")
+    wave = table(folder / "wave1.txt")
+    time = 1e6 * (wave["time"] - found["t_release1"])
+    fig, axis = figure("Wake-up at tt, released 10.25 us into the run (case 1 of the wake-up bench)", run)
+    for name in OUTPUTS:
+        axis.plot(time, 1e6 * np.abs(wave[name]), label=name, linewidth=0.8)
+    axis.set_xlabel("time after PD release (us)")
+    axis.set_ylabel("output current (uA)")
+    axis.set_ylim(0, 1.6)
+    ready = axis.twinx()
+    ready.plot(time, wave["ready"], color="k", linewidth=0.8, label="READY")
+    ready.set_ylabel("READY (V)")
+    axis.legend(loc="lower right", fontsize=8)
+    ready.legend(loc="upper right", fontsize=8)
+    save(fig, out / "plot_wakeup.png")
+
+
+def loop_gain(spec, run, out):
+    fig, (gain_axis, phase_axis) = plt.subplots(2, 1, figsize=(6.4, 5.0), dpi=100, sharex=True)
+    gain_axis.set_title(f"Servo loop gain from the loop break\n{run}", fontsize=9)
+    for corner in CORNERS:
+        wave = table(spec / "loop" / corner / "wave.txt")
+        gain = wave["tre"] + 1j * wave["tim"]
+        gain_axis.semilogx(wave["frequency"], 20 * np.log10(np.abs(gain)), color=COLOURS[corner], label=corner)
+        phase_axis.semilogx(wave["frequency"], np.degrees(np.unwrap(np.angle(gain))), color=COLOURS[corner])
+    gain_axis.axhline(0, color="k", linewidth=0.5)
+    gain_axis.set_ylabel("|T| (dB)")
+    phase_axis.set_ylabel("phase of T (deg)")
+    phase_axis.set_xlabel("frequency (Hz)")
+    for axis in (gain_axis, phase_axis):
+        axis.grid(True, which="both", alpha=0.3)
+    gain_axis.legend(fontsize=8)
+    save(fig, out / "plot_loop.png")
+
+
+def main(argv):
+    if len(argv) not in (2, 3):
+        print(__doc__, file=sys.stderr)
+        return 2
+    spec, run = Path(argv[0]), argv[1]
+    out = Path(argv[2]) if len(argv) == 3 else Path(__file__).parent
+    for plot in (temperature, supply, compliance, wakeup, loop_gain):
+        plot(spec, run, out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -82,11 +82,16 @@ The wake-up deck's case with CLK starting 1 ms late ended at 1170 us. At tt it s
 After the VDD detector went into the clock generator, the loop bench at tt and ss_cold failed its own check (the DC reference current 59% and 47% under f·C·Vref), and all 30 samples of the OTA bench failed or gave no operating point. Every gmin and source step failed, and the transient fallback returned a state with the loop still slewing. The loop deck at tt with the earlier clock generator converged by gmin stepping, and so did the new one with the detector's pull-down on `pd_ls_n` taken out, so the detector's hysteresis loop is what Newton could not follow. Nodesets on the detector's nodes, a larger gmin, more gmin and source steps and a ramped transient operating point (`optran`) did not help. Both DC benches now hold the detector's output `vdd_low` at VSS through 10 kOhm, its state at any VDD above the threshold; it carries 1.4 nA there. The loop bench then reads 21.6 kHz and 56.8 degrees at tt, 26.7 kHz and 52.1 degrees at ss_cold and 15.6 kHz and 62.6 degrees at ff_hot, and the OTA offset is 1.41 mV at three sigma from 30 of 30 samples. Runs: the loop run folder at tt by hand, then `signoff sim signoff/jointbias.toml loop ota`, extracted core.
 
 ### Slow wake-up at ss, 125 C
-The steady deck reads -11.4% at ss, 3.0 V, 125 C, where the other eight corner and temperature points read 0.54% to 0.89%. Saving the loop nodes showed that the loop had not settled when the deck reads, 80 to 100 us after release: the preset leaves `vgp` at 2.203 V against a final 2.157 V, so the output starts 26% low; `vsc` follows that current down with the node pole (Ch over f·C, 20 us), and the OTA then moves `vota` at about 0.6 mV/us, which is about 9 nA into Cc. The same deck run by hand to 400 us passes its final 1.096 uA at about 130 us, reads 1.131 uA at 150 us and holds +0.64% from 200 us on. It is one failure with two parts: the preset's replica does not track the loop's need at hot, slow silicon, and the OTA's output current (a sixth of the folded branch) is small. The preset's replica current is Vgs/R of a wide NMOS across an rppd resistor, and a DC deck of that bias alone against f·C·Vref (scratch deck, `signoff sim` at the three corners and three temperatures) reads -27% at ss, 125 C, -17% at tt, 125 C and +23% at ff, -40 C, but -8.8% at ss_cold, -2.7% at tt and -4.1% at ff_hot: the pairing of slow devices with the cold end and fast ones with the hot end hides a temperature coefficient of about -0.17%/K. Attempt 1, not kept: rhigh, whose resistance falls with temperature, in place of the rppd resistor or in series with a shorter one. rhigh alone turned the coefficient positive and spread the corners from -35% to +74%; rppd of 45 um in series with rhigh of 4 um moved each corner by 3.5 to 11 points over temperature but spread the corners from -18% to +31%, so the worst case over corners and temperatures grew. The accuracy row at that point stays in `signoff/pending`; the wake-up rows are run at ss, -40 C and do not see it. Runs: the steady run folder at ss_cold, 125 C, by hand, to 50 us with the extracted core, the schematic core, and the schematics of all four blocks from the commit before the VDD detector; all three read `vsc` of 0.42 to 0.43 V at 40 us, so the failure is older than that change.
+The steady deck reads -11.4% at ss, 3.0 V, 125 C, where the other eight corner and temperature points read 0.54% to 0.89% (readings taken before the deck checked its settling, note "Steady readings before settling"). Saving the loop nodes showed that the loop had not settled when the deck reads, 80 to 100 us after release: the preset leaves `vgp` at 2.203 V against a final 2.157 V, so the output starts 26% low; `vsc` follows that current down with the node pole (Ch over f·C, 20 us), and the OTA then moves `vota` at about 0.6 mV/us, which is about 9 nA into Cc. The same deck run by hand to 400 us passes its final 1.096 uA at about 130 us, reads 1.131 uA at 150 us and holds +0.64% from 200 us on. It is one failure with two parts: the preset's replica does not track the loop's need at hot, slow silicon, and the OTA's output current (a sixth of the folded branch) is small. The preset's replica current is Vgs/R of a wide NMOS across an rppd resistor, and a DC deck of that bias alone against f·C·Vref (scratch deck, `signoff sim` at the three corners and three temperatures) reads -27% at ss, 125 C, -17% at tt, 125 C and +23% at ff, -40 C, but -8.8% at ss_cold, -2.7% at tt and -4.1% at ff_hot: the pairing of slow devices with the cold end and fast ones with the hot end hides a temperature coefficient of about -0.17%/K. Attempt 1, not kept: rhigh, whose resistance falls with temperature, in place of the rppd resistor or in series with a shorter one. rhigh alone turned the coefficient positive and spread the corners from -35% to +74%; rppd of 45 um in series with rhigh of 4 um moved each corner by 3.5 to 11 points over temperature but spread the corners from -18% to +31%, so the worst case over corners and temperatures grew. The accuracy row at that point stays in `signoff/pending`; the wake-up rows are run at ss, -40 C and do not see it. Runs: the steady run folder at ss_cold, 125 C, by hand, to 50 us with the extracted core, the schematic core, and the schematics of all four blocks from the commit before the VDD detector; all three read `vsc` of 0.42 to 0.43 V at 40 us, so the failure is older than that change.
 
 Attempt 2, not kept: MBA of 16.5/5 in place of 80/5, with RB of 91 um in place of 75 um. A DC deck places a copy of the preset's replica beside the closed loop at its operating point and reads the replica voltage against the loop's `vota` (scratch deck, the three corners at -40, 27 and 125 C). With 80/5 the difference runs from -33 mV (ff, -40 C) to +71 mV (ss, 125 C) and rises by 40 to 57 mV from -40 to 125 C at each corner. At 16.5/5 the bias runs at a density where the Vgs/R current and the replica diodes drift together, and the drift at tt fell from 48 mV to 17 mV. The corners still lie about 30 mV apart, because rppd and cap_cmim spread in opposite directions, so the whole range was -43 to +38 mV. The steady deck then met the accuracy row at all nine points (+1.71% at ss, 125 C, -2.69% at ff, 125 C, +1.96% at ff, -40 C, the rest 0.64% to 0.75%), but at ff_hot itself the preset moved from +7 mV to -37 mV. There the start-up deck overshot by 52% and settled 95.6 us after release with the 1 us ramp, and with the 200 us ramp it did not settle within its record. The same DC deck with an ideal resistor of k/(f·C) in place of RB, which a switched-capacitor bias would give, narrows the range to -25 to +16 mV. That bias was not built, because the preset lasts only four to five clock periods, too short for it to settle.
 
-Attempt 3, not kept, made on top of attempt 2: the OTA's folding sinks at 0.70 of the tail instead of 0.54 (MSBP 21 um wide instead of 16.2 um). With the sinks just above half the tail, the input device that takes the whole tail pushes the excess into the other side, so the active folded branch carries only twice the excess of the sinks over half the tail, and the output slews at a sixth of that (about 11 nA at ss, 125 C). At 0.70 the output slews at about 67 nA. With both changes the steady deck read +0.02% at ss, 125 C and +0.59% at ff, -40 C, and the loop bench 30.4 kHz and 53.0 degrees at ss_cold. The OTA offset, however, came to 4.94 mV at three sigma (sigma 0.97 mV, mean about -2 mV) over 30 samples at tt against the 1.5 mV row, because the mismatch and systematic imbalance of the load mirrors grow with the branch current. A slew boost that acts only beyond a dead zone would leave the offset alone, and attempt 4 tried one on the schematic: a second PMOS pair of 10/10 on a quarter of the tail, each side loaded by an NMOS sink of 0.81 of that tail with a diode beside it, so that only the excess beyond about 50 mV of input (at 27 C) reached `vota`, twice over, through NMOS and PMOS mirrors. It was not kept. At tt the boost drove the current up within a few microseconds of the release while `vsc` still lagged behind it by the node pole, the output overshot, and the OTA then slewed back inside the dead zone at its own rate, so at tt `vsc` still wandered between 0.459 V and 0.512 V from 40 us to 99 us and the steady deck read +4.30%. It read -10.2% at ss, 125 C and +0.13% at ff, -40 C, and the run at ff, 125 C stopped at 92.5 us with timestep too small. A boost has to be limited in rate to what the node pole allows, or a faster mode has to last only the first tens of microseconds. Neither is built, and the accuracy row at ss, 125 C stays in `signoff/pending` after these four attempts. Runs: `signoff sim signoff/jointbias.toml steady`, `startup`, `ota` and `loop` at the corners named, extracted core (for attempt 3 with the OTA redrawn by the layout script), and for attempt 4 the steady deck with `--schematic`, whose run folder at tt was run again by hand with the loop nodes saved.
+Attempt 3, not kept, made on top of attempt 2: the OTA's folding sinks at 0.70 of the tail instead of 0.54 (MSBP 21 um wide instead of 16.2 um). With the sinks just above half the tail, the input device that takes the whole tail pushes the excess into the other side, so the active folded branch carries only twice the excess of the sinks over half the tail, and the output slews at a sixth of that (about 11 nA at ss, 125 C). At 0.70 the output slews at about 67 nA. With both changes the steady deck read +0.02% at ss, 125 C and +0.59% at ff, -40 C, and the loop bench 30.4 kHz and 53.0 degrees at ss_cold. The OTA offset, however, came to 4.94 mV at three sigma (sigma 0.97 mV, mean about -2 mV) over 30 samples at tt against the 1.5 mV row, because the mismatch and systematic imbalance of the load mirrors grow with the branch current. A slew boost that acts only beyond a dead zone would leave the offset alone, and attempt 4 tried one on the schematic: a second PMOS pair of 10/10 on a quarter of the tail, each side loaded by an NMOS sink of 0.81 of that tail with a diode beside it, so that only the excess beyond about 50 mV of input (at 27 C) reached `vota`, twice over, through NMOS and PMOS mirrors. It was not kept. At tt the boost drove the current up within a few microseconds of the release while `vsc` still lagged behind it by the node pole, the output overshot, and the OTA then slewed back inside the dead zone at its own rate, so at tt `vsc` still wandered between 0.459 V and 0.512 V from 40 us to 99 us and the steady deck read +4.30%. It read -10.2% at ss, 125 C and +0.13% at ff, -40 C, and the run at ff, 125 C stopped at 92.5 us with timestep too small. A boost has to be limited in rate to what the node pole allows, or a faster mode has to last only the first tens of microseconds. Neither is built. Runs: `signoff sim signoff/jointbias.toml steady`, `startup`, `ota` and `loop` at the corners named, extracted core (for attempt 3 with the OTA redrawn by the layout script), and for attempt 4 the steady deck with `--schematic`, whose run folder at tt was run again by hand with the loop nodes saved.
+
+Attempt 5, not kept: folding sinks at 0.70 of the tail as in attempt 3, with wider and longer mirror units so that the load mirrors stay matched at five times the branch current. The OTA alone at ss, 125 C, with `vsc` swept against VREF and `vota` held at its operating point, puts out at most 14.6 nA either way, reached within 25 mV of input, so at that corner the slew is about a sixth of the folded branch's swing, as attempt 3 found. A 1 mV source in series with the gates of each device group (OTA run folder at tt, nominal models, by hand) gives the input-referred weight of its threshold: 1.00 for each half of the pair, 0.40 for each folding sink, and 0.06 to 0.07 for each load mirror device (MD1, MD2, MPX, MDN, MON, MOP). Weighted with the kit's threshold spread this gives 0.34 mV of sigma, of the 0.43 mV measured over 30 samples (width, length and mobility spread make up the rest), with MDN, MD1, MD2, MPX and the two sinks at 0.12 to 0.15 mV each. At sinks of 0.70 the mirror weights rise to 0.23, since they scale with the branch current. Mirror units of 1.5/10 (PMOS) and 1/10 (NMOS) in place of 0.5/10 took the mean offset from -2.13 mV to -0.23 mV but left sigma at 0.86 mV, so the offset read 2.80 mV at three sigma; units of 1/10 and 0.7/10 read 3.09 mV. Longer units (2/40 and 1.5/20, or 1.5/30 and 1/20) read 3.95 and 3.91 mV, and their gate capacitance on `m1`, `m2` and `n1` put poles close to the crossover: the loop bench's phase margin fell to -11.7 and 12.9 degrees at ss_cold. The offset that the loads add grows with the ratio of the OTA's largest output current to its Gm, so a faster slew of this kind needs better-matched loads, and better-matched loads are slower nodes. No size met the 1.5 mV row with a usable phase margin, and the accuracy row at ss, 125 C stays in `signoff/pending` after these five attempts. Runs: `signoff sim signoff/jointbias.toml ota --corner tt --samples 30 --schematic` (base design 1.40 mV, mean -0.11 mV, sigma 0.43 mV) and `loop --corner ss_cold,tt,ff_hot --schematic`, on copies with the sizes named; the DC sweep and the 1 mV sources on the OTA run folder, by hand.
+
+### Steady readings before settling
+The steady deck averaged the outputs from 80 to 100 us with no check that they had settled, so its accuracy figures at some points came from outputs still on their way. It now reads ten whole periods from 90 us, and its post fails unless the ten periods before agree within 0.05%, as the line and compliance decks do. Run over the nine corner and temperature points, the check refused five readings: tt at 125 C (+2.8% from one window to the next), ss_cold at 27 C (-0.26%) and 125 C (+2.6%), and ff_hot at -40 C (+0.49%) and 27 C (-0.15%). The other four read 0.65% to 0.78%. The same decks run by hand to 300 us show slow wake-ups, not an oscillation. At tt, 125 C the preset leaves the output 16% low, the OTA output slews, the output passes its final value at about 95 us and overshoots by 5%, and it stays within 1% from 114 us after release, at +0.67% against f·C·Vref. At ff_hot, -40 C the output starts high, undershoots and stays within 1% from 85 us, at +0.82%. The preset's error follows temperature (note "Slow wake-up at ss, 125 C"), and each corner's own temperature pairs slow devices with the cold end and fast ones with the hot end, so the wake-up rows, which run at those three points, do not see it. The accuracy row has no value at the five points, the wake-up beyond 100 us at tt and ss, 125 C is listed in `signoff/pending`, and the deck keeps its 100 us record, since reading every point settled would take about 220 us and add about 2.5 hours of CPU to each whole run. Runs: `signoff sim signoff/jointbias.toml steady --samples 0`, extracted core, and the run folders at tt, 125 C and ff_hot, -40 C by hand to 300 us with the loop nodes saved.
 
 ### Well ties of the input pair
 Four 60 um segments of one side of the OTA pair in a single guard ring put P+ diffusion more than 20 um from the nearest well tie (rule LU.a). Each side is now drawn as two devices of two segments, each in its own ring. Run: `signoff run signoff/core.toml` (DRC).
@@ -123,7 +128,7 @@ Time of each ngspice run, from its deck being written to its log being closed, i
 | loop | 3 | up to 33 s | 2 min |
 | pd | 1 | 23 s | 0.4 min |
 
-The sum is about 5.4 hours, which on 8 cores is at least 40 minutes of simulation (four whole CI runs, `.ci/run` on clean clones of c9dc48d, b313439, ad7e41f and c9e5c22, took 51, 52, 49 and 57 minutes, the last with 5.9 hours of user CPU time), so the whole CI run cannot stay under 30 minutes in this form; `signoff/pending` lists that. The whole-macro transients run at about 1.9 s per microsecond of record with the extracted core (the output compliance deck, 340 us in 627 to 658 s), so a 300 us transient takes about 9.5 minutes, against the 3 minutes planned for the first cut, which the schematic core met (2.2 minutes for 300 us in the start-up deck at tt, run by hand before the core was drawn). With the extracted core the output compliance deck has 639 nodes (the count of capacitors that cshunt adds, in its log).
+The sum is about 5.4 hours, which on 8 cores is at least 40 minutes of simulation (five whole CI runs, `.ci/run` on clean clones of c9dc48d, b313439, ad7e41f, c9e5c22 and 193da75, took 51, 52, 49, 57 and 61 minutes, the last with 6.1 hours of user CPU time), so the whole CI run cannot stay under 30 minutes in this form; `signoff/pending` lists that. The whole-macro transients run at about 1.9 s per microsecond of record with the extracted core (the output compliance deck, 340 us in 627 to 658 s), so a 300 us transient takes about 9.5 minutes, against the 3 minutes planned for the first cut, which the schematic core met (2.2 minutes for 300 us in the start-up deck at tt, run by hand before the core was drawn). With the extracted core the output compliance deck has 639 nodes (the count of capacitors that cshunt adds, in its log).
 
 ## Clock duty
 
