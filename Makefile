@@ -14,7 +14,7 @@ export OMP_NUM_THREADS := 1
 CELLS := clkgen sc_core mirror_bank startup
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl venv test typical duty robust crossings check signoff layout clean
+.PHONY: all netlists rtl venv test typical duty robust crossings model-sweeps check signoff layout clean
 
 all: netlists rtl layout
 
@@ -129,6 +129,15 @@ crossings: all venv
 	        --at temp=$$temp --at ramp_us=1 --out build/crossings/$$corner-startup >> build/crossings/$$corner.log 2>&1 || status=1; \
 	    grep -E '^(row|[a-z]+ $$corner)' build/crossings/$$corner.log; \
 	done; exit $$status
+
+# Sweeps of the real-number model at its tt parameters, outside CI: output current over clock
+# frequency and VREF, and a long wake-up sequence, plotted into doc/. matplotlib is only needed here.
+model-sweeps: venv $(VENV)/.plots
+	$(PYTHON) model/sweeps.py build/model-sweeps doc
+
+$(VENV)/.plots: $(VENV)/.done
+	$(VENV)/bin/pip install --quiet matplotlib
+	touch $@
 
 # everything CI runs: the measurement tests, then the whole sign-off
 check: test signoff

@@ -109,6 +109,8 @@ Mismatch adds the OTA offset (1.5 mV or less at three sigma, 0.3%) and the mirro
 
 Each locked row names a bench and a figure. The decks are `ota` (the OTA's offset over mismatch), `wakeup` (whole macro and sequencer from PD release, released in each clock phase, and with CLK starting 50 us and 1 ms late), `steady`, `line`, `outz`, `ripple`, `pd`, `loop` and `startup` (ramps of 1 us and 200 us from zero with PD low, both supply orders). Each deck measures C at its own corner from a kit cap_cmim of the switched array's geometry with mismatch off. The sequencer runs inside the whole-macro benches (`wakeup`, `startup`) through ngspice's d_cosim with Verilator, because an Icarus co-simulation cannot run again after a reset and those decks run several transients each. The benches in which READY plays no part use `jointbias_analog`, the top level without the sequencer, which keeps the co-simulation out of the runs that do not need it.
 
+The real-number model (`model/jointbias_model.sv`) describes the macro by its equations. The switched capacitor takes C·V from the hold node every period, with C including the wiring of its switched node, the OTA integrates VREF less `vsc` on Cc through the Rz-Cc zero, and each output is the reference current times its own mirror ratio. It also covers power-down, the two supply detectors, the preset that ends on the fifth falling clock edge after release, `bias_ok`, and READY from the sequencer RTL itself. The `model` bench takes its parameters from short block simulations at each corner (the loop-break operating point, its AC responses and the capacitors of the extracted core), runs the model with them in Icarus, runs the whole macro on transistors with the same stimulus, and prints the agreement of the two on the output current. Records too long for CI use the model (`make model-sweeps`).
+
 ## Layout
 
 The core is sc_core, drawn by one Magic Tcl script with the kit's device generators. It holds two cap_cmim unit arrays of the same 12.8 um unit. The first is 16 by 16 units on a Metal5 sheet on VSS: C as a compact 4 by 2 block at the centre, a ring of VSS dummies between C and Ch so that no edge of the switched net faces `vsc`, Ch of 160 units, and an outer ring of dummies. The phi1 and phi2 switches sit under C, top plates are strapped over their own units, and the clocks run on Metal2 under the sheet. The second array is 10 by 11 units on a Metal5 sheet on VDD and holds Cc, Cz and C2 inside a ring of dummies. The Metal4 trunks of phi1 and phi2 run at the west edge with the VSS trunk between them and the `vgp` trunk, so no clock line runs beside a mirror gate line. The OTA lies in rows between the two, its pair and folding sinks common-centroid with dummies, and each row has a channel above it with one Metal3 track per net. The extracted core (capacitance only) replaces the sc_core schematic in every bench, and its own configuration holds its DRC, LVS and the reference current delivered into it.
