@@ -42,7 +42,9 @@ The row figures below are from `.ci/run` on a clean clone of commit c9dc48d (51 
 | servo OTA offset, three sigma of 30 samples (project row) | 1.5 mV | 1.41 mV | tt |
 | READY margin after start-up from zero (project goal) | 0 us or more | 27.0 us | ff_hot, 200 us ramp |
 | wake-up overshoot (project goal) | 20% | 10.2% | tt |
-| model agreement, sequencer bench and reset test, routed sequencer | | not built yet | |
+| model agreement, real-number model against the transistors (model, and the whole macro with the extracted core, from `signoff sim signoff/jointbias.toml model` at each corner, not yet from a CI run) | within 1% | -0.012% | ss_cold |
+| model's output against f·C·Vref, parameters from block simulations with the extracted core (project row, same runs) | within 3% | 0.783% | ff_hot |
+| sequencer bench and reset test, routed sequencer | | not built yet | |
 
 The drawn core has its own configuration, `signoff/core.toml`: DRC, LVS and extraction of sc_core pass, its row core_function is met (0.80% worst, at ff_hot), and the capacitance of the switched node to ground (13.8 fF extracted, 5.1 fF beyond the eight capacitor units) is open against the 8 fF goal for a reason of the extraction tool (`signoff/pending`). Its run ended SIGNOFF OPEN. The design notes give the loop numbers, the run time of each bench and every failure met on the way.
 
@@ -68,7 +70,7 @@ On a fresh machine, these two commands do all the set-up themselves (netlists fr
     make typical    # the whole macro with its sequencer at typical, from power-down release; prints its figures
     make check      # the measurement tests, then the whole sign-off run (what CI runs through .ci/run)
 
-`make duty` runs the steady-state bench at 48% and 52% clock duty, outside CI. `make robust` runs 120 short wake-ups over release time, supply and corner and counts those that stop in ngspice (118 of 120 ran through, design notes), and `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (results and misses in the design notes, section "Crossings"); both are outside CI.
+`make duty` runs the steady-state bench at 48% and 52% clock duty, outside CI. `make model-sweeps` runs the real-number model over clock frequency and VREF and through a long wake-up sequence, and plots the results into doc/. `make robust` runs 120 short wake-ups over release time, supply and corner and counts those that stop in ngspice (118 of 120 ran through, design notes), and `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (results and misses in the design notes, section "Crossings"); both are outside CI.
 
 ## Layout of the repository
 
@@ -77,6 +79,7 @@ On a fresh machine, these two commands do all the set-up themselves (netlists fr
 | cells/ | xschem schematics of the leaf blocks and sc_core |
 | netlist/ | the top level `jointbias` and the sequencer's co-simulation wrapper, hand-written SPICE |
 | rtl/ | the wake-up sequencer in SystemVerilog |
+| model/ | the real-number model of the macro, and the script and testbench of its sweeps |
 | benches/ | ngspice decks, one for each bench of the sign-off |
 | measure/ | post-processing of the decks' waveforms (Python, numpy and scipy) |
 | tests/ | pytest tests of the measurements |

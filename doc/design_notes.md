@@ -150,3 +150,45 @@ The sum is about 5.4 hours, which on 8 cores is at least 40 minutes of simulatio
 | ff MOS, slow passives, 3.6 V, 125 C | **-43.4%**, probably the loop not settled (nodes not saved) | 66.8 deg | **no value**: case 1 not settled within 1% by the end of its record | 9.8 uA | 11.4 nA |
 
 The two hot misses look like the slow wake-up of the note "Slow wake-up at ss, 125 C" made worse: the preset's Vgs/R current falls with temperature and with slow (high-ohmic) passives, while f·C·Vref rises with slow (large) capacitors, and the start-up deck at both points ends its record with the outputs still more than 1% from their final value. The loop nodes were not saved at these points, so that reading is an inference. The cold points have the highest crossovers (32.9 kHz at ff, 3.0 V, -40 C with 41.5 degrees; 30.5 kHz at ss MOS with fast passives, -40 C with 45.3 degrees; 26.7 kHz and 52.1 degrees at ss_cold), so the margin falls as the crossover rises; fast (small) capacitors at the cold end raise it.
+
+## Model
+
+The real-number model (`model/jointbias_model.sv`) is written as the macro's equations, advanced in 20 ns steps and at every CLK edge. With e = VREF + Vos - vsc, where vsc is the mean of the hold node over a period:
+
+| equation | what it stands for |
+|---|---|
+| Cc·dvcc/dt = Gm·e - (Gm/A0)·vcc | the OTA integrating on Cc, with its finite DC gain A0 |
+| vota = vcc + Gm·e/(f·Cz) | the switched-capacitor Rz = 1/(f·Cz) in series with Cc |
+| iref = Iop + G·vota, G = 2π·fc·Cc/(Gm·R) | gate buffer and reference device, set by the measured crossover fc with R = 1/(f·C) at 1 MHz |
+| Ch·dvsc/dt = iref - f·(C + Cw)·vsc·(1 - (1/2 - D)·(C + Cw)/Ch) | C with the wiring Cw of its switched node, sampled at the end of phi1, a duty D into the period |
+| Iout = ratio·iref | each output with its own mirror ratio |
+
+vcc is taken from the operating point of the block simulation, so the measured offset Vos holds there and A0 only adds the error of other operating points. The clock frequency f and the duty D are measured from CLK. At release the reference current rises to the preset current with a 1 us time constant, and the preset ends on the fifth falling CLK edge after release (4 to 5 periods), with vsc at VREF. `bias_ok` is high while the reference current exceeds half its final value at 1 MHz and 0.5 V, and `por_n` and the power-down come from the two supply detectors with their hysteresis. READY comes from `rtl/wake_sequencer.sv` inside the model. Without CLK edges for two periods the loop is held as it is. The preset time constant, the edge count and the 1 ns by which `bias_ok` and `por_n` follow their comparators are design values and were not simulated.
+
+The `model` bench (`measure/model.py`) runs at each corner, with the extracted core. It reads the capacitors of sc_core from the netlist (the unit counts of C, Ch, Cc and Cz, the wiring of the switched node, and the wiring of `vsc` to ground) and takes the unit's value from eight kit units at the corner. The block deck `benches/model/block.sp` breaks the loop at the gate buffer input as the loop bench does, with rhigh for 1/(f·C) and 1/(f·Cz). Its operating point gives the offset, the reference current and the four output currents at 1.5 V (the ratios), its AC responses give the crossover and the OTA's gain from `vsc` to `vota` at 1 mHz, and an AC short on `vota` gives Gm. The same operating point with the preset flop's master node pulled low gives the preset current. `benches/model/detect.sp` ramps VDD12 and then VDD on the clock generator alone and reads where `pd_hv` switches. The model then runs in Icarus with these parameters, and the whole macro on transistors (`benches/model/macro.sp`) with the same stimulus: supplies up in 1 us, release at 4 us, 1 MHz at 50% duty, VREF 0.5 V, outputs at 1.5 V. Both are read over 100 to 120 us and must agree within 0.05% with 80 to 100 us. The record runs to 120 us because the sinking outputs on transistors still moved by 0.084% between the two windows of a 100 us record at tt. Each corner took 3.0 to 3.9 minutes on two cores (3.8 to 5.1 CPU minutes).
+
+Parameters, from `signoff sim signoff/jointbias.toml model --corner tt`, `--corner ss_cold` and `--corner ff_hot` (extracted core, clock generator, mirror bank and start-up as schematics). The model's defaults are the tt column.
+
+| parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| C, eight units | 1.9827 pF | 2.1788 pF | 1.7867 pF |
+| wiring of the switched node | 13.92 fF | 13.92 fF | 13.92 fF |
+| Ch with its wiring | 40.03 pF | 43.95 pF | 36.11 pF |
+| OTA Gm | 0.892 uS | 1.091 uS | 0.683 uS |
+| OTA gain | 82.0 dB | 83.7 dB | 74.5 dB |
+| offset, `vsc` less VREF | 0.042 mV | -0.015 mV | 0.082 mV |
+| crossover | 21.6 kHz | 26.7 kHz | 15.6 kHz |
+| ratios, sourcing and sinking | 0.99998, 1.00000 | 0.99999, 1.00000 | 0.99985, 0.99988 |
+| preset current against the regulated one | -1.89% | -8.22% | -2.98% |
+| VDD12 detector, rising and falling | 0.907 V, 0.610 V | 0.955 V, 0.699 V | 0.832 V, 0.474 V |
+| VDD detector, rising and falling | 2.438 V, 2.347 V | 2.531 V, 2.450 V | 2.221 V, 2.110 V |
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| model against transistors (`model.agreement_pct`, row model_agreement, within 1%) | -0.009% | -0.012% | -0.002% |
+| model against f·C·Vref (`model.iout_error_pct`, row model_function, within 3%) | 0.711% | 0.637% | 0.783% |
+| transistors against f·C·Vref, same run | 0.720% | 0.649% | 0.785% |
+
+Nearly all of the 0.7% comes from the wiring of the switched node (13.9 fF on 1.98 pF), which the model carries and f·C·Vref does not. The planted fault `tests/faults/sink_segments.patch` draws the second sinking copy with four segments instead of five. Applied to a copy of the project and run as `signoff sim signoff/jointbias.toml model --corner tt` (extracted core), the block simulation gave a ratio of 1.2479 for that output, and the model's output error came to 25.68%, so the row model_function was missed. The model still agreed with the transistors (-0.009%), because both carry the same slip. The [[fault]] entry reruns the bench at all three corners, which adds about 11 minutes of two-core runs to CI.
+
+`make model-sweeps` runs the model at its tt defaults, outside CI, over clock frequency (0.5 to 2 MHz), over VREF (0.3 to 0.7 V) and through a 1 ms wake-up sequence (release, a PD pulse, VREF to 0 V and back, a VDD12 dip), and plots `doc/model_current_over_clock.png`, `doc/model_current_over_vref.png` and `doc/model_wakeup_sequence.png`. Over frequency the sourcing outputs stay between 0.705% and 0.710% above f·C·Vref, falling slightly with frequency through the OTA's finite gain, and over VREF they move from 0.717% at 0.3 V to 0.705% at 0.7 V, the share of the 42 uV offset. In the sequence READY rises 101 clock edges after each release. The same sequence built with Verilator (`verilator --binary --timing`) gave the same record as Icarus at every one of its 2000 points.
