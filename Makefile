@@ -14,7 +14,7 @@ export OMP_NUM_THREADS := 1
 CELLS := clkgen sc_core mirror_bank startup
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl venv test typical duty robust crossings check signoff layout plots datasheet clean
+.PHONY: all netlists rtl venv test typical duty robust crossings model-sweeps check signoff layout plots datasheet clean
 
 all: netlists rtl layout
 
@@ -44,7 +44,7 @@ venv: $(VENV)/.done
 
 $(VENV)/.done:
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet numpy scipy pytest matplotlib
+	$(VENV)/bin/pip install --quiet numpy scipy pytest
 	touch $@
 
 test: all venv
@@ -133,12 +133,22 @@ crossings: all venv
 # the datasheet's curves and rows from the last whole sign-off run, not part of CI. RUN names
 # that run in the plots and the table, for example RUN="clean-clone CI run of 193da75".
 RUN ?= the last signoff run in build/signoff
-plots: venv
+plots: venv $(VENV)/.plots
 	$(PYTHON) doc/plots.py build/signoff/jointbias/spec "$(RUN), sc_core extracted"
 
 datasheet: venv
 	$(PYTHON) -m measure.datasheet doc/datasheet.md --run "$(RUN)" \
 	    --table jointbias=build/signoff/jointbias/spec/table.md --table core=build/signoff/core/spec/table.md
+
+# Sweeps of the real-number model at its tt parameters, outside CI: output current over clock
+# frequency and VREF, and a long wake-up sequence, plotted into doc/
+model-sweeps: venv $(VENV)/.plots
+	$(PYTHON) model/sweeps.py build/model-sweeps doc
+
+# matplotlib, for the plots alone
+$(VENV)/.plots: $(VENV)/.done
+	$(VENV)/bin/pip install --quiet matplotlib
+	touch $@
 
 # everything CI runs: the measurement tests, then the whole sign-off
 check: test signoff
