@@ -61,7 +61,7 @@ The drawn core has its own configuration, `signoff/core.toml`: DRC, LVS and extr
 
 ## Getting started
 
-The project needs the sign-off tool `signoff`, which must be on PATH, together with ngspice, xschem, Verilator and the IHP SG13G2 kit under `$PDK_ROOT`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. At present the run does not end SIGNOFF PASS: `signoff/pending` lists every figure not yet met and every part not yet built, and the run ends SIGNOFF OPEN when nothing fails beyond that list.
+The project needs the sign-off tool `signoff`, which must be on PATH, together with ngspice, xschem, Verilator, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. At present the run does not end SIGNOFF PASS: `signoff/pending` lists every figure not yet met and every part not yet built, and the run ends SIGNOFF OPEN when nothing fails beyond that list.
 
 On a fresh machine, these two commands do all the set-up themselves (netlists from the xschem sources, the sequencer's co-simulation library, a Python environment with numpy, scipy and pytest):
 
