@@ -43,7 +43,7 @@ Each row names the test or run that covers it. Where the covering part is not bu
      - READY only counted clocks, so it could rise with VDD half up, from a power-up state, or before a late clock let the analog settle.
      - serious
      - ``bias_ok`` (shifted into VDD12, low without VDD) and a VDD12 power-on reset hold the sequencer in reset; ``pd_hv`` is high without VDD12; READY on the 101st edge after the last release.
-     - ``startup`` prints ``ready_margin_us`` for both ramps and both supply orders, held at 0 or more by a project goal; ``wakeup`` case 3 starts CLK 50 us after release; the sequencer's own bench from random and all-ones flop states is not built yet (``signoff/pending``, ``logic``)
+     - ``startup`` prints ``ready_margin_us`` for both ramps and both supply orders, held at 0 or more by a project goal; ``wakeup`` case 3 starts CLK 50 us after release; the sequencer's own bench around the model (``logic``: each release cause, PD glitches and a late clock) and its reset test from unknown, all-ones and random flop states
    * - R7
      - A closed-loop pole at 4 kHz carries a quarter of the step, 1% only at 127 us.
      - serious

@@ -107,6 +107,36 @@ Runs: `signoff sim signoff/jointbias.toml loop` (crossover and phase margin at e
 
 Over the corners (same bench): 26.7 kHz and 52.1 degrees at ss_cold, 15.6 kHz and 62.6 degrees at ff_hot.
 
+## Sequencer bench
+
+The sequencer has a testbench of its own in Icarus, `benches/wake_sequencer_tb.sv`, which drives the real-number model (`jointbias_model`) with the RTL of `wake_sequencer` inside it, so READY comes from the sequencer while `bias_ok` and `por_n` come from the model. The bench does not trust the sequencer's view of its reset. It watches PD at the model's pin and the model's own `bias_ok` and `por_n`, takes the last of the three releases, counts the rising CLK edges after it and expects READY on exactly the 101st. An edge in the same time step as the release counts as before it, as it would for a `bias_ok` that the model updates on the edge, and the bench prints a note when that happens. Besides the checks below, a monitor looks at READY on every falling CLK edge, on every READY rise and 1 ns after every reset, and each scenario ends with a check that the monitor saw READY neither early, late nor high in reset. The clock starts 137 ps off the nanosecond grid, so a model that steps on a grid of whole nanoseconds never releases on a clock edge.
+
+| scenario | stimulus | checks |
+|---|---|---|
+| power-up | VDD and VDD12 ramp up over 10 us with PD high | `por_n` rises, while `bias_ok`, READY and the four outputs stay at zero |
+| PD release | PD falls | `bias_ok` rises, READY comes on edge 101, outputs between 0.5 and 2 uA |
+| VREF at 0 V | VREF at 0 V for 20 us, then 0.5 V again | `bias_ok` falls and READY with it, `bias_ok` rises again, READY on edge 101 |
+| VDD12 removed | VDD12 down to 0 V over 1 us, back after 10 us | `por_n` falls and READY with it, `por_n` rises again, READY on edge 101, outputs |
+| PD glitch with READY high | 300 ns of PD inside the low half of CLK | the glitch reaches the model shorter than a period with no edge inside, READY falls during it, READY on edge 101 after the last release |
+| PD glitch during the count | 700 ns of PD across a rising edge, 60 edges into a count | the count reached 60, the glitch covers one edge, READY on edge 101 after the last release and at least 101 edges after the glitch |
+| late clock | CLK held low for 50 us while PD falls | no CLK edge while held, READY low when CLK starts, READY on edge 101 after the last release and at least 101 edges after CLK started |
+| power-down | PD rises | READY low 1 ns later, outputs zero 1 us later |
+
+The reset test, `benches/wake_sequencer_reset_tb.sv`, runs 24 copies of the sequencer alone. Each copy starts from a flop state written into it at time 0, before any clock: unknown (as Icarus leaves it), all ones, or one of six states drawn from the fixed seeds 1 to 6. Each copy gets one reset cause (PD high, `bias_ok` low or `por_n` low) at 0.1 us, held across two rising edges until 3.3 us, and READY is sampled 1 ns after the cause, on every falling edge up to 115 us and on every change. `unknown_outputs` counts the copies whose READY was X or Z at any of those samples. A 25th copy has its READY flop set to X at 50 us, after its reset has been released. Its samples are counted apart, and the runner fails when the test does not see them, so a blind check cannot pass. The runner also fails when a start state had not reached READY before the reset.
+
+`measure/logic.py` compiles both with `iverilog -g2012`, runs them, and fails on a compile error or a "sorry" from Icarus, on a run that stops or writes to stderr, on any line that is neither a result nor a count, and when fewer than the planned 36 checks, 24 cases or 2760 samples ran. It prints `failures` for the row logic_bench and `unknown_outputs` for logic_reset. The measurement tests also run the reset test on a copy of the sequencer whose READY flop is left out of the reset, and it reports the three copies that start unknown.
+
+The planted fault `tests/faults/sequencer_one_flop.patch` cuts the release synchroniser to one flop and leaves LAST_COUNT at 98, so READY comes on edge 100. The bench then counts 13 failed checks (READY on edge 100 after every release, the monitor in each scenario with a release, and 100 edges after the late clock started), and the reset test still passes.
+
+| figure | value |
+|---|---|
+| logic.failures (row logic_bench) | 0 of 36 checks |
+| logic.unknown_outputs (row logic_reset) | 0 of 24 copies, 2760 samples |
+| X samples seen on the 25th copy | 66 |
+| failed checks with the planted fault | 13 of 36 |
+
+Runs: `signoff sim signoff/jointbias.toml logic --corner tt`, and the fault through signoff's faults check on a configuration that held only the two logic rows, because `--only faults` on the whole configuration also simulates every other row on its clean copy. The reset test needs only the RTL. The bench figures were taken with a minimal model of the same ports in place of `model/jointbias_model.sv` (a first-order reference current on a 50 ns step, `bias_ok` at half of its final value, `por_n` at 0.9 V rising and 0.8 V falling), because the real-number model was not yet in the project. The bench has not yet run against that model.
+
 ## Run time
 
 Time of each ngspice run, from its deck being written to its log being closed, in the run of every bench at every corner (`signoff sim signoff/jointbias.toml wakeup startup steady line outz ripple pd loop ota -j 8`, extracted core, eight runs sharing the 8 cores, one thread each). The loop and OTA figures are from the run after their operating point was repaired (`signoff sim signoff/jointbias.toml loop ota -j 8`). Each run is one single-threaded ngspice process, so these are close to its CPU time.
