@@ -260,13 +260,14 @@ module wake_sequencer_tb;
 
   // The clock starts 137 ps off the nanosecond grid, so a release that the model
   // times on a grid of its own does not fall on a CLK edge.
+  initial #0.137 clock_on = 1'b1;
+
   initial begin
     bit seen;
     realtime action;
     int edges_at_start;
 
     $timeformat(-6, 3, " us", 0);
-    #0.137 clock_on = 1'b1;
 
     begin_scenario("power-up");
     ramp(VDD_NOMINAL, VDD12_NOMINAL, 10_000.0);
@@ -283,7 +284,7 @@ module wake_sequencer_tb;
     action = $realtime;
     pd = 1'b0;
     wait_bias_ok(1'b1, seen);
-    check(seen, "bias_ok rose after PD fell");
+    check(seen, $sformatf("bias_ok rose %.3f us after PD fell", (bias_rise_time - action) / 1000.0));
     check_ready_edge(action);
     check_outputs_on();
     check_monitor();
@@ -300,7 +301,7 @@ module wake_sequencer_tb;
     action = $realtime;
     vref = VREF_NOMINAL;
     wait_bias_ok(1'b1, seen);
-    check(seen, "bias_ok rose once VREF was restored");
+    check(seen, $sformatf("bias_ok rose %.3f us after VREF was restored", (bias_rise_time - action) / 1000.0));
     check_ready_edge(action);
     check_monitor();
 
@@ -314,7 +315,7 @@ module wake_sequencer_tb;
     action = $realtime;
     ramp(VDD_NOMINAL, VDD12_NOMINAL, 1000.0);
     wait_por_n(1'b1, seen);
-    check(seen, "por_n rose once VDD12 was restored");
+    check(seen, $sformatf("por_n rose %.3f us after VDD12 started to rise", (por_rise_time - action) / 1000.0));
     check_ready_edge(action);
     check_outputs_on();
     check_monitor();

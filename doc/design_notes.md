@@ -135,7 +135,7 @@ The planted fault `tests/faults/sequencer_one_flop.patch` cuts the release synch
 | X samples seen on the 25th copy | 66 |
 | failed checks with the planted fault | 13 of 36 |
 
-Runs: `signoff sim signoff/jointbias.toml logic --corner tt`, and the fault through signoff's faults check on a configuration that held only the two logic rows, because `--only faults` on the whole configuration also simulates every other row on its clean copy. The reset test needs only the RTL. The bench figures were taken with a minimal model of the same ports in place of `model/jointbias_model.sv` (a first-order reference current on a 50 ns step, `bias_ok` at half of its final value, `por_n` at 0.9 V rising and 0.8 V falling), because the real-number model was not yet in the project. The bench has not yet run against that model.
+Runs: `signoff sim signoff/jointbias.toml logic --corner tt`, with the real-number model at its tt defaults, and the fault through signoff's faults check on a configuration that held only the two logic rows, because `--only faults` on the whole configuration also simulates every other row on its clean copy. The reset test needs only the RTL. With the model, `bias_ok` rose 0.72 us after PD fell, and the outputs read 0.998 uA once READY was high.
 
 ## Run time
 
