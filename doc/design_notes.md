@@ -198,7 +198,7 @@ The real-number model (`model/jointbias_model.sv`) is written as the macro's equ
 | Ch·dvsc/dt = iref - f·(C + Cw)·vsc·(1 - (1/2 - D)·(C + Cw)/Ch) | C with the wiring Cw of its switched node, sampled at the end of phi1, a duty D into the period |
 | Iout = ratio·iref | each output with its own mirror ratio |
 
-vcc is taken from the operating point of the block simulation, so the measured offset Vos holds there and A0 only adds the error of other operating points. The clock frequency f and the duty D are measured from CLK. At release the reference current rises to the preset current with a 1 us time constant, and the preset ends on the fifth falling CLK edge after release (4 to 5 periods), with vsc at VREF. `bias_ok` is high while the reference current exceeds half its final value at 1 MHz and 0.5 V, and `por_n` and the power-down come from the two supply detectors with their hysteresis. READY comes from `rtl/wake_sequencer.sv` inside the model. Without CLK edges for two periods the loop is held as it is. The preset time constant, the edge count and the 1 ns by which `bias_ok` and `por_n` follow their comparators are design values and were not simulated.
+vcc is taken from the operating point of the block simulation, so the measured offset Vos holds there and A0 only adds the error of other operating points. The clock frequency f and the duty D are measured from CLK. At release the reference current rises to the preset current with a 1 us time constant, and the preset ends on the fifth falling CLK edge after release (4 to 5 periods), with vsc at VREF. `bias_ok` is high while the reference current exceeds half its final value at 1 MHz and 0.5 V, and `por_n` and the power-down come from the two supply detectors with their hysteresis. READY comes from `rtl/wake_sequencer.sv` inside the model. Without CLK edges for two periods the loop is held as it is. The preset time constant, the edge count and the 1 ns by which `bias_ok` and `por_n` follow their comparators are design values and were not simulated. The OTA has no limit on its output current in the model, so a wake-up there settles with the small-signal time constant alone, within about 10 us at tt. The transistors are slower: at tt the wake-up bench shows the outputs dipping by about 10% some 37 us after release and settling from about 60 us, and where the preset leaves the current far off (tt and ss at 125 C, note "Steady readings before settling") they slew for 100 us or more. The model's wake-up plot shows the sequence of READY and the causes, not the settling time, and the datasheet's wake-up curve is from the transistors.
 
 The `model` bench (`measure/model.py`) runs at each corner, with the extracted core. It reads the capacitors of sc_core from the netlist (the unit counts of C, Ch, Cc and Cz, the wiring of the switched node, and the wiring of `vsc` to ground) and takes the unit's value from eight kit units at the corner. The block deck `benches/model/block.sp` breaks the loop at the gate buffer input as the loop bench does, with rhigh for 1/(f·C) and 1/(f·Cz). Its operating point gives the offset, the reference current and the four output currents at 1.5 V (the ratios), its AC responses give the crossover and the OTA's gain from `vsc` to `vota` at 1 mHz, and an AC short on `vota` gives Gm. The same operating point with the preset flop's master node pulled low gives the preset current. `benches/model/detect.sp` ramps VDD12 and then VDD on the clock generator alone and reads where `pd_hv` switches. The model then runs in Icarus with these parameters, and the whole macro on transistors (`benches/model/macro.sp`) with the same stimulus: supplies up in 1 us, release at 4 us, 1 MHz at 50% duty, VREF 0.5 V, outputs at 1.5 V. Both are read over 100 to 120 us and must agree within 0.05% with 80 to 100 us. The record runs to 120 us because the sinking outputs on transistors still moved by 0.084% between the two windows of a 100 us record at tt. Each corner took 3.0 to 3.9 minutes on two cores (3.8 to 5.1 CPU minutes).
 
