@@ -1,4 +1,4 @@
-# jointbias build: netlists from the xschem sources, the sequencer for d_cosim, tests and sign-off
+# jointbias build: netlists from the xschem sources, the routed sequencer for d_cosim, tests and sign-off
 
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -14,9 +14,9 @@ export OMP_NUM_THREADS := 1
 CELLS := clkgen sc_core mirror_bank startup
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl venv test typical duty robust crossings check signoff layout clean
+.PHONY: all netlists flow cosim venv test typical duty robust crossings check signoff layout clean
 
-all: netlists rtl layout
+all: netlists cosim layout
 
 netlists: $(NETLISTS)
 
@@ -28,17 +28,35 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
 
 build/netlist/sc_core.spice: cells/sc_switch_array.sch cells/servo_ota.sch
 
-rtl: build/rtl/wake_sequencer.so
+# sequencer through the kit's stock OpenROAD flow
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
+FLOW := build/flow
+ROUTED := $(FLOW)/results/ihp-sg13g2/wake_sequencer/base/6_final.v
+STDCELL_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-# d_cosim library through ngspice's vlnggen. Verilator is used rather than Icarus
-# because an Icarus co-simulation cannot run again after a reset, and the benches run
-# several transients. vlnggen names its output after the first .v source.
-build/rtl/wake_sequencer.so: rtl/wake_sequencer.sv rtl/wake_sequencer_pins.sv
-	rm -rf build/rtl/vl && mkdir -p build/rtl/vl
-	cp rtl/wake_sequencer_pins.sv build/rtl/vl/wake_sequencer_pins.v
-	cp rtl/wake_sequencer.sv build/rtl/vl/wake_sequencer.v
-	cd build/rtl/vl && ngspice -- vlnggen -sv --top-module wake_sequencer_pins wake_sequencer_pins.v wake_sequencer.v > vlnggen.log 2>&1
-	mv build/rtl/vl/wake_sequencer_pins.so $@
+flow: $(ROUTED)
+
+$(ROUTED): rtl/wake_sequencer.sv $(wildcard flow/*)
+	flow/run.sh $(FLOW)
+
+# d_cosim library of the routed netlist through ngspice's vlnggen. The kit's Verilog cell
+# models hold UDPs that Verilator refuses, so Yosys flattens the netlist into the functions
+# of the kit's Liberty first; a cell left unflattened stops the build. Verilator is used
+# rather than Icarus because an Icarus co-simulation cannot run again after a reset, and
+# the benches run several transients. vlnggen names its output after the first .v source.
+cosim: build/cosim/wake_sequencer.so
+
+FUNCTIONAL := read_liberty -ignore_miss_func $(STDCELL_LIBERTY); read_verilog $(ROUTED);
+FUNCTIONAL += hierarchy -check -top wake_sequencer; flatten; opt_clean; select -assert-none t:sg13g2_*;
+FUNCTIONAL += write_verilog -noattr build/cosim/vl/wake_sequencer.v
+
+build/cosim/wake_sequencer.so: $(ROUTED) rtl/wake_sequencer_pins.sv
+	rm -rf build/cosim && mkdir -p build/cosim/vl
+	yosys -q -l build/cosim/yosys.log -p '$(FUNCTIONAL)'
+	cp rtl/wake_sequencer_pins.sv build/cosim/vl/wake_sequencer_pins.v
+	cd build/cosim/vl && ngspice -- vlnggen -sv --top-module wake_sequencer_pins wake_sequencer_pins.v wake_sequencer.v > vlnggen.log 2>&1
+	mv build/cosim/vl/wake_sequencer_pins.so $@
 
 venv: $(VENV)/.done
 

@@ -38,7 +38,7 @@ XCW13 vgn VSS cparasitic C=10f
 
 xanalog VDD VSS VDD12 CLK PD VREF ISRC1 ISRC2 ISNK1 ISNK2 bias_ok12 por12_n jointbias_analog
 
-* wake-up sequencer, RTL through d_cosim until its gate-level netlist exists
+* wake-up sequencer, its routed gate-level netlist through d_cosim
 xseq CLK PD bias_ok12 por12_n READY VDD12 VSS wake_sequencer_cosim
 
 .ends jointbias

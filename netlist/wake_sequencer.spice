@@ -1,13 +1,13 @@
-* wake_sequencer RTL co-simulated through d_cosim and Verilator, with a kit output buffer
+* wake_sequencer as routed by the stock flow, co-simulated through d_cosim and Verilator, with a kit output buffer
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .subckt wake_sequencer_cosim CLK PD bias_ok12 por12_n READY VDD12 VSS
 
 * input thresholds, 70% rising and 30% falling
-* A single adc_bridge gives X between its two thresholds, and the RTL would take
+* A single adc_bridge gives X between its two thresholds, and the logic would take
 * 0-X-1 on the clock as two rising edges. Each input is therefore held by an
-* OR-AND loop that sets at 70% and clears at 30%, so the RTL sees no X.
+* OR-AND loop that sets at 70% and clears at 30%, so the logic sees no X.
 Aover70 [CLK PD bias_ok12 por12_n] [clk_over70 pd_over70 bias_ok_over70 por_n_over70] input_70
 Aover30 [CLK PD bias_ok12 por12_n] [clk_over30 pd_over30 bias_ok_over30 por_n_over30] input_30
 .model input_70 adc_bridge in_low={0.7*vdd12} in_high={0.7*vdd12} rise_delay=100p fall_delay=100p
@@ -24,11 +24,12 @@ Apor_n_set [por_n_over70 por_n_held] por_n_d schmitt_or
 .model schmitt_and d_and rise_delay=10p fall_delay=10p
 .model schmitt_or d_or rise_delay=10p fall_delay=10p
 
-* sequencer RTL through wake_sequencer_pins, whose input vector is {clk, pd, bias_ok, por_n}
+* routed gate-level netlist, as the functions of its cells, through wake_sequencer_pins,
+* whose input vector is {clk, pd, bias_ok, por_n}
 * ngspice lowers the case of the path and does not expand $ROOT there.
 * signoff replaces $ROOT and links the compiled file into the run folder.
-Asequencer [clk_d pd_d bias_ok_d por_n_d] [ready_d] sequencer_rtl
-.model sequencer_rtl d_cosim simulation="$ROOT/build/rtl/wake_sequencer.so" delay=100p
+Asequencer [clk_d pd_d bias_ok_d por_n_d] [ready_d] sequencer_gates
+.model sequencer_gates d_cosim simulation="$ROOT/build/cosim/wake_sequencer.so" delay=100p
 
 * output through the kit buffer
 Aready [ready_d] [ready_drive] ready_bridge
