@@ -51,8 +51,8 @@ class Metrics(dict):
 def read_metrics(path):
     """The route stage's metrics.
 
-    The antenna check runs twice in that stage and writes its keys twice, so a repeated
-    key keeps its last value, that of the final check.
+    The antenna check runs more than once in that stage and writes its keys each time,
+    so a repeated key keeps its last value, that of the final check.
     """
     if not path.is_file():
         raise MeasureError(f"{path} is missing")

@@ -22,7 +22,7 @@ jointbias is a switched-capacitor current reference hard macro for IHP SG13G2. A
 
 ## Results
 
-The row figures below are from `.ci/run` on a clean clone of commit c9dc48d (51 minutes on 8 cores), whose `signoff run signoff/jointbias.toml` simulated every bench with sc_core as its capacitance-only extraction of the drawn layout and the clock generator, mirror bank and start-up block as schematics. That run ended SIGNOFF FAIL only in its goals, which then named bench figures that a goal cannot read. The three goal figures are from the next clean-clone run, of b313439 (52 minutes), whose circuits and benches were the same and which ended SIGNOFF OPEN on both configurations (`signoff/jointbias.toml` and `signoff/core.toml`). The mismatch statistics for the row that has no value were computed from the 29 post logs of the c9dc48d run. `signoff/pending` lists every row that is missed or has no value, with its reason.
+The row figures below are from `.ci/run` on a clean clone of commit c9dc48d (51 minutes on 8 cores), whose `signoff run signoff/jointbias.toml` simulated every bench with sc_core as its capacitance-only extraction of the drawn layout and the clock generator, mirror bank and start-up block as schematics. That run ended SIGNOFF FAIL only in its goals, which then named bench figures that a goal cannot read. The three goal figures are from the next clean-clone run, of b313439 (52 minutes), whose circuits and benches were the same and which ended SIGNOFF OPEN on both configurations (`signoff/jointbias.toml` and `signoff/core.toml`). The mismatch statistics for the row that has no value were computed from the 29 post logs of the c9dc48d run. The sequencer's flow figures come from `signoff sim signoff/jointbias.toml flow` on the design as committed, not yet from a CI run (design notes, section "Sequencer flow"). `signoff/pending` lists every row that is missed or has no value, with its reason.
 
 | row | limit | worst over corners | where |
 |---|---|---|---|
@@ -42,7 +42,8 @@ The row figures below are from `.ci/run` on a clean clone of commit c9dc48d (51 
 | servo OTA offset, three sigma of 30 samples (project row) | 1.5 mV | 1.41 mV | tt |
 | READY margin after start-up from zero (project goal) | 0 us or more | 27.0 us | ff_hot, 200 us ramp |
 | wake-up overshoot (project goal) | 20% | 10.2% | tt |
-| model agreement, sequencer bench and reset test, routed sequencer | | not built yet | |
+| sequencer through the stock OpenROAD flow: routing violations, and setup and hold slack with a 5% derate | 0, and 0 ns or more | 0 violations, worst slack 0.129 ns (hold) | fast corner of the flow |
+| model agreement, sequencer bench and reset test | | not built yet | |
 
 The drawn core has its own configuration, `signoff/core.toml`: DRC, LVS and extraction of sc_core pass, its row core_function is met (0.80% worst, at ff_hot), and the capacitance of the switched node to ground (13.8 fF extracted, 5.1 fF beyond the eight capacitor units) is open against the 8 fF goal for a reason of the extraction tool (`signoff/pending`). Its run ended SIGNOFF OPEN. The design notes give the loop numbers, the run time of each bench and every failure met on the way.
 
@@ -61,9 +62,9 @@ The drawn core has its own configuration, `signoff/core.toml`: DRC, LVS and extr
 
 ## Getting started
 
-The project needs the sign-off tool `signoff`, which must be on PATH, together with ngspice, xschem, Verilator and the IHP SG13G2 kit under `$PDK_ROOT`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. At present the run does not end SIGNOFF PASS: `signoff/pending` lists every figure not yet met and every part not yet built, and the run ends SIGNOFF OPEN when nothing fails beyond that list.
+The project needs the sign-off tool `signoff`, which must be on PATH, together with ngspice, xschem, Verilator, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) and the IHP SG13G2 kit under `$PDK_ROOT`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. At present the run does not end SIGNOFF PASS: `signoff/pending` lists every figure not yet met and every part not yet built, and the run ends SIGNOFF OPEN when nothing fails beyond that list.
 
-On a fresh machine, these two commands do all the set-up themselves (netlists from the xschem sources, the sequencer's co-simulation library, a Python environment with numpy, scipy and pytest):
+On a fresh machine, these two commands do all the set-up themselves (netlists from the xschem sources, the sequencer routed by the stock OpenROAD flow and the co-simulation library of its netlist, a Python environment with numpy, scipy and pytest):
 
     make typical    # the whole macro with its sequencer at typical, from power-down release; prints its figures
     make check      # the measurement tests, then the whole sign-off run (what CI runs through .ci/run)
@@ -77,6 +78,7 @@ On a fresh machine, these two commands do all the set-up themselves (netlists fr
 | cells/ | xschem schematics of the leaf blocks and sc_core |
 | netlist/ | the top level `jointbias` and the sequencer's co-simulation wrapper, hand-written SPICE |
 | rtl/ | the wake-up sequencer in SystemVerilog |
+| flow/ | the sequencer's settings for the stock OpenROAD flow and the script that runs it |
 | benches/ | ngspice decks, one for each bench of the sign-off |
 | measure/ | post-processing of the decks' waveforms (Python, numpy and scipy) |
 | tests/ | pytest tests of the measurements |

@@ -107,7 +107,7 @@ Mismatch adds the OTA offset (1.5 mV or less at three sigma, 0.3%) and the mirro
 
 ## Verification
 
-Each locked row names a bench and a figure. The decks are `ota` (the OTA's offset over mismatch), `wakeup` (whole macro and sequencer from PD release, released in each clock phase, and with CLK starting 50 us and 1 ms late), `steady`, `line`, `outz`, `ripple`, `pd`, `loop` and `startup` (ramps of 1 us and 200 us from zero with PD low, both supply orders). Each deck measures C at its own corner from a kit cap_cmim of the switched array's geometry with mismatch off. The sequencer runs inside the whole-macro benches (`wakeup`, `startup`) through ngspice's d_cosim with Verilator, because an Icarus co-simulation cannot run again after a reset and those decks run several transients each. The benches in which READY plays no part use `jointbias_analog`, the top level without the sequencer, which keeps the co-simulation out of the runs that do not need it.
+Each locked row names a bench and a figure. The decks are `ota` (the OTA's offset over mismatch), `wakeup` (whole macro and sequencer from PD release, released in each clock phase, and with CLK starting 50 us and 1 ms late), `steady`, `line`, `outz`, `ripple`, `pd`, `loop` and `startup` (ramps of 1 us and 200 us from zero with PD low, both supply orders). Each deck measures C at its own corner from a kit cap_cmim of the switched array's geometry with mismatch off. The sequencer runs inside the whole-macro benches (`wakeup`, `startup`) through ngspice's d_cosim with Verilator, because an Icarus co-simulation cannot run again after a reset and those decks run several transients each. It runs there as the gate-level netlist that the kit's stock OpenROAD flow routed on sg13g2_stdcell, flattened by Yosys into the functions of its cells, and the `flow` bench holds that routing to zero violations and no negative slack at the slow and fast corners with a 5% derate. The benches in which READY plays no part use `jointbias_analog`, the top level without the sequencer, which keeps the co-simulation out of the runs that do not need it.
 
 ## Layout
 
