@@ -14,11 +14,12 @@ export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
 # floorplan
-# The core (53.76 um by 60.48 um) is the smallest that the platform's power grid takes:
-# its TopMetal stripes need 53.6 um each way (PDN-0185). Core and die edges sit on the
-# 0.48 um site and 0.42 um track grid, and the 17.2 um margin holds the power ring.
+# The core (53.76 um by 15 rows of 3.78 um) is about the smallest that the platform's
+# power grid takes: PDN-0185 asks for a strap offset of 13.6 um and 40 um of straps in
+# each direction. The core starts on the 0.48 um site grid and on a whole row from the
+# die's origin, so the tracks meet the cells' pins, and the margins hold the power ring.
 export DIE_AREA = 0 0 88.32 94.92
-export CORE_AREA = 17.28 17.22 71.04 77.70
+export CORE_AREA = 17.28 18.90 71.04 75.60
 export MAKE_TRACKS = $(DESIGN_DIR)/make_tracks.tcl
 
 # clock tree within the fanout limit of 8

@@ -157,7 +157,7 @@ The wake-up sequencer is placed and routed by the kit's stock OpenROAD-flow-scri
 
 The flow repairs and times two corners, the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty of the platform, with a 5% derate early and late on cells and nets, and it repairs hold to 0.1 ns. CLK has a 1000 ns period. PD, bias_ok and por_n are asynchronous reset causes whose release the sequencer synchronises itself, so they are held to 10 ns to every flop with no hold check, and READY is timed as read in the CLK domain with 200 ns outside the macro. The setup slack therefore comes from that 10 ns bound (the recovery check at the counter's flops), not from the clock period. After the flow's final report a hook writes the worst slack of each corner on the extracted wiring, and `measure.flow` reads it together with the route stage's DRC report and metrics. A routing violation is a DRC marker left by the detailed router or a net that breaks the antenna rule.
 
-Synthesis gives 39 cells (806 um², 10 flops). The routed netlist has 48 (885 um²), with the port buffers, the clock tree and one hold delay cell between the two synchroniser flops. The core is 53.76 um by 60.48 um (29% used) on a die of 88.32 um by 94.92 um. It cannot be smaller, because the platform's power grid stops with PDN-0185 when the core is narrower than 53.6 um in either direction.
+Synthesis gives 39 cells (806 um², 10 flops). The routed netlist has 48 (885 um²), with the port buffers, the clock tree and one hold delay cell between the two synchroniser flops. The core is 53.76 um by 56.70 um (15 rows, 29% used) on a die of 88.32 um by 94.92 um. It can hardly be smaller, because the platform's power grid stops with PDN-0185 when the core is narrower than about 53.6 um in either direction (a core of 14 rows, 52.92 um, was refused).
 
 | figure | limit | value |
 |---|---|---|
@@ -167,7 +167,7 @@ Synthesis gives 39 cells (806 um², 10 flops). The routed netlist has 48 (885 um
 | setup_slack_fast_ns | 0 or more | 9.592 |
 | hold_slack_fast_ns | 0 or more | 0.129 |
 
-Run: `signoff sim signoff/jointbias.toml flow` on the committed design. The bench took 68 s (54 s of user CPU time on one thread). The flow's own steps account for about 27 s of it (detailed routing 11 s, global routing 8 s, clock tree 4 s) and the rest is the flow's make between steps. `make all` spends about 80 s more on the flow and the co-simulation library before the sign-off starts, and in the sign-off the bench holds one core for about 70 s. The detailed router left 3 violations after its first pass and none after its second. The report of that first pass, from the same design with the router stopped there, is one of the test fixtures.
+Run: `signoff sim signoff/jointbias.toml flow` on the committed design. The bench took 68 s and 72 s in two runs (54 s and 58 s of user CPU time, one thread). The flow's own steps account for about 27 s of it (detailed routing 11 s, global routing 8 s, clock tree 4 s) and the rest is the flow's make between steps. `make all` spends about 80 s more on the flow and the co-simulation library before the sign-off starts, and in the sign-off the bench holds one core for about 70 s. The detailed router left 3 violations after its first pass and none after its second. The report of that first pass, from the same design with the router stopped there, is one of the test fixtures.
 
 The wake-up and start-up benches simulate the routed netlist (`6_final.v`, without fill cells). The kit's Verilog flops take their clock and data from the delayed signals of their specify timing checks, which Verilator ignores (with a warning), so in Verilator they would never switch. Yosys therefore flattens the netlist into the functions of the kit's typical Liberty, and the build stops if any cell is left unflattened. vlnggen then compiles it for d_cosim as before. The clock tree buffers and the hold delay cell become plain buffers there, so the co-simulation checks the routed logic, not its timing. In a scratch deck with the wrapper `wake_sequencer_cosim` alone (kit models at tt, 1 MHz CLK), READY rose 0.8 to 1.5 ns after the 101st rising CLK edge that followed each release (PD released in the high and in the low clock phase, then bias_ok, then por_n) and fell within 2.5 ns of each cause being asserted. The RTL's library gave the same times in the same deck.
 
