@@ -42,10 +42,10 @@ $(ROUTED): rtl/wake_sequencer.sv $(wildcard flow/*)
 
 # d_cosim library of the routed netlist through ngspice's vlnggen. The kit's Verilog flops
 # take clock and data from the delayed signals of their specify timing checks, which
-# Verilator ignores, so Yosys flattens the netlist into the functions of the kit's Liberty
-# first; a cell left unflattened stops the build. Verilator is used
-# rather than Icarus because an Icarus co-simulation cannot run again after a reset, and
-# the benches run several transients. vlnggen names its output after the first .v source.
+# Verilator ignores, so Yosys first flattens the netlist into the functions of the kit's
+# Liberty, and a cell left unflattened stops the build. Verilator is used rather than
+# Icarus because an Icarus co-simulation cannot run again after a reset, and the benches
+# run several transients. vlnggen names its output after the first .v source.
 cosim: build/cosim/wake_sequencer.so
 
 FUNCTIONAL := read_liberty -ignore_miss_func $(STDCELL_LIBERTY); read_verilog $(ROUTED);
