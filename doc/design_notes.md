@@ -227,3 +227,25 @@ Parameters, from `signoff sim signoff/jointbias.toml model --corner tt`, `--corn
 Nearly all of the 0.7% comes from the wiring of the switched node (13.9 fF on 1.98 pF), which the model carries and f·C·Vref does not. The planted fault `tests/faults/sink_segments.patch` draws the second sinking copy with four segments instead of five. Applied to a copy of the project and run as `signoff sim signoff/jointbias.toml model --corner tt` (extracted core), the block simulation gave a ratio of 1.2479 for that output, and the model's output error came to 25.68%, so the row model_function was missed. The model still agreed with the transistors (-0.009%), because both carry the same slip. The [[fault]] entry reruns the bench at all three corners, which adds about 11 minutes of two-core runs to CI.
 
 `make model-sweeps` runs the model at its tt defaults, outside CI, over clock frequency (0.5 to 2 MHz), over VREF (0.3 to 0.7 V) and through a 1 ms wake-up sequence (release, a PD pulse, VREF to 0 V and back, a VDD12 dip), and plots `doc/model_current_over_clock.png`, `doc/model_current_over_vref.png` and `doc/model_wakeup_sequence.png`. Over frequency the sourcing outputs stay between 0.705% and 0.710% above f·C·Vref, falling slightly with frequency through the OTA's finite gain, and over VREF they move from 0.717% at 0.3 V to 0.705% at 0.7 V, the share of the 42 uV offset. In the sequence READY rises 101 clock edges after each release. The same sequence built with Verilator (`verilator --binary --timing`) gave the same record as Icarus at every one of its 2000 points.
+
+## Sequencer flow
+
+The wake-up sequencer is placed and routed by the kit's stock OpenROAD-flow-scripts on sg13g2_stdcell. `flow/run.sh` runs the whole flow (`make finish`) in a fresh work folder on one thread, with the design's settings in `flow/config.mk` and its constraints in `flow/constraint.sdc`. `make flow` routes it in `build/flow` for the benches, and the `flow` bench routes it again in its own run folder, prints the figures below and fails unless both runs routed the same netlist.
+
+The flow repairs and times two corners, the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty of the platform, with a 5% derate early and late on cells and nets, and it repairs hold to 0.1 ns. CLK has a 1000 ns period. PD, bias_ok and por_n are asynchronous reset causes whose release the sequencer synchronises itself, so they are held to 10 ns to every flop with no hold check, and READY is timed as read in the CLK domain with 200 ns outside the macro. The setup slack therefore comes from that 10 ns bound (the recovery check at the counter's flops), not from the clock period. After the flow's final report a hook writes the worst slack of each corner on the extracted wiring, and `measure.flow` reads it together with the route stage's DRC report and metrics. A routing violation is a DRC marker left by the detailed router or a net that breaks the antenna rule.
+
+Synthesis gives 39 cells (806 um², 10 flops). The routed netlist has 48 (885 um²), with the port buffers, the clock tree and one hold delay cell between the two synchroniser flops. The core is 53.76 um by 56.70 um (15 rows, 29% used) on a die of 88.32 um by 94.92 um. It can hardly be smaller, because the platform's power grid stops with PDN-0185 when the core is narrower than about 53.6 um in either direction (a core of 14 rows, 52.92 um, was refused).
+
+| figure | limit | value |
+|---|---|---|
+| route_violations | 0 | 0 |
+| setup_slack_slow_ns | 0 or more | 8.952 |
+| hold_slack_slow_ns | 0 or more | 0.385 |
+| setup_slack_fast_ns | 0 or more | 9.592 |
+| hold_slack_fast_ns | 0 or more | 0.129 |
+
+Run: `signoff sim signoff/jointbias.toml flow` on the committed design. The bench took 68 s and 72 s in two runs (54 s and 58 s of user CPU time, one thread). The flow's own steps account for about 27 s of it (detailed routing 11 s, global routing 8 s, clock tree 4 s) and the rest is the flow's make between steps. `make all` spends about 80 s more on the flow and the co-simulation library before the sign-off starts, and in the sign-off the bench holds one core for about 70 s. The detailed router left 3 violations after its first pass and none after its second. The report of that first pass, from the same design with the router stopped there, is one of the test fixtures.
+
+The wake-up and start-up benches simulate the routed netlist (`6_final.v`, without fill cells). The kit's Verilog flops take their clock and data from the delayed signals of their specify timing checks, which Verilator ignores (with a warning), so in Verilator they would never switch. Yosys therefore flattens the netlist into the functions of the kit's typical Liberty, and the build stops if any cell is left unflattened. vlnggen then compiles it for d_cosim as before. The clock tree buffers and the hold delay cell become plain buffers there, so the co-simulation checks the routed logic, not its timing. In a scratch deck with the wrapper `wake_sequencer_cosim` alone (kit models at tt, 1 MHz CLK), READY rose 0.8 to 1.5 ns after the 101st rising CLK edge that followed each release (PD released in the high and in the low clock phase, then bias_ok, then por_n) and fell within 2.5 ns of each cause being asserted. The RTL's library gave the same times in the same deck.
+
+With the gate-level sequencer, `signoff sim signoff/jointbias.toml wakeup --corner tt` (extracted core, 21.6 minutes on one core) met function_typical and function (0.716%), wakeup_settle (0.0062%), ready_never_early (46.6 us) and the overshoot goal (10.2%). READY first read above half of VDD12 at the same time points as in an earlier run of the wake-up deck at tt with the RTL's library: 115.0 us in the two cases released at 10.25 us and 10.75 us, 160.0 us with the clock 50 us late and 1110.25 us with it 1 ms late. The start-up deck and the other corners have not been run with the gate-level sequencer yet.
