@@ -121,7 +121,17 @@ Loop gain from the loop break, at the three corners.
 
 ![Loop gain](plot_loop.png)
 
-These five plots are drawn by `doc/plots.py` from the run folders of the clean-clone CI run of 193da75 (extracted sc_core); `make plots` draws them again from the last `signoff run`.
+Output current over clock frequency and over VREF, from the real-number model at the parameters of its tt block simulations (`make model-sweeps`). Over 0.5 to 2 MHz and 0.3 to 0.7 V the outputs stay 0.705% to 0.717% above f·C·Vref. The model has no limit on the OTA's output current, so its wake-up is faster than the transistors' and gives no figure for the wake-up time.
+
+![Output over clock frequency, model](model_current_over_clock.png)
+
+![Output over VREF, model](model_current_over_vref.png)
+
+The sequence of READY after each cause of a reset, from the same model: release, a PD pulse, VREF taken to 0 V and back, and a VDD12 dip.
+
+![Wake-up sequence, model](model_wakeup_sequence.png)
+
+The first five plots are drawn by `doc/plots.py` from the run folders of the clean-clone CI run of 193da75 (extracted sc_core); `make plots` draws them again from the last `signoff run`.
 
 ## Layout
 
