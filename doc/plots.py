@@ -48,7 +48,7 @@ def save(fig, path):
 
 def temperature(spec, run, out):
     fig, axis = figure("Output against f·C·Vref over temperature, worst of four outputs", run)
-    for corner in CORNERS:
+    for row, corner in enumerate(CORNERS):
         points = []
         for temp in (-40, 27, 125):
             post = spec / "steady" / f"{corner}_temp_{temp}" / "post.log"
@@ -56,7 +56,9 @@ def temperature(spec, run, out):
             if "iout_error_pct" in found:
                 points.append((temp, found["iout_error_pct"]))
             else:
-                axis.annotate("no value", (temp, 0), color=COLOURS[corner], fontsize=8)
+                axis.plot(temp, -0.6 - 0.5 * row, "x", color=COLOURS[corner])
+                axis.annotate(f" {corner}: not settled, no value", (temp, -0.6 - 0.5 * row), color=COLOURS[corner],
+                              fontsize=7, ha="right" if temp > 100 else "left", va="center")
         if points:
             axis.plot(*zip(*points), "o-", color=COLOURS[corner], label=corner)
     axis.axhspan(-3, 3, color="0.9", zorder=0, label="limit, within 3%")

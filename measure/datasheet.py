@@ -13,6 +13,7 @@ END = "<!-- end of generated rows -->"
 # where a figure comes from, by the words of its row; every other row is a transistor bench
 SOURCES = [
     ("real-number model against", "model against the whole macro on transistors"),
+    ("the model's prediction", "model, with parameters from block simulations on transistors"),
     ("sequencer's self-checking bench", "sequencer RTL with the model, Icarus"),
     ("unknown after reset", "sequencer RTL, Icarus"),
     ("after the stock flow", "routed sequencer, OpenROAD"),

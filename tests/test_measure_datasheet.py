@@ -22,15 +22,16 @@ def test_rows_in_order_with_sources(tmp_path):
     assert "Figures from run X." in text
     assert [row.split(" | ")[5] for row in rows] == [
         "transistors, sc_core extracted", "no value", "model against the whole macro on transistors",
-        "sequencer RTL, Icarus", "routed sequencer, OpenSTA in the flow", "transistors, sc_core extracted"]
+        "sequencer RTL, Icarus", "routed sequencer, OpenSTA in the flow", "transistors, sc_core extracted",
+        "model, with parameters from block simulations on transistors"]
     assert [row.split(" | ")[6].rstrip(" |") for row in rows] == [
-        "missed", "not measured", "met", "met", "met", "met (stretch or goal)"]
+        "missed", "not measured", "met", "met", "met", "met (stretch or goal)", "met"]
     assert rows[0].split(" | ")[3:5] == ["-11.447 %", "ss_cold temp=125"]
 
 
 def test_two_tables_keep_their_order(tmp_path):
     _, rows = rendered_rows(tmp_path, f"core={CASES / 'table.md'}", f"jointbias={CASES / 'table.md'}")
-    assert [row.split(" | ")[0] for row in rows] == ["| core"] * 6 + ["| jointbias"] * 6
+    assert [row.split(" | ")[0] for row in rows] == ["| core"] * 7 + ["| jointbias"] * 7
 
 
 def test_missing_table(tmp_path):

@@ -22,32 +22,34 @@ jointbias is a switched-capacitor current reference hard macro for IHP SG13G2. A
 
 ## Results
 
-The row figures below are from `.ci/run` on a clean clone of commit c9dc48d (51 minutes on 8 cores), whose `signoff run signoff/jointbias.toml` simulated every bench with sc_core as its capacitance-only extraction of the drawn layout and the clock generator, mirror bank and start-up block as schematics. That run ended SIGNOFF FAIL only in its goals, which then named bench figures that a goal cannot read. The three goal figures are from the next clean-clone run, of b313439 (52 minutes), whose circuits and benches were the same and which ended SIGNOFF OPEN on both configurations (`signoff/jointbias.toml` and `signoff/core.toml`). The mismatch statistics for the row that has no value were computed from the 29 post logs of the c9dc48d run. The sequencer's flow figures come from `signoff sim signoff/jointbias.toml flow` on the design as committed, not yet from a CI run (design notes, section "Sequencer flow"). `signoff/pending` lists every row that is missed or has no value, with its reason.
+The figures below are from `.ci/run` on a clean clone of commit d814828. Its `signoff run signoff/jointbias.toml` simulated every bench with sc_core as its capacitance-only extraction of the drawn layout, and the clock generator, mirror bank and start-up block as schematics. The sequencer ran as its routed gate-level netlist in the whole-macro benches, and as RTL in Icarus in its own bench. The run ended SIGNOFF OPEN on both configurations. `signoff/pending` lists every row that is missed or has no value, with its reason, and [the datasheet](doc/datasheet.md) has every row with its worst value and corner, the accuracy budget and the main curves.
 
 | row | limit | worst over corners | where |
 |---|---|---|---|
 | function_typical, output against f·C·Vref, whole macro with its sequencer | within 3% | 0.72% | tt |
 | function, every corner | within 3% | 0.78% | ff_hot |
-| accuracy, steady state, -40 C to 125 C | within 3% | **-11.4%, missed**: the loop has not settled when the deck reads (0.54% to 0.89% at the other eight points) | ss, 3.0 V, 125 C |
-| accuracy_mismatch, mean plus and minus three sigma | within 3% | **no value**: sample 28 stopped in ngspice; the other 29 give 1.88% and 0.10% | tt |
+| accuracy, steady state, -40 C to 125 C | within 3% | **no value** at five of nine points, where the loop has not settled when the steady deck reads; 0.65% to 0.78% at the other four, and +0.64% to +0.82% where the same deck was run on by hand until settled | |
+| accuracy_mismatch, mean plus and minus three sigma | within 3% | **no value**: sample 28 stops in ngspice; the other 29 give 1.88% and 0.10% | tt |
 | line regulation | 0.5 %/V | 0.021 %/V | ff_hot |
 | output compliance | 0.5% | 0.16% | ff_hot |
 | supply ripple, 50 mV at 200 kHz | 2% | 1.14% | ss_cold |
 | wake-up settling, 100 us after release (project goal: within 0.5%) | within 1% | 0.061% | ss_cold |
 | READY margin after wake-up | 0 us or more | 38.8 us | ff_hot |
 | power-down current | 200 nA | 11.4 nA | ff_hot |
-| active current | 25 uA | 16.5 uA | tt |
+| active current | 25 uA | 16.4 uA | tt |
 | phase margin, after the sampling delay | 45 degrees | 52.1 degrees | ss_cold |
 | start-up from zero, 1 us and 200 us ramps | within 3% | 0.78% | ff_hot, 1 us |
+| model agreement, real-number model against the transistors | within 1% | -0.012% | ss_cold |
+| sequencer bench around the model, failed checks | 0 | 0 of 36 | Icarus |
+| sequencer reset test, unknown outputs | 0 | 0 | Icarus |
+| sequencer through the stock OpenROAD flow: routing violations | 0 | 0 | |
+| setup and hold slack, 5% derate | 0 ns or more | 8.95 and 0.38 ns slow, 9.59 and 0.13 ns fast | flow's slow and fast Liberty |
 | servo OTA offset, three sigma of 30 samples (project row) | 1.5 mV | 1.41 mV | tt |
+| model's output against f·C·Vref (project row) | within 3% | 0.78% | ff_hot |
 | READY margin after start-up from zero (project goal) | 0 us or more | 27.0 us | ff_hot, 200 us ramp |
 | wake-up overshoot (project goal) | 20% | 10.2% | tt |
-| model agreement, real-number model against the transistors (model, and the whole macro with the extracted core, from `signoff sim signoff/jointbias.toml model` at each corner, not yet from a CI run) | within 1% | -0.012% | ss_cold |
-| model's output against f·C·Vref, parameters from block simulations with the extracted core (project row, same runs) | within 3% | 0.783% | ff_hot |
-| sequencer bench around the model, and reset test from random and all-ones flop states (Icarus, `signoff sim signoff/jointbias.toml logic`, not yet from a CI run) | 0 failures, 0 unknown outputs | 0 of 36 checks failed, 0 unknown outputs | tt |
-| sequencer through the stock OpenROAD flow: routing violations, and setup and hold slack with a 5% derate | 0, and 0 ns or more | 0 violations, worst slack 0.129 ns (hold) | fast corner of the flow |
 
-The drawn core has its own configuration, `signoff/core.toml`: DRC, LVS and extraction of sc_core pass, its row core_function is met (0.80% worst, at ff_hot), and the capacitance of the switched node to ground (13.8 fF extracted, 5.1 fF beyond the eight capacitor units) is open against the 8 fF goal for a reason of the extraction tool (`signoff/pending`). Its run ended SIGNOFF OPEN. The design notes give the loop numbers, the run time of each bench and every failure met on the way.
+The drawn core has its own configuration, `signoff/core.toml`: DRC, LVS and extraction of sc_core pass, its row core_function is met (0.80% worst, at ff_hot), and the capacitance of the switched node to ground (13.8 fF extracted, 5.1 fF beyond the eight capacitor units) is open against the 8 fF goal for a reason of the extraction tool (`signoff/pending`). The design notes give the loop numbers, the model's parameters, the run time of each bench and every failure met on the way.
 
 ## Ports
 
@@ -64,14 +66,14 @@ The drawn core has its own configuration, `signoff/core.toml`: DRC, LVS and extr
 
 ## Getting started
 
-The project needs the sign-off tool `signoff`, which must be on PATH, together with ngspice, xschem, Verilator, Icarus Verilog, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) and the IHP SG13G2 kit under `$PDK_ROOT`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. At present the run does not end SIGNOFF PASS: `signoff/pending` lists every figure not yet met and every part not yet built, and the run ends SIGNOFF OPEN when nothing fails beyond that list.
+The project needs the sign-off tool `signoff`, which must be on PATH, together with ngspice, xschem, Verilator, Icarus Verilog, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) and the IHP SG13G2 kit under `$PDK_ROOT`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. At present the run does not end SIGNOFF PASS: `signoff/pending` lists every figure not yet met, and the run ends SIGNOFF OPEN when nothing fails beyond that list.
 
 On a fresh machine, these two commands do all the set-up themselves (netlists from the xschem sources, the sequencer routed by the stock OpenROAD flow and the co-simulation library of its netlist, a Python environment with numpy, scipy and pytest):
 
     make typical    # the whole macro with its sequencer at typical, from power-down release; prints its figures
     make check      # the measurement tests, then the whole sign-off run (what CI runs through .ci/run)
 
-`make duty` runs the steady-state bench at 48% and 52% clock duty, outside CI. `make model-sweeps` runs the real-number model over clock frequency and VREF and through a long wake-up sequence, and plots the results into doc/. `make robust` runs 120 short wake-ups over release time, supply and corner and counts those that stop in ngspice (118 of 120 ran through, design notes), and `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (results and misses in the design notes, section "Crossings"); both are outside CI.
+`make duty` runs the steady-state bench at 48% and 52% clock duty, outside CI. `make model-sweeps` runs the real-number model over clock frequency and VREF and through a long wake-up sequence, and plots the results into doc/. `make robust` runs 120 short wake-ups over release time, supply and corner and counts those that stop in ngspice (118 of 120 ran through, design notes), and `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (results and misses in the design notes, section "Crossings"); both are outside CI. After a whole `signoff run`, `make plots RUN="..."` draws the datasheet's curves from its run folders and `make datasheet RUN="..."` renders the datasheet's table of rows from its `spec/table.md`, with RUN naming that run.
 
 ## Layout of the repository
 
@@ -87,4 +89,4 @@ On a fresh machine, these two commands do all the set-up themselves (netlists fr
 | tests/ | pytest tests of the measurements |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | layout/ | the Magic Tcl script of the drawn core and the script of its picture |
-| doc/ | architecture, design review, design notes and the picture of the drawn core |
+| doc/ | datasheet, architecture, design review, design notes, the curves and the picture of the drawn core |

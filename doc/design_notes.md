@@ -91,7 +91,7 @@ Attempt 3, not kept, made on top of attempt 2: the OTA's folding sinks at 0.70 o
 Attempt 5, not kept: folding sinks at 0.70 of the tail as in attempt 3, with wider and longer mirror units so that the load mirrors stay matched at five times the branch current. The OTA alone at ss, 125 C, with `vsc` swept against VREF and `vota` held at its operating point, puts out at most 14.6 nA either way, reached within 25 mV of input, so at that corner the slew is about a sixth of the folded branch's swing, as attempt 3 found. A 1 mV source in series with the gates of each device group (OTA run folder at tt, nominal models, by hand) gives the input-referred weight of its threshold: 1.00 for each half of the pair, 0.40 for each folding sink, and 0.06 to 0.07 for each load mirror device (MD1, MD2, MPX, MDN, MON, MOP). Weighted with the kit's threshold spread this gives 0.34 mV of sigma, of the 0.43 mV measured over 30 samples (width, length and mobility spread make up the rest), with MDN, MD1, MD2, MPX and the two sinks at 0.12 to 0.15 mV each. At sinks of 0.70 the mirror weights rise to 0.23, since they scale with the branch current. Mirror units of 1.5/10 (PMOS) and 1/10 (NMOS) in place of 0.5/10 took the mean offset from -2.13 mV to -0.23 mV but left sigma at 0.86 mV, so the offset read 2.80 mV at three sigma; units of 1/10 and 0.7/10 read 3.09 mV. Longer units (2/40 and 1.5/20, or 1.5/30 and 1/20) read 3.95 and 3.91 mV, and their gate capacitance on `m1`, `m2` and `n1` put poles close to the crossover: the loop bench's phase margin fell to -11.7 and 12.9 degrees at ss_cold. The offset that the loads add grows with the ratio of the OTA's largest output current to its Gm, so a faster slew of this kind needs better-matched loads, and better-matched loads are slower nodes. No size met the 1.5 mV row with a usable phase margin, and the accuracy row at ss, 125 C stays in `signoff/pending` after these five attempts. Runs: `signoff sim signoff/jointbias.toml ota --corner tt --samples 30 --schematic` (base design 1.40 mV, mean -0.11 mV, sigma 0.43 mV) and `loop --corner ss_cold,tt,ff_hot --schematic`, on copies with the sizes named; the DC sweep and the 1 mV sources on the OTA run folder, by hand.
 
 ### Steady readings before settling
-The steady deck averaged the outputs from 80 to 100 us with no check that they had settled, so its accuracy figures at some points came from outputs still on their way. It now reads ten whole periods from 90 us, and its post fails unless the ten periods before agree within 0.05%, as the line and compliance decks do. Run over the nine corner and temperature points, the check refused five readings: tt at 125 C (+2.8% from one window to the next), ss_cold at 27 C (-0.26%) and 125 C (+2.6%), and ff_hot at -40 C (+0.49%) and 27 C (-0.15%). The other four read 0.65% to 0.78%. The same decks run by hand to 300 us show slow wake-ups, not an oscillation. At tt, 125 C the preset leaves the output 16% low, the OTA output slews, the output passes its final value at about 95 us and overshoots by 5%, and it stays within 1% from 114 us after release, at +0.67% against f·C·Vref. At ff_hot, -40 C the output starts high, undershoots and stays within 1% from 85 us, at +0.82%. The preset's error follows temperature (note "Slow wake-up at ss, 125 C"), and each corner's own temperature pairs slow devices with the cold end and fast ones with the hot end, so the wake-up rows, which run at those three points, do not see it. The accuracy row has no value at the five points, the wake-up beyond 100 us at tt and ss, 125 C is listed in `signoff/pending`, and the deck keeps its 100 us record, since reading every point settled would take about 220 us and add about 2.5 hours of CPU to each whole run. Runs: `signoff sim signoff/jointbias.toml steady --samples 0`, extracted core, and the run folders at tt, 125 C and ff_hot, -40 C by hand to 300 us with the loop nodes saved.
+The steady deck averaged the outputs from 80 to 100 us with no check that they had settled, so its accuracy figures at some points came from outputs still on their way. It now reads ten whole periods from 90 us, and its post fails unless the ten periods before agree within 0.05%, as the line and compliance decks do. Run over the nine corner and temperature points, the check refused five readings: tt at 125 C (+2.8% from one window to the next), ss_cold at 27 C (-0.26%) and 125 C (+2.6%), and ff_hot at -40 C (+0.49%) and 27 C (-0.15%). The other four read 0.65% to 0.78%. The same decks run by hand to 300 us show slow wake-ups, not an oscillation. At tt, 125 C the preset leaves the output 16% low, the OTA output slews, the output passes its final value at about 95 us and overshoots by 5%, and it stays within 1% from 114 us after release, at +0.67% against f·C·Vref. At ff_hot, -40 C the output starts high, undershoots and stays within 1% from 85 us, at +0.82%. The preset's error follows temperature (note "Slow wake-up at ss, 125 C"), and each corner's own temperature pairs slow devices with the cold end and fast ones with the hot end, so the wake-up rows, which run at those three points, do not see it. READY rises about 101 us after release whatever the temperature, so at tt and ss, 125 C it would come before the outputs have settled. The accuracy row has no value at the five points, the wake-up beyond 100 us at tt and ss, 125 C is listed in `signoff/pending`, and the deck keeps its 100 us record, since reading every point settled would take about 220 us and add about 2.5 hours of CPU to each whole run. Runs: `signoff sim signoff/jointbias.toml steady --samples 0`, extracted core, and the run folders at tt, 125 C and ff_hot, -40 C by hand to 300 us with the loop nodes saved.
 
 ### Well ties of the input pair
 Four 60 um segments of one side of the OTA pair in a single guard ring put P+ diffusion more than 20 um from the nearest well tie (rule LU.a). Each side is now drawn as two devices of two segments, each in its own ring. Run: `signoff run signoff/core.toml` (DRC).
@@ -157,8 +157,11 @@ Time of each ngspice run, from its deck being written to its log being closed, i
 | ota (30 mismatch samples, operating point) | 30 | up to 31 s | 13 min |
 | loop | 3 | up to 33 s | 2 min |
 | pd | 1 | 23 s | 0.4 min |
+| model (3 corners; block decks, the model in Icarus and a 120 us whole-macro transient, two at a time) | 3 | 220 to 240 s | 11 min |
+| flow (the stock OpenROAD flow, one thread) | 1 | 74 s | 1.2 min |
+| logic (Icarus) | 1 | 1 s | 0 min |
 
-The sum is about 5.4 hours, which on 8 cores is at least 40 minutes of simulation (five whole CI runs, `.ci/run` on clean clones of c9dc48d, b313439, ad7e41f, c9e5c22 and 193da75, took 51, 52, 49, 57 and 61 minutes, the last with 6.1 hours of user CPU time), so the whole CI run cannot stay under 30 minutes in this form; `signoff/pending` lists that. The whole-macro transients run at about 1.9 s per microsecond of record with the extracted core (the output compliance deck, 340 us in 627 to 658 s), so a 300 us transient takes about 9.5 minutes, against the 3 minutes planned for the first cut, which the schematic core met (2.2 minutes for 300 us in the start-up deck at tt, run by hand before the core was drawn). With the extracted core the output compliance deck has 639 nodes (the count of capacitors that cshunt adds, in its log).
+The ngspice runs of the first nine benches add up to about 5.4 hours, which on 8 cores is at least 40 minutes of simulation (five whole CI runs, `.ci/run` on clean clones of c9dc48d, b313439, ad7e41f, c9e5c22 and 193da75, took 51, 52, 49, 57 and 61 minutes, the last with 6.1 hours of user CPU time), so the whole CI run cannot stay under 30 minutes in this form; `signoff/pending` lists that. The model bench (its model and macro runs go two at a time, so about 22 minutes of CPU at the three corners), the flow and the logic bench came later. The clean-clone CI run of d814828, the first with all of them, took 60 minutes with 5.9 hours of user CPU time, of which the spec check took 48 minutes and the planted faults 7 minutes (times from its log); the figures of the table above, except the model, flow and logic rows, are from the earlier run named above it. The whole-macro transients run at about 1.9 s per microsecond of record with the extracted core (the output compliance deck, 340 us in 627 to 658 s), so a 300 us transient takes about 9.5 minutes, against the 3 minutes planned for the first cut, which the schematic core met (2.2 minutes for 300 us in the start-up deck at tt, run by hand before the core was drawn). With the extracted core the output compliance deck has 639 nodes (the count of capacitors that cshunt adds, in its log).
 
 ## Clock duty
 

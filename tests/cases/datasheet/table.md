@@ -6,3 +6,4 @@
 | outputs still unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | worst hold slack at the fast corner with a 5% derate | at least 0 | 0.31 | ns | tt | 0.31 | 0.31 | met on the schematic |
 | largest period-averaged excess over the final value after release, worst output | at most 20 | 10.222 | % | tt | 4.3897 | 10.222 | met on the schematic (stretch) |
+| the model's prediction of the output current, from its block simulations | at least -3, at most 3 | 0.78325 | % | ff_hot | 0.63709 | 0.78325 | met on the schematic |
