@@ -34,7 +34,7 @@ Every figure below names the run that made it and says whether it comes from tra
 |---|---|---|
 | power-down | PD high, or VDD12 absent, or VDD below about VDD12 plus two PMOS gate-source voltages | outputs off, switch clocks stopped, READY low, VDD current 11.4 nA at ff, 3.6 V, 125 C |
 | wake-up | PD falls | a preset sets the servo node and the OTA output to a replica's value within 5 us, and the loop then settles, within 1% 100 us after release at each corner's own temperature; READY rises on the 101st clock edge after the release. At 125 C on typical and slow silicon the loop takes 114 us and about 200 us, so READY comes before the outputs have settled there (see the curves) |
-| active | READY high | outputs at f·C·Vref; VDD current 16.5 uA at tt with all four outputs loaded |
+| active | READY high | outputs at f·C·Vref; VDD current 16.4 uA at tt with all four outputs loaded |
 
 The output current is set by CLK, so it is specified only with CLK running.
 
@@ -93,7 +93,7 @@ The plan gave each error term a budget. The measured terms below are from the cl
 | charge injection and clock feedthrough | 0.2% | not measured alone |
 | incomplete charge transfer | 0.05% | not measured alone |
 | OTA systematic offset | 0.1% | 0.004% (mean of 30 samples, +0.02 mV, `ota` bench, extracted) |
-| leakage at 125 C | 0.1% | +0.03% from 27 C to 125 C at tt, all temperature effects together |
+| leakage at 125 C | 0.1% | -0.06% from 27 C to 125 C at tt, all temperature effects together (the 125 C value from the steady deck run by hand to 300 us) |
 | mirror copy error at 1.5 V | 0.15% | not measured alone |
 | sum | 1.2% | +0.73% at tt, 27 C (steady bench) |
 | OTA offset, three sigma | 0.3% | 0.28% (1.41 mV over 30 samples, tt, extracted) |
