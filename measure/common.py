@@ -204,8 +204,13 @@ def run_folder(argv):
 def main(measure, program, argv=None):
     """Print the figures as 'name = number', or one line on stderr and exit status 1."""
     argv = sys.argv[1:] if argv is None else argv
+    return report(lambda: measure(run_folder(argv)), program)
+
+
+def report(figures_of, program):
+    """Print what figures_of() returns as 'name = number', or one line on stderr and exit status 1."""
     try:
-        figures = measure(run_folder(argv))
+        figures = figures_of()
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise MeasureError(f"{name} came out as {value}")

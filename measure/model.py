@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.common import (OUTPUTS, MeasureError, check_settled, deviation_pct, positive, read_log, read_wave,
-                            worst_signed)
+                            report, worst_signed)
 from measure.loop import check_reference, crossover
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -379,23 +379,16 @@ def run(folder, header, netlist, vdd, vdd12):
             "netlist_extracted": float(nets["extracted"])}
 
 
+def bench_figures(argv):
+    if argv:
+        raise MeasureError("usage: python3 -m measure.model (under signoff, which sets SIGNOFF_DIR and the rest)")
+    return run(environment("SIGNOFF_DIR"), environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
+               float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_VDD12")))
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    try:
-        if argv:
-            raise MeasureError("usage: python3 -m measure.model (under signoff, which sets SIGNOFF_DIR and the rest)")
-        results = run(environment("SIGNOFF_DIR"), environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
-                      float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_VDD12")))
-        for name, value in results.items():
-            if not math.isfinite(value):
-                raise MeasureError(f"{name} came out as {value}")
-    except MeasureError as error:
-        print(f"measure.model: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in results.items():
-        print(f"{name} = {value:.9g}")
-    return 0
+    return report(lambda: bench_figures(argv), "measure.model")
 
 
 if __name__ == "__main__":
