@@ -153,7 +153,7 @@ crossings: all venv
 # that run in the plots and the table, for example RUN="clean-clone CI run of 193da75".
 RUN ?= the last signoff run in build/signoff
 plots: venv $(VENV)/.plots
-	$(PYTHON) doc/plots.py build/signoff/jointbias/spec "$(RUN), sc_core extracted"
+	$(PYTHON) -m measure.plots build/signoff/jointbias/spec "$(RUN), sc_core extracted" doc
 
 datasheet: venv
 	$(PYTHON) -m measure.datasheet doc/datasheet.md --run "$(RUN)" \

@@ -1,6 +1,5 @@
-"""Datasheet curves from the run folders of a signoff run: python3 doc/plots.py SPEC_FOLDER "RUN" [OUT_FOLDER]"""
+"""Datasheet curves from the run folders of a signoff run: python3 -m measure.plots SPEC_FOLDER "RUN" OUT_FOLDER"""
 
-import re
 import sys
 from pathlib import Path
 
@@ -10,26 +9,12 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from measure import steady
+from measure.common import MeasureError, read_log, read_wave
+
 CORNERS = ("ss_cold", "tt", "ff_hot")
 COLOURS = {"ss_cold": "tab:blue", "tt": "tab:green", "ff_hot": "tab:red"}
 OUTPUTS = ("isrc1", "isrc2", "isnk1", "isnk2")
-
-
-def values(path):
-    """Every 'name = number' of a log; an absent log is an error."""
-    found = {}
-    for line in Path(path).read_text().splitlines():
-        match = re.match(r"\s*(\w+)\s*=\s*([-+0-9.eE]+)", line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
-
-
-def table(path):
-    lines = Path(path).read_text().splitlines()
-    names = lines[0].split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    return {name: data[:, column] for column, name in enumerate(names)}
 
 
 def figure(title, run):
@@ -51,11 +36,9 @@ def temperature(spec, run, out):
     for row, corner in enumerate(CORNERS):
         points = []
         for temp in (-40, 27, 125):
-            post = spec / "steady" / f"{corner}_temp_{temp}" / "post.log"
-            found = values(post) if post.exists() else {}
-            if "iout_error_pct" in found:
-                points.append((temp, found["iout_error_pct"]))
-            else:
+            try:
+                points.append((temp, steady.measure(spec / "steady" / f"{corner}_temp_{temp}")["iout_error_pct"]))
+            except MeasureError:
                 axis.plot(temp, -0.6 - 0.5 * row, "x", color=COLOURS[corner])
                 axis.annotate(f" {corner}: not settled, no value", (temp, -0.6 - 0.5 * row), color=COLOURS[corner],
                               fontsize=7, ha="right" if temp > 100 else "left", va="center")
@@ -71,7 +54,7 @@ def temperature(spec, run, out):
 def supply(spec, run, out):
     fig, axis = figure("Output change over supply, against the reading at 3.0 V", run)
     for corner in CORNERS:
-        found = values(spec / "line" / corner / "run.log")
+        found = read_log(spec / "line" / corner, ("vdd_lo", "vdd_hi", "isrc1_lo", "isrc1_hi", "isnk1_lo", "isnk1_hi"))
         for name, style in (("isrc1", "o-"), ("isnk1", "s--")):
             low, high = found[f"{name}_lo"], found[f"{name}_hi"]
             axis.plot([found["vdd_lo"], found["vdd_hi"]], [0, 100 * (high / low - 1)], style, color=COLOURS[corner],
@@ -85,7 +68,7 @@ def supply(spec, run, out):
 def compliance(spec, run, out, supplies={"ss_cold": 3.0, "tt": 3.3, "ff_hot": 3.6}):
     fig, axis = figure("Output change over output voltage, against the reading at 1.5 V", run)
     for corner in CORNERS:
-        found = values(spec / "outz" / corner / "run.log")
+        found = read_log(spec / "outz" / corner, [f"{name}_{end}" for name in ("isrc1", "isnk1") for end in ("lo", "mid", "hi")])
         for name, style in (("isrc1", "o-"), ("isnk1", "s--")):
             middle = found[f"{name}_mid"]
             voltages = [0.6, 1.5, supplies[corner] - 0.6]
@@ -99,8 +82,8 @@ def compliance(spec, run, out, supplies={"ss_cold": 3.0, "tt": 3.3, "ff_hot": 3.
 
 def wakeup(spec, run, out):
     folder = spec / "wakeup" / "tt"
-    found = values(folder / "run.log")
-    wave = table(folder / "wave1.txt")
+    found = read_log(folder, ("t_release1",))
+    wave = read_wave(folder, ("time", *OUTPUTS, "ready"), file_name="wave1.txt")
     time = 1e6 * (wave["time"] - found["t_release1"])
     fig, axis = figure("Wake-up at tt, released 10.25 us into the run (case 1 of the wake-up bench)", run)
     for name in OUTPUTS:
@@ -120,7 +103,7 @@ def loop_gain(spec, run, out):
     fig, (gain_axis, phase_axis) = plt.subplots(2, 1, figsize=(6.4, 5.0), dpi=100, sharex=True)
     gain_axis.set_title(f"Servo loop gain from the loop break\n{run}", fontsize=9)
     for corner in CORNERS:
-        wave = table(spec / "loop" / corner / "wave.txt")
+        wave = read_wave(spec / "loop" / corner, ("frequency", "tre", "tim"))
         gain = wave["tre"] + 1j * wave["tim"]
         gain_axis.semilogx(wave["frequency"], 20 * np.log10(np.abs(gain)), color=COLOURS[corner], label=corner)
         phase_axis.semilogx(wave["frequency"], np.degrees(np.unwrap(np.angle(gain))), color=COLOURS[corner])
@@ -135,13 +118,16 @@ def loop_gain(spec, run, out):
 
 
 def main(argv):
-    if len(argv) not in (2, 3):
+    if len(argv) != 3:
         print(__doc__, file=sys.stderr)
         return 2
-    spec, run = Path(argv[0]), argv[1]
-    out = Path(argv[2]) if len(argv) == 3 else Path(__file__).parent
-    for plot in (temperature, supply, compliance, wakeup, loop_gain):
-        plot(spec, run, out)
+    spec, run, out = Path(argv[0]), argv[1], Path(argv[2])
+    try:
+        for plot in (temperature, supply, compliance, wakeup, loop_gain):
+            plot(spec, run, out)
+    except MeasureError as error:
+        print(f"measure.plots: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -132,7 +132,7 @@ The sequence of READY after each cause of a reset, from the same model: release,
 
 ![Wake-up sequence, model](model_wakeup_sequence.png)
 
-The first five plots are drawn by `doc/plots.py` from the run folders of the clean-clone CI run of d814828 (extracted sc_core); `make plots` draws them again from the last `signoff run`.
+The first five plots are drawn by `measure/plots.py` from the run folders of the clean-clone CI run of d814828 (extracted sc_core); `make plots` draws them again from the last `signoff run`.
 
 ## Layout
 
