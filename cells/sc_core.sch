@@ -8,6 +8,7 @@ T {drawn core: switched-capacitor resistor, hold capacitor and servo OTA} -300 -
 C {ipin.sym} -500 -200 0 0 {name=p1 lab=phi1}
 C {ipin.sym} -500 -160 0 0 {name=p2 lab=phi2}
 C {ipin.sym} -500 -120 0 0 {name=p3 lab=sc_hold}
+C {ipin.sym} -500 -100 0 0 {name=p11 lab=fast_hv}
 C {iopin.sym} -500 -80 0 0 {name=p4 lab=VREF}
 C {iopin.sym} -500 -40 0 0 {name=p5 lab=vsc}
 C {opin.sym} -500 0 0 0 {name=p6 lab=vota}
@@ -34,3 +35,5 @@ C {lab_pin.sym} -80 220 0 0 {name=l12 lab=vcz}
 C {lab_pin.sym} -80 240 0 0 {name=l13 lab=vgp}
 C {lab_pin.sym} -80 260 0 0 {name=l14 lab=phi1}
 C {lab_pin.sym} -80 280 0 0 {name=l15 lab=phi2}
+C {lab_pin.sym} -80 300 0 0 {name=l16 lab=sc_hold}
+C {lab_pin.sym} -80 320 0 0 {name=l17 lab=fast_hv}

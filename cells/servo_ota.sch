@@ -14,6 +14,8 @@ C {iopin.sym} -800 -500 0 0 {name=p6 lab=vcz}
 C {ipin.sym} -800 -460 0 0 {name=p7 lab=vgp}
 C {ipin.sym} -800 -420 0 0 {name=p8 lab=phi1}
 C {ipin.sym} -800 -380 0 0 {name=p9 lab=phi2}
+C {ipin.sym} -800 -340 0 0 {name=p10 lab=sc_hold}
+C {ipin.sym} -800 -300 0 0 {name=p11 lab=fast_hv}
 
 T {tail and input pair} -400 -720 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -400 -600 0 0 {name=MT[1:0] l=10u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 200 {}
+B 4 -80 -20 80 240 {}
 T {@symname} -70 -40 0 0 0.25 0.25 {}
 T {@name} -70 -60 0 0 0.25 0.25 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=VDD dir=inout}
@@ -37,3 +37,9 @@ T {phi1} -75 154 0 0 0.15 0.15 {}
 B 5 -82.5 177.5 -77.5 182.5 {name=phi2 dir=in}
 L 4 -100 180 -80 180 {}
 T {phi2} -75 174 0 0 0.15 0.15 {}
+B 5 -82.5 197.5 -77.5 202.5 {name=sc_hold dir=in}
+L 4 -100 200 -80 200 {}
+T {sc_hold} -75 194 0 0 0.15 0.15 {}
+B 5 -82.5 217.5 -77.5 222.5 {name=fast_hv dir=in}
+L 4 -100 220 -80 220 {}
+T {fast_hv} -75 214 0 0 0.15 0.15 {}

@@ -9,7 +9,7 @@
 xclk CLK PD VDD12 VDD VSS sc_hold phi1 phi2 pd_hv pd_hv_n clk_hv clkgen
 
 * core, hold node vsc, OTA output vota
-xcore phi1 phi2 sc_hold VREF vsc vota vcz vgp VDD VSS sc_core
+xcore phi1 phi2 sc_hold fast_hv VREF vsc vota vcz vgp VDD VSS sc_core
 
 * gate buffer, filter and outputs; the reference current feeds vsc
 xbank VDD VSS vota vgp vgn vsc ISRC1 ISRC2 ISNK1 ISNK2 mirror_bank

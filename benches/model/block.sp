@@ -20,7 +20,7 @@ Xref vref_i VREF 0 vref_source
 
 * the macro's blocks, with the break between the OTA output and the gate buffer
 xclk CLK PD VDD12 VDD 0 sc_hold phi1 phi2 pd_hv pd_hv_n clk_hv clkgen
-xcore phi1 phi2 sc_hold VREF vsc vota vcz vgp VDD 0 sc_core
+xcore phi1 phi2 sc_hold fast_hv VREF vsc vota vcz vgp VDD 0 sc_core
 Vbreak vota_b vota dc 0 ac 1
 xbank VDD 0 vota_b vgp vgn vmirror ISRC1 ISRC2 ISNK1 ISNK2 mirror_bank
 xstart VDD 0 VDD12 pd_hv pd_hv_n clk_hv vgp vota vcz vgn sc_hold bias_ok bias_ok12 por12_n startup
