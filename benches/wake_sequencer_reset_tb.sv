@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 
-// Reset test of the wake-up sequencer from unknown, all-ones and random flop states
+// Reset test of the wake-up sequencer's READY and fast from unknown, all-ones and random flop states
 module wake_sequencer_reset_tb;
 
   localparam real PERIOD = 1000.0;
@@ -20,7 +20,8 @@ module wake_sequencer_reset_tb;
   bit armed = 1'b0;
   int checks = 0;
   int unknown_outputs = 0;
-  int probe_unknowns = 0;
+  int probe_ready_unknowns = 0;
+  int probe_fast_unknowns = 0;
   int start_misses = 0;
 
   // Flop states come from murmur3's 32-bit finaliser of the seed, because the first draws
@@ -40,8 +41,9 @@ module wake_sequencer_reset_tb;
   initial #(CAUSE_ON + 1.0) armed = 1'b1;
 
   // Start 0 leaves the flops unknown, start 1 sets them all, and the others draw them from
-  // seeds 1 to SEEDS. Case STARTS * CAUSES is the probe: its READY flop is made unknown after
-  // the reset, and its unknown samples go to probe_unknowns to show that the check sees them.
+  // seeds 1 to SEEDS. Case STARTS * CAUSES is the probe: its READY and fast flops are made
+  // unknown after the reset, and their unknown samples are counted apart to show that the
+  // check sees them.
   for (genvar index = 0; index <= CASES; index++) begin : cases
     localparam bit PROBE = (index == CASES);
     localparam int START = PROBE ? 1 : index / CAUSES;
@@ -51,11 +53,14 @@ module wake_sequencer_reset_tb;
     logic bias_ok = 1'b1;
     logic por_n = 1'b1;
     wire ready;
-    bit unknown = 1'b0;
+    wire fast;
+    bit ready_unknown = 1'b0;
+    bit fast_unknown = 1'b0;
     logic start_ready;
+    logic start_fast;
     string name;
 
-    wake_sequencer dut (.clk(clk), .pd(pd), .bias_ok(bias_ok), .por_n(por_n), .ready(ready));
+    wake_sequencer dut (.clk(clk), .pd(pd), .bias_ok(bias_ok), .por_n(por_n), .ready(ready), .fast(fast));
 
     // flop states at time 0
     initial begin
@@ -69,28 +74,33 @@ module wake_sequencer_reset_tb;
         dut.sync = '1;
         dut.count = '1;
         dut.ready_q = 1'b1;
+        dut.fast_q = 1'b1;
       end else begin
         state = scramble(START - 1);
         dut.sync = state[1:0];
         dut.count = state[8:2];
         dut.ready_q = state[9];
-        name = $sformatf("seed %0d, sync %b count %0d ready %b", START - 1, state[1:0], state[8:2], state[9]);
+        dut.fast_q = state[10];
+        name = $sformatf("seed %0d, sync %b count %0d ready %b fast %b", START - 1, state[1:0], state[8:2],
+                         state[9], state[10]);
       end
       start_ready = dut.ready_q;
+      start_fast = dut.fast_q;
 
       if (CAUSE == 0) cause = "PD high";
       else if (CAUSE == 1) cause = "bias_ok low";
       else cause = "por_n low";
       name = $sformatf("%s, %s", name, cause);
-      if (PROBE) name = {name, ", READY made unknown"};
+      if (PROBE) name = {name, ", READY and fast made unknown"};
     end
 
-    // the start state must reach READY before the reset
+    // the start state must reach the outputs before the reset
     initial begin
       #(CAUSE_ON - 1.0);
-      if (ready !== start_ready) begin
+      if (ready !== start_ready || fast !== start_fast) begin
         start_misses++;
-        $display("fail: case %0d (%s): READY is %b before the reset, not %b", index, name, ready, start_ready);
+        $display("fail: case %0d (%s): READY and fast are %b%b before the reset, not %b%b", index, name, ready,
+                 fast, start_ready, start_fast);
       end
     end
 
@@ -112,19 +122,26 @@ module wake_sequencer_reset_tb;
       initial begin
         #(PROBE_X);
         dut.ready_q = 1'bx;
+        dut.fast_q = 1'bx;
       end
     end
 
-    // READY sampled at every falling edge and on every change
+    // both outputs sampled at every falling edge and on every change of either
     task automatic sample(input bit scheduled);
       if (PROBE) begin
-        if (ready !== 1'b0 && ready !== 1'b1) probe_unknowns++;
+        if (ready !== 1'b0 && ready !== 1'b1) probe_ready_unknowns++;
+        if (fast !== 1'b0 && fast !== 1'b1) probe_fast_unknowns++;
       end else begin
-        if (scheduled) checks++;
-        if (ready !== 1'b0 && ready !== 1'b1 && !unknown) begin
-          unknown = 1'b1;
+        if (scheduled) checks += 2;
+        if (ready !== 1'b0 && ready !== 1'b1 && !ready_unknown) begin
+          ready_unknown = 1'b1;
           unknown_outputs++;
           $display("fail: case %0d (%s): READY is %b at %t", index, name, ready, $realtime);
+        end
+        if (fast !== 1'b0 && fast !== 1'b1 && !fast_unknown) begin
+          fast_unknown = 1'b1;
+          unknown_outputs++;
+          $display("fail: case %0d (%s): fast is %b at %t", index, name, fast, $realtime);
         end
       end
     endtask
@@ -135,11 +152,12 @@ module wake_sequencer_reset_tb;
     end
 
     always @(negedge clk) if (armed) sample(1'b1);
-    always @(ready) if (armed) sample(1'b0);
+    always @(ready or fast) if (armed) sample(1'b0);
 
     initial begin
       #(END - 1.0);
-      if (!PROBE && !unknown) $display("pass: case %0d (%s): READY known after the reset", index, name);
+      if (!PROBE && !ready_unknown) $display("pass: case %0d (%s): READY known after the reset", index, name);
+      if (!PROBE && !fast_unknown) $display("pass: case %0d (%s): fast known after the reset", index, name);
     end
   end
 
@@ -149,7 +167,8 @@ module wake_sequencer_reset_tb;
     $display("cases = %0d", CASES);
     $display("checks = %0d", checks);
     $display("unknown_outputs = %0d", unknown_outputs);
-    $display("probe_unknowns = %0d", probe_unknowns);
+    $display("probe_ready_unknowns = %0d", probe_ready_unknowns);
+    $display("probe_fast_unknowns = %0d", probe_fast_unknowns);
     $display("start_misses = %0d", start_misses);
     $finish(0);
   end

@@ -5,6 +5,7 @@ module wake_sequencer_tb;
 
   localparam real PERIOD = 1000.0;
   localparam int READY_EDGE = 101;
+  localparam int FAST_EDGE = 26;
 
   localparam real VDD_NOMINAL = 3.3;
   localparam real VDD12_NOMINAL = 1.2;
@@ -148,6 +149,53 @@ module wake_sequencer_tb;
     end
   end
 
+  // fast as it happened
+  realtime fast_fall_time = -1.0;
+  realtime fast_fall_release_time = -1.0;
+  realtime fast_rise_time = -1.0;
+  string fast_fall_cause = "none";
+  int fast_fall_edges = 0;
+
+  // monitor: fast falling early or late, or low in reset
+  int gear_early = 0;
+  int gear_late = 0;
+  int gear_low = 0;
+
+  always @(posedge dut.fast) fast_rise_time = $realtime;
+
+  always @(negedge dut.fast) begin
+    fast_fall_time = $realtime;
+    fast_fall_release_time = release_time;
+    fast_fall_cause = release_cause;
+    fast_fall_edges = edges;
+    if (monitor_on && !(released && edges >= FAST_EDGE)) begin
+      gear_early++;
+      $display("note: fast fell at %t on edge %0d after %s at %t", $realtime, edges, release_cause, release_time);
+    end
+  end
+
+  always @(negedge clk)
+    if (monitor_on) begin
+      if (!released && dut.fast !== 1'b1) begin
+        gear_low++;
+        $display("note: fast is %b at %t with the sequencer in reset", dut.fast, $realtime);
+      end else if (released && edges >= FAST_EDGE && dut.fast !== 1'b0) begin
+        gear_late++;
+        $display("note: fast is %b at %t, %0d edges after %s", dut.fast, $realtime, edges, release_cause);
+      end else if (released && edges < FAST_EDGE && dut.fast !== 1'b1) begin
+        gear_early++;
+        $display("note: fast is %b at %t, %0d edges after %s", dut.fast, $realtime, edges, release_cause);
+      end
+    end
+
+  always @(negedge released) begin
+    #1;
+    if (monitor_on && !released && dut.fast !== 1'b1) begin
+      gear_low++;
+      $display("note: fast is %b 1 ns after the reset at %t", dut.fast, $realtime - 1.0);
+    end
+  end
+
   // PD high time at the model's pin
   realtime pd_rise_time = -1.0;
   realtime pd_high = 0.0;
@@ -169,6 +217,7 @@ module wake_sequencer_tb;
   int checks = 0;
   int failures = 0;
   int monitor_start = 0;
+  int gear_start = 0;
 
   task automatic check(input bit ok, input string what);
     checks++;
@@ -183,6 +232,7 @@ module wake_sequencer_tb;
   task automatic begin_scenario(input string name);
     scenario = name;
     monitor_start = early + late + held;
+    gear_start = gear_early + gear_late + gear_low;
   endtask
 
   // the falling edge after READY's rise samples it once more
@@ -191,6 +241,9 @@ module wake_sequencer_tb;
     check(early + late + held == monitor_start,
           $sformatf("READY never early, late or high in reset (%0d early, %0d late, %0d held samples so far)",
                     early, late, held));
+    check(gear_early + gear_late + gear_low == gear_start,
+          $sformatf("fast never early, late or low in reset (%0d early, %0d late, %0d low samples so far)",
+                    gear_early, gear_late, gear_low));
   endtask
 
   // waits, polled
@@ -226,6 +279,20 @@ module wake_sequencer_tb;
     check(rise_edges == READY_EDGE,
           $sformatf("READY rose on edge %0d after the last release (edge %0d after %s at %t, READY at %t)",
                     READY_EDGE, rise_edges, rise_cause, rise_release_time, rise_time));
+  endtask
+
+  // fast on the 26th rising edge after the last release, for a fall after 'since'
+  task automatic check_fast_edge(input realtime since);
+    realtime start = $realtime;
+    while (!(dut.fast === 1'b0 && fast_fall_time >= since) && $realtime - start < READY_LIMIT) #(POLL);
+    if (!(dut.fast === 1'b0 && fast_fall_time >= since)) begin
+      check(1'b0, $sformatf("fast fell on edge %0d after the last release (it did not fall within %0.0f us)",
+                            FAST_EDGE, READY_LIMIT / 1000.0));
+      return;
+    end
+    check(fast_fall_edges == FAST_EDGE,
+          $sformatf("fast fell on edge %0d after the last release (edge %0d after %s at %t, fast at %t)",
+                    FAST_EDGE, fast_fall_edges, fast_fall_cause, fast_fall_release_time, fast_fall_time));
   endtask
 
   function automatic bit in_window(input real current);
@@ -277,6 +344,7 @@ module wake_sequencer_tb;
     check(dut.bias_ok === 1'b0, $sformatf("bias_ok low in power-down (%b)", dut.bias_ok));
     check_outputs_off();
     check(ready === 1'b0, $sformatf("READY low in power-down (%b)", ready));
+    check(dut.fast === 1'b1, $sformatf("fast high in power-down (%b)", dut.fast));
     monitor_on = 1'b1;
 
     begin_scenario("PD release");
@@ -286,6 +354,7 @@ module wake_sequencer_tb;
     wait_bias_ok(1'b1, seen);
     check(seen, $sformatf("bias_ok rose %.3f us after PD fell", (bias_rise_time - action) / 1000.0));
     check_ready_edge(action);
+    check_fast_edge(action);
     check_outputs_on();
     check_monitor();
 
@@ -296,6 +365,7 @@ module wake_sequencer_tb;
     check(seen, "bias_ok fell with VREF at 0 V");
     #1.0;
     check(ready === 1'b0, $sformatf("READY low 1 ns after bias_ok fell (%b)", ready));
+    check(dut.fast === 1'b1, $sformatf("fast high 1 ns after bias_ok fell (%b)", dut.fast));
     #20_000.0;
     @(negedge clk) #100.0;
     action = $realtime;
@@ -303,6 +373,7 @@ module wake_sequencer_tb;
     wait_bias_ok(1'b1, seen);
     check(seen, $sformatf("bias_ok rose %.3f us after VREF was restored", (bias_rise_time - action) / 1000.0));
     check_ready_edge(action);
+    check_fast_edge(action);
     check_monitor();
 
     begin_scenario("VDD12 removed");
@@ -311,12 +382,14 @@ module wake_sequencer_tb;
     check(seen, "por_n fell with VDD12 removed");
     #1.0;
     check(ready === 1'b0, $sformatf("READY low 1 ns after por_n fell (%b)", ready));
+    check(dut.fast === 1'b1, $sformatf("fast high 1 ns after por_n fell (%b)", dut.fast));
     #10_000.0;
     action = $realtime;
     ramp(VDD_NOMINAL, VDD12_NOMINAL, 1000.0);
     wait_por_n(1'b1, seen);
     check(seen, $sformatf("por_n rose %.3f us after VDD12 started to rise", (por_rise_time - action) / 1000.0));
     check_ready_edge(action);
+    check_fast_edge(action);
     check_outputs_on();
     check_monitor();
 
@@ -331,7 +404,10 @@ module wake_sequencer_tb;
           $sformatf("PD high for %0.0f ns at the model, with %0d CLK edges inside", pd_high, pd_high_edges));
     check(fall_time >= action && fall_time <= action + pd_high,
           $sformatf("READY fell during the glitch (at %t)", fall_time));
+    check(fast_rise_time >= action && fast_rise_time <= action + pd_high,
+          $sformatf("fast rose during the glitch (at %t)", fast_rise_time));
     check_ready_edge(action);
+    check_fast_edge(action);
     check_monitor();
 
     // 700 ns across a rising edge, 60 edges into a count
@@ -351,7 +427,10 @@ module wake_sequencer_tb;
     edges_at_start = all_edges;
     check(pd_high > 0.0 && pd_high < PERIOD && pd_high_edges == 1,
           $sformatf("PD high for %0.0f ns at the model, with %0d CLK edge inside", pd_high, pd_high_edges));
+    check(fast_rise_time >= action && fast_rise_time <= action + pd_high,
+          $sformatf("fast rose during the glitch (at %t)", fast_rise_time));
     check_ready_edge(action);
+    check_fast_edge(action);
     check(rise_time > action && rise_all_edges - edges_at_start >= READY_EDGE,
           $sformatf("READY came %0d edges after the end of the glitch, at least %0d",
                     rise_all_edges - edges_at_start, READY_EDGE));
@@ -369,9 +448,11 @@ module wake_sequencer_tb;
     check(all_edges == edges_at_start, $sformatf("no CLK edge while the clock was held (%0d)",
                                                  all_edges - edges_at_start));
     check(ready === 1'b0, $sformatf("READY low when the clock starts (%b)", ready));
+    check(dut.fast === 1'b1, $sformatf("fast high when the clock starts (%b)", dut.fast));
     action = $realtime;
     clock_on = 1'b1;
     check_ready_edge(action);
+    check_fast_edge(action);
     check(rise_time > action && rise_all_edges - edges_at_start >= READY_EDGE,
           $sformatf("READY came %0d edges after the clock started, at least %0d",
                     rise_all_edges - edges_at_start, READY_EDGE));
@@ -382,6 +463,7 @@ module wake_sequencer_tb;
     pd = 1'b1;
     #1.0;
     check(ready === 1'b0, $sformatf("READY low 1 ns after PD rose (%b)", ready));
+    check(dut.fast === 1'b1, $sformatf("fast high 1 ns after PD rose (%b)", dut.fast));
     #1000.0;
     check_outputs_off();
     check_monitor();

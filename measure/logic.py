@@ -14,11 +14,14 @@ MODEL = ROOT / "model" / "jointbias_model.sv"
 BENCH = ROOT / "benches" / "wake_sequencer_tb.sv"
 RESET_BENCH = ROOT / "benches" / "wake_sequencer_reset_tb.sv"
 
-# checks each bench must run: 36 in eight scenarios, and READY sampled 115 times in each of
-# 24 reset cases
-BENCH_CHECKS = 36
+# checks each bench must run: 56 in eight scenarios, and READY and fast each sampled 115 times
+# in each of 24 reset cases
+BENCH_CHECKS = 56
 RESET_CASES = 24
-RESET_CHECKS = 2760
+RESET_CHECKS = 5520
+
+# outputs of the reset test, each with its own result line in every case and its own probe
+RESET_OUTPUTS = {"ready": "READY", "fast": "fast"}
 
 COMPILE_TIMEOUT = 120
 RUN_TIMEOUT = 600
@@ -130,24 +133,27 @@ def bench_figures(text, planned=BENCH_CHECKS):
 
 def reset_figures(text, planned=RESET_CHECKS, cases=RESET_CASES):
     results, counts = parse(text, "reset test")
-    require(counts, ("cases", "checks", "unknown_outputs", "probe_unknowns", "start_misses"), "reset test")
+    probes = [f"probe_{output}_unknowns" for output in RESET_OUTPUTS]
+    require(counts, ("cases", "checks", "unknown_outputs", *probes, "start_misses"), "reset test")
 
     if counts["cases"] < cases:
         raise MeasureError(f"reset test ran {counts['cases']} cases of {cases}")
     if counts["checks"] < planned:
-        raise MeasureError(f"reset test sampled READY {counts['checks']} times of {planned}")
+        raise MeasureError(f"reset test sampled the outputs {counts['checks']} times of {planned}")
 
-    # a start state that never reached READY, or a checker blind to X, proves nothing
+    # a start state that never reached the outputs, or a checker blind to X, proves nothing
     if counts["start_misses"]:
         raise MeasureError(f"reset test: {counts['start_misses']} cases did not start from their flop state")
-    if counts["probe_unknowns"] < 1:
-        raise MeasureError("reset test: the check did not see the X put on the probe's READY")
+    for output, pin in RESET_OUTPUTS.items():
+        if counts[f"probe_{output}_unknowns"] < 1:
+            raise MeasureError(f"reset test: the check did not see the X put on the probe's {pin}")
 
-    # one result line for each case, failing where READY was unknown
-    if len(results["pass"]) + len(results["fail"]) != counts["cases"]:
+    # one result line for each output of each case, failing where that output was unknown
+    expected = counts["cases"] * len(RESET_OUTPUTS)
+    if len(results["pass"]) + len(results["fail"]) != expected:
         raise MeasureError(
-            f"reset test has {counts['cases']} cases but printed {len(results['pass']) + len(results['fail'])}"
-            " case results")
+            f"reset test has {counts['cases']} cases of {len(RESET_OUTPUTS)} outputs but printed"
+            f" {len(results['pass']) + len(results['fail'])} results")
     if len(results["fail"]) != counts["unknown_outputs"]:
         raise MeasureError(
             f"reset test counts {counts['unknown_outputs']} unknown outputs but printed {len(results['fail'])}")

@@ -72,6 +72,12 @@ module jointbias_model #(
   logic tick;
   logic clock_before;
 
+  // The model's OTA has no slew limit, so it has no use for the gear. The sequencer
+  // testbench reads it here.
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic fast;
+  /* verilator lint_on UNUSEDSIGNAL */
+
   real now, last_time;
   real last_rise, last_fall, period, duty, frequency;
   real falling_edges;
@@ -80,7 +86,8 @@ module jointbias_model #(
   real iref;         // reference current, A
   real error, vota, sampled;
 
-  wake_sequencer sequencer (.clk(CLK), .pd(PD), .bias_ok(bias_ok), .por_n(por_n), .ready(READY));
+  wake_sequencer sequencer (.clk(CLK), .pd(PD), .bias_ok(bias_ok), .por_n(por_n), .ready(READY),
+                            .fast(fast));
 
   initial begin
     por_n = 1'b0;

@@ -10,7 +10,7 @@ CASES = Path(__file__).resolve().parent / "cases" / "measure" / "logic"
 
 # what the benches print
 
-def bench_text(passes=36, fails=0, checks=None, failures=None, extra=()):
+def bench_text(passes=56, fails=0, checks=None, failures=None, extra=()):
     lines = [f"pass: scenario: check {k}" for k in range(passes)]
     lines += [f"fail: scenario: failed check {k} (edge 100)" for k in range(fails)]
     lines += ["note: scenario: the release at 14.500 us coincided with a CLK edge", *extra]
@@ -19,34 +19,37 @@ def bench_text(passes=36, fails=0, checks=None, failures=None, extra=()):
     return "\n".join(lines) + "\n"
 
 
-def reset_text(cases=24, unknown=0, checks=2760, probe=66, misses=0, results=None):
+def reset_text(cases=24, unknown=0, checks=5520, probes=(66, 66), misses=0, results=None):
+    """unknown cases with READY unknown, and results result lines in all (two a case by default)."""
+    results = 2 * cases if results is None else results
     lines = [f"fail: case {k} (unknown, PD high): READY is x at 0.101 us" for k in range(unknown)]
-    lines += [f"pass: case {k} (all ones, PD high): READY known after the reset"
-              for k in range(unknown, cases if results is None else results)]
+    lines += [f"pass: case {k} (all ones, PD high): READY known after the reset" for k in range(unknown, cases)]
+    lines += [f"pass: case {k} (all ones, PD high): fast known after the reset" for k in range(cases)]
+    lines = lines[:results]
     lines += [f"cases = {cases}", f"checks = {checks}", f"unknown_outputs = {unknown}",
-              f"probe_unknowns = {probe}", f"start_misses = {misses}"]
+              f"probe_ready_unknowns = {probes[0]}", f"probe_fast_unknowns = {probes[1]}", f"start_misses = {misses}"]
     return "\n".join(lines) + "\n"
 
 
 def test_bench_counts():
-    assert logic.bench_figures(bench_text()) == ({"failures": 0, "checks": 36}, [])
-    figures, fails = logic.bench_figures(bench_text(passes=33, fails=3))
-    assert figures == {"failures": 3, "checks": 36}
+    assert logic.bench_figures(bench_text()) == ({"failures": 0, "checks": 56}, [])
+    figures, fails = logic.bench_figures(bench_text(passes=53, fails=3))
+    assert figures == {"failures": 3, "checks": 56}
     assert fails == [f"scenario: failed check {k} (edge 100)" for k in range(3)]
 
 
 def test_bench_more_checks_than_planned():
-    assert logic.bench_figures(bench_text(passes=40, fails=1)) == (
-        {"failures": 1, "checks": 41}, ["scenario: failed check 0 (edge 100)"])
+    assert logic.bench_figures(bench_text(passes=60, fails=1)) == (
+        {"failures": 1, "checks": 61}, ["scenario: failed check 0 (edge 100)"])
 
 
 @pytest.mark.parametrize("text, match", [
-    (bench_text(passes=35), "ran 35 checks of 36"),
-    (bench_text(passes=30, fails=2), "ran 32 checks of 36"),
-    (bench_text(fails=1, failures=0), "0 failures, but printed 37 results and 1 failures"),
+    (bench_text(passes=55), "ran 55 checks of 56"),
+    (bench_text(passes=50, fails=2), "ran 52 checks of 56"),
+    (bench_text(fails=1, failures=0), "0 failures, but printed 57 results and 1 failures"),
     (bench_text(failures=1), "1 failures, but printed"),
-    (bench_text(checks=37), "37 checks"),
-    (bench_text(extra=["checks = 36"]), "printed twice"),
+    (bench_text(checks=57), "57 checks"),
+    (bench_text(extra=["checks = 56"]), "printed twice"),
     (bench_text(extra=["READY rose at 14 us"]), "not a result or a count: 'READY rose at 14 us'"),
     (bench_text(extra=["VCD info: dumpfile sequencer.vcd opened for output."]), "not a result or a count"),
     (bench_text(extra=["pass:"]), "not a result or a count"),
@@ -54,7 +57,7 @@ def test_bench_more_checks_than_planned():
     (bench_text().replace("failures = 0", "failures = -1"), "not a result or a count"),
     (bench_text().replace("failures = 0", "failures ="), "not a result or a count"),
     (bench_text().replace("failures = 0\n", ""), "no failures"),
-    (bench_text().replace("checks = 36\n", ""), "no checks"),
+    (bench_text().replace("checks = 56\n", ""), "no checks"),
     ("", "no checks, failures"),
 ])
 def test_bench_refuses(text, match):
@@ -63,21 +66,23 @@ def test_bench_refuses(text, match):
 
 
 def test_reset_counts():
-    assert logic.reset_figures(reset_text()) == ({"unknown_outputs": 0, "reset_checks": 2760}, [])
+    assert logic.reset_figures(reset_text()) == ({"unknown_outputs": 0, "reset_checks": 5520}, [])
     figures, fails = logic.reset_figures(reset_text(unknown=2))
-    assert figures == {"unknown_outputs": 2, "reset_checks": 2760}
+    assert figures == {"unknown_outputs": 2, "reset_checks": 5520}
     assert fails == ["case 0 (unknown, PD high): READY is x at 0.101 us",
                      "case 1 (unknown, PD high): READY is x at 0.101 us"]
 
 
 @pytest.mark.parametrize("text, match", [
-    (reset_text(checks=2759), "2759 times of 2760"),
+    (reset_text(checks=5519), "5519 times of 5520"),
     (reset_text(cases=23), "23 cases of 24"),
-    (reset_text(probe=0), "did not see the X"),
+    (reset_text(probes=(0, 66)), "did not see the X put on the probe's READY"),
+    (reset_text(probes=(66, 0)), "did not see the X put on the probe's fast"),
     (reset_text(misses=1), "1 cases did not start"),
-    (reset_text(results=23), "24 cases but printed 23"),
+    (reset_text(results=47), "24 cases of 2 outputs but printed 47"),
     (reset_text().replace("unknown_outputs = 0", "unknown_outputs = 1"), "1 unknown outputs but printed 0"),
-    (reset_text().replace("probe_unknowns = 66\n", ""), "no probe_unknowns"),
+    (reset_text().replace("probe_ready_unknowns = 66\n", ""), "no probe_ready_unknowns"),
+    (reset_text().replace("probe_fast_unknowns = 66\n", ""), "no probe_fast_unknowns"),
     (reset_text().replace("start_misses = 0\n", ""), "no start_misses"),
     (reset_text() + "x\n", "not a result or a count"),
 ])
@@ -121,20 +126,22 @@ def test_simulate_without_icarus(tmp_path, monkeypatch):
         logic.simulate(tmp_path, "printer", "printer", [CASES / "printer.sv"])
 
 
-# the reset test on the sequencer, and on one whose READY flop has no reset
+# the reset test on the sequencer, and on ones whose READY or gear flop has no reset
 
 def test_reset_test_on_the_sequencer(tmp_path):
     text = logic.simulate(tmp_path, "reset", "wake_sequencer_reset_tb", [logic.RESET_BENCH, logic.SEQUENCER])
-    assert logic.reset_figures(text) == ({"unknown_outputs": 0, "reset_checks": 2760}, [])
+    assert logic.reset_figures(text) == ({"unknown_outputs": 0, "reset_checks": 5520}, [])
 
 
-def test_reset_test_sees_unknown_ready(tmp_path):
+@pytest.mark.parametrize("output, pin", [("ready", "READY"), ("fast", "fast")])
+def test_reset_test_sees_unknown_output(tmp_path, output, pin):
     text = logic.simulate(tmp_path, "reset", "wake_sequencer_reset_tb",
-                          [logic.RESET_BENCH, CASES / "wake_sequencer_unreset_ready.sv"])
+                          [logic.RESET_BENCH, CASES / f"wake_sequencer_unreset_{output}.sv"])
     figures, fails = logic.reset_figures(text)
 
-    # only the three cases that start unknown keep READY unknown, one for each reset cause
-    assert figures == {"unknown_outputs": 3, "reset_checks": 2760}
+    # only the three cases that start unknown keep the output unknown, one for each reset cause
+    assert figures == {"unknown_outputs": 3, "reset_checks": 5520}
+    assert [message.split(": ", 1)[1].split(" is ")[0] for message in fails] == [pin] * 3
     assert [message.split(":")[0] for message in fails] == [
         "case 0 (unknown, PD high)", "case 1 (unknown, bias_ok low)", "case 2 (unknown, por_n low)"]
 
@@ -142,9 +149,9 @@ def test_reset_test_sees_unknown_ready(tmp_path):
 # both benches together
 
 def test_measure(tmp_path, monkeypatch, capsys):
-    texts = {"sequencer_bench": bench_text(passes=34, fails=2), "sequencer_reset": reset_text(unknown=1)}
+    texts = {"sequencer_bench": bench_text(passes=54, fails=2), "sequencer_reset": reset_text(unknown=1)}
     monkeypatch.setattr(logic, "simulate", lambda folder, name, top, sources: texts[name])
-    assert logic.measure(tmp_path) == {"failures": 2, "checks": 36, "unknown_outputs": 1, "reset_checks": 2760}
+    assert logic.measure(tmp_path) == {"failures": 2, "checks": 56, "unknown_outputs": 1, "reset_checks": 5520}
     assert capsys.readouterr().err.splitlines() == [
         "fail: scenario: failed check 0 (edge 100)", "fail: scenario: failed check 1 (edge 100)",
         "fail: case 0 (unknown, PD high): READY is x at 0.101 us"]

@@ -7,17 +7,20 @@ module wake_sequencer (
     input  pd,
     input  bias_ok,
     input  por_n,
-    output ready
+    output ready,
+    output fast
 );
 
   // The two synchroniser edges count towards the 101, so the counter only
   // has to reach 98 before the edge that sets READY.
   localparam logic [6:0] LAST_COUNT = 7'd98;
+  localparam logic [6:0] FAST_LAST_COUNT = 7'd23;
 
   logic       reset_n;
   logic [1:0] sync;
   logic [6:0] count;
   logic       ready_q;
+  logic       fast_q;
 
   assign reset_n = por_n & bias_ok & ~pd;
 
@@ -40,6 +43,14 @@ module wake_sequencer (
     if (sync[1] && count == LAST_COUNT)
       ready_q <= 1'b1;
 
+  // gear flop
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)
+      fast_q <= 1'b1;
+    else if (sync[1] && count == FAST_LAST_COUNT)
+      fast_q <= 1'b0;
+
   assign ready = ready_q;
+  assign fast  = fast_q;
 
 endmodule
