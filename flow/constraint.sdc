@@ -13,9 +13,10 @@ set_load 0.01 [all_outputs]
 set_timing_derate -early 0.95 -cell_delay -net_delay
 set_timing_derate -late 1.05 -cell_delay -net_delay
 
-# READY taken as read in the CLK domain, with 200 ns of the period outside the macro
-set_output_delay -clock clk -max 200 [get_ports ready]
-set_output_delay -clock clk -min 0 [get_ports ready]
+# READY taken as read in the CLK domain, with 200 ns of the period outside the macro. fast
+# goes to the gear's level shifter, which has no clock, and gets the same bound.
+set_output_delay -clock clk -max 200 [get_ports {ready fast}]
+set_output_delay -clock clk -min 0 [get_ports {ready fast}]
 
 # The reset causes are asynchronous and their release is synchronised inside, so they
 # keep a 10 ns bound to every flop and no hold check.

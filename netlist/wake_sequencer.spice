@@ -1,8 +1,8 @@
-* wake_sequencer as routed by the stock flow, co-simulated through d_cosim and Verilator, with a kit output buffer
+* wake_sequencer as routed by the stock flow, co-simulated through d_cosim and Verilator, with kit output buffers
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.subckt wake_sequencer_cosim CLK PD bias_ok12 por12_n READY VDD12 VSS
+.subckt wake_sequencer_cosim CLK PD bias_ok12 por12_n READY fast VDD12 VSS
 
 * input thresholds, 70% rising and 30% falling
 * A single adc_bridge gives X between its two thresholds, and the logic would take
@@ -25,15 +25,18 @@ Apor_n_set [por_n_over70 por_n_held] por_n_d schmitt_or
 .model schmitt_or d_or rise_delay=10p fall_delay=10p
 
 * routed gate-level netlist, as the functions of its cells, through wake_sequencer_pins,
-* whose input vector is {clk, pd, bias_ok, por_n}
+* whose input vector is {clk, pd, bias_ok, por_n} and output vector {ready, fast}. A vector's
+* first node is its most significant bit.
 * ngspice lowers the case of the path and does not expand $ROOT there.
 * signoff replaces $ROOT and links the compiled file into the run folder.
-Asequencer [clk_d pd_d bias_ok_d por_n_d] [ready_d] sequencer_gates
+Asequencer [clk_d pd_d bias_ok_d por_n_d] [ready_d fast_d] sequencer_gates
 .model sequencer_gates d_cosim simulation="$ROOT/build/cosim/wake_sequencer.so" delay=100p
 
-* output through the kit buffer
-Aready [ready_d] [ready_drive] ready_bridge
-.model ready_bridge dac_bridge out_low=0 out_high={vdd12} out_undef={0.5*vdd12} t_rise=200p t_fall=200p
+* outputs through kit buffers
+Aready [ready_d] [ready_drive] output_bridge
+Afast [fast_d] [fast_drive] output_bridge
+.model output_bridge dac_bridge out_low=0 out_high={vdd12} out_undef={0.5*vdd12} t_rise=200p t_fall=200p
 Xready READY ready_drive VDD12 VSS sg13g2_buf_1
+Xfast fast fast_drive VDD12 VSS sg13g2_buf_1
 
 .ends
