@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -120 100 -120 {}
-L 4 100 -120 100 120 {}
-L 4 100 120 -100 120 {}
-L 4 -100 120 -100 -120 {}
+L 4 100 -120 100 160 {}
+L 4 100 160 -100 160 {}
+L 4 -100 160 -100 -120 {}
 B 5 -142.5 -82.5 -137.5 -77.5 {name=CLK dir=in}
 L 4 -140 -80 -100 -80 {}
 T {CLK} -95 -86 0 0 0.2 0.2 {}
@@ -44,5 +44,11 @@ T {pd_hv_n} 95 54 0 1 0.2 0.2 {}
 B 5 137.5 97.5 142.5 102.5 {name=clk_hv dir=out}
 L 4 100 100 140 100 {}
 T {clk_hv} 95 94 0 1 0.2 0.2 {}
+B 5 -142.5 137.5 -137.5 142.5 {name=fast dir=in}
+L 4 -140 140 -100 140 {}
+T {fast} -95 134 0 0 0.2 0.2 {}
+B 5 137.5 137.5 142.5 142.5 {name=fast_hv dir=out}
+L 4 100 140 140 140 {}
+T {fast_hv} 95 134 0 1 0.2 0.2 {}
 T {@symname} -40 -140 0 0 0.25 0.25 {}
-T {@name} -40 125 0 0 0.25 0.25 {}
+T {@name} -40 165 0 0 0.25 0.25 {}
