@@ -20,13 +20,14 @@ Vclk clk_i 0 pulse(0 {vdd12} 0 2n 2n {tper/2-2n} {tper})
 Xclk clk_i CLK VDD12 0 drive12
 Vpd pd_i 0 pwl(0 0 1u {vdd12} 4u {vdd12} 4.002u 0)
 Xpd pd_i PD VDD12 0 drive12
+Xfast 0 fast VDD12 0 drive12
 
 * reference
 Vref vref_i 0 {vref}
 Xref vref_i VREF 0 vref_source
 
 * the core among the blocks that surround it in the macro
-xclk CLK PD VDD12 VDD 0 sc_hold phi1 phi2 pd_hv pd_hv_n clk_hv clkgen
+xclk CLK PD VDD12 VDD 0 sc_hold phi1 phi2 pd_hv pd_hv_n clk_hv fast fast_hv clkgen
 xcore phi1 phi2 sc_hold fast_hv VREF vsc vota vcz vgp VDD 0 sc_core
 xbank VDD 0 vota vgp vgn iref ISRC1 ISRC2 ISNK1 ISNK2 mirror_bank
 xstart VDD 0 VDD12 pd_hv pd_hv_n clk_hv vgp vota vcz vgn sc_hold bias_ok bias_ok12 por12_n startup

@@ -13,13 +13,14 @@ Vclk clk_i 0 0
 Xclk clk_i CLK VDD12 0 drive12
 Vpd pd_i 0 0
 Xpd pd_i PD VDD12 0 drive12
+Xfast 0 fast VDD12 0 drive12
 
 * reference
 Vref vref_i 0 {vref}
 Xref vref_i VREF 0 vref_source
 
 * the macro's blocks, with the break between the OTA output and the gate buffer
-xclk CLK PD VDD12 VDD 0 sc_hold phi1 phi2 pd_hv pd_hv_n clk_hv clkgen
+xclk CLK PD VDD12 VDD 0 sc_hold phi1 phi2 pd_hv pd_hv_n clk_hv fast fast_hv clkgen
 xcore phi1 phi2 sc_hold fast_hv VREF vsc vota vcz vgp VDD 0 sc_core
 Vbreak vota_b vota dc 0 ac 1
 xbank VDD 0 vota_b vgp vgn vsc ISRC1 ISRC2 ISNK1 ISNK2 mirror_bank

@@ -19,8 +19,9 @@ Xpd pd_i PD VDD12 0 drive12
 Vref vref_i 0 {vref}
 Xref vref_i VREF 0 vref_source
 
-* macro without its sequencer, which plays no part in this bench
-Xdut VDD 0 VDD12 CLK PD VREF ISRC1 ISRC2 ISNK1 ISNK2 bias_ok12 por12_n jointbias_analog
+* macro
+Xdut VDD 0 VDD12 CLK PD VREF ISRC1 ISRC2 ISNK1 ISNK2 READY jointbias
+XCready READY 0 cparasitic C=20f
 
 * every output at 1.5 V once the supply is up, then 0.6 V from 140 us, then VDD - 0.6 V from 240 us
 Xl1 ISRC1 m_src1 0 next_stage
@@ -73,6 +74,7 @@ Vm_snk2 m_snk2 0 pwl(0 0 1u 1.5 140u 1.5 141u 0.6 240u 0.6 241u {vdd-0.6})
 
 .control
 set num_threads=1
+set xtrtol=7
 save i(vm_src1) i(vm_src2) i(vm_snk1) i(vm_snk2)
 tran 20n 340u uic
 quit

@@ -21,8 +21,9 @@ Xpd pd_i PD VDD12 0 drive12
 Vref vref_i 0 {vref}
 Xref vref_i VREF 0 vref_source
 
-* macro without its sequencer, which plays no part in this bench
-Xdut VDD 0 VDD12 CLK PD VREF ISRC1 ISRC2 ISNK1 ISNK2 bias_ok12 por12_n jointbias_analog
+* macro
+Xdut VDD 0 VDD12 CLK PD VREF ISRC1 ISRC2 ISNK1 ISNK2 READY jointbias
+XCready READY 0 cparasitic C=20f
 
 * outputs into their next stages at 1.5 V, which come up with the supply: held at 1.5 V from
 * the start, they forward-biased the output junctions into a 0.2 V VDD and stopped the run
@@ -42,6 +43,7 @@ Vm_snk2 m_snk2 0 pwl(0 0 1u 1.5)
 
 .control
 set num_threads=1
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(VDD) i(vm_src1) i(vm_src2) i(vm_snk1) i(vm_snk2)

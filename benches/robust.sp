@@ -21,8 +21,9 @@ Xpd pd_i PD VDD12 0 drive12
 Vref vref_i 0 {vref}
 Xref vref_i VREF 0 vref_source
 
-* macro without its sequencer
-Xdut VDD 0 VDD12 CLK PD VREF ISRC1 ISRC2 ISNK1 ISNK2 bias_ok12 por12_n jointbias_analog
+* macro
+Xdut VDD 0 VDD12 CLK PD VREF ISRC1 ISRC2 ISNK1 ISNK2 READY jointbias
+XCready READY 0 cparasitic C=20f
 
 * outputs into their next stages at 1.5 V, which come up with the supply: held at 1.5 V from
 * the start, they forward-biased the output junctions into a 0.2 V VDD and stopped the run
@@ -37,7 +38,7 @@ Vm_snk2 m_snk2 0 pwl(0 0 1u 1.5)
 
 * The preset ends about 5 us after release, where the stops were seen. The run goes on for
 * eight more clock periods.
-.meas tran t_preset_end when v(xdut.sc_hold)='vdd/2' fall=last
+.meas tran t_preset_end when v(xdut.xanalog.sc_hold)='vdd/2' fall=last
 .meas tran preset_us param='(t_preset_end - trel)*1e6'
 .meas tran isrc1 avg i(vm_src1) from=17u to=18u
 
@@ -45,7 +46,8 @@ Vm_snk2 m_snk2 0 pwl(0 0 1u 1.5)
 
 .control
 set num_threads=1
-save v(xdut.sc_hold) i(vm_src1)
+set xtrtol=7
+save v(xdut.xanalog.sc_hold) i(vm_src1)
 run
 quit
 .endc

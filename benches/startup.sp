@@ -51,8 +51,6 @@ Xcref cref 0 c_reference
 
 .control
 set num_threads=1
-* ngspice cuts trtol to 1 for any XSPICE device. The bridges carry only logic
-* levels, so the analog steps keep the usual tolerance, at half the run time.
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames

@@ -4,23 +4,25 @@ jointbias steady state with the outputs at 1.5 V
 .include $ROOT/netlist/jointbias.spice
 
 .param fclk=1e6 vref=0.5 tper={1/fclk} duty=0.5
+.param trel=4u
 
 * supplies, up from zero in 1 us with PD high, so no operating point is needed
 Vdd VDD 0 pwl(0 0 1u {vdd})
 Vdd12 VDD12 0 pwl(0 0 1u {vdd12})
 
-* clock and power-down; the preset after the 4 us release starts the loop near its operating point
+* clock and power-down; the preset after the release starts the loop near its operating point
 Vclk clk_i 0 pulse(0 {vdd12} 0 2n 2n {duty*tper-2n} {tper})
 Xclk clk_i CLK VDD12 0 drive12
-Vpd pd_i 0 pwl(0 0 1u {vdd12} 4u {vdd12} 4.002u 0)
+Vpd pd_i 0 pwl(0 0 1u {vdd12} {trel} {vdd12} {trel+2n} 0)
 Xpd pd_i PD VDD12 0 drive12
 
 * reference
 Vref vref_i 0 {vref}
 Xref vref_i VREF 0 vref_source
 
-* macro without its sequencer, which plays no part in this bench
-Xdut VDD 0 VDD12 CLK PD VREF ISRC1 ISRC2 ISNK1 ISNK2 bias_ok12 por12_n jointbias_analog
+* macro
+Xdut VDD 0 VDD12 CLK PD VREF ISRC1 ISRC2 ISNK1 ISNK2 READY jointbias
+XCready READY 0 cparasitic C=20f
 
 * outputs into their next stages at 1.5 V, which come up with the supply: held at 1.5 V from
 * the start, they forward-biased the output junctions into a 0.2 V VDD and stopped the run
@@ -56,10 +58,22 @@ Xcref cref 0 c_reference
 .meas tran idd avg i(vdd) from=90u to=100u
 .meas tran idd_ua param='-idd*1e6'
 
+* for the settling time, read by the post from the outputs' record
+.meas tran t_release param='trel'
+.meas tran t_period param='tper'
+
 .control
 set num_threads=1
+set xtrtol=7
+set wr_singlescale
+set wr_vecnames
 save i(vm_src1) i(vm_src2) i(vm_snk1) i(vm_snk2) i(vdd) i(vcref)
 tran 20n 100u uic
+let isrc1 = i(vm_src1)
+let isrc2 = i(vm_src2)
+let isnk1 = -i(vm_snk1)
+let isnk2 = -i(vm_snk2)
+wrdata wave.txt isrc1 isrc2 isnk1 isnk2
 quit
 .endc
 .end

@@ -22,6 +22,7 @@ TESTBENCH = ROOT / "benches" / "model" / "model_tb.sv"
 MODEL = ROOT / "model" / "jointbias_model.sv"
 SEQUENCER = ROOT / "rtl" / "wake_sequencer.sv"
 TOP_LEVEL = ROOT / "netlist" / "jointbias.spice"
+SEQUENCER_WRAPPER = ROOT / "netlist" / "wake_sequencer.spice"
 
 # stimulus shared by the transistor deck and the model, which must match macro.sp
 FREQUENCY = 1e6
@@ -146,12 +147,19 @@ def net_capacitors(cells):
 
 # decks
 
-def analog_top(text):
-    """The subcircuit jointbias_analog out of the top-level netlist."""
-    match = re.search(r"(?ims)^\.subckt jointbias_analog\b.*?^\.ends jointbias_analog\b", text)
-    if not match:
-        raise MeasureError(f"{TOP_LEVEL.name} has no subcircuit jointbias_analog")
-    return match.group(0) + "\n"
+WRAPPER_INCLUDE = re.compile(r"(?im)^\.include\s+\$ROOT/netlist/wake_sequencer\.spice\s*$")
+
+
+def macro_top(text):
+    """The top level with the sequencer's co-simulation wrapper read in, and $ROOT and $PDK_ROOT filled in.
+
+    ngspice takes the d_cosim library's path as written, so it gets the project's path here, as
+    signoff gives it in a deck.
+    """
+    if len(WRAPPER_INCLUDE.findall(text)) != 1:
+        raise MeasureError(f"{TOP_LEVEL.name} does not include {SEQUENCER_WRAPPER.name} exactly once")
+    text = WRAPPER_INCLUDE.sub(lambda _: SEQUENCER_WRAPPER.read_text(), text)
+    return text.replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk")).replace("$ROOT", str(ROOT))
 
 
 def write_deck(deck, folder, header, netlist):
@@ -353,7 +361,7 @@ def run(folder, header, netlist, vdd, vdd12):
     block, detect, macro, model = (folder / name for name in ("block", "detect", "macro", "model"))
     for deck, place in ((BLOCK_DECK, block), (DETECT_DECK, detect), (MACRO_DECK, macro)):
         write_deck(deck, place, header, netlist)
-    (macro / "analog.spice").write_text(analog_top(TOP_LEVEL.read_text()))
+    (macro / "top.spice").write_text(macro_top(TOP_LEVEL.read_text()))
     started = {path: start_ngspice(path) for path in (block, macro)}
     try:
         finish_ngspice(started.pop(block), block)

@@ -1,12 +1,31 @@
-"""Output current accuracy and mismatch from the steady-state bench."""
+"""Output current accuracy, mismatch and settling time from the steady-state bench."""
 
 import sys
 
-from measure.common import OUTPUTS, check_settled, deviation_pct, main, positive, read_log, worst_signed
+from measure.common import (OUTPUTS, MeasureError, check_settled, deviation_pct, main, positive, read_log,
+                            read_wave, uniform_grid, worst_signed)
+from measure.wakeup import SAMPLES_PER_PERIOD, period_average, settle_time
 
 
 def mismatch_pct(first, second, what):
     return 100 * (first - second) / positive((first + second) / 2, what)
+
+
+def settle_us(folder, final):
+    """Time after release at which the worst period-averaged output last leaves 1% of its final reading."""
+    log = read_log(folder, ("t_release", "t_period"))
+    wave = read_wave(folder, ("time", *OUTPUTS))
+    time, release = wave["time"], log["t_release"]
+    period = positive(log["t_period"], "t_period")
+    if not time[0] + period <= release < time[-1]:
+        raise MeasureError(
+            f"t_release ({release * 1e6:g} us) is not inside the record ({time[0] * 1e6:g} to {time[-1] * 1e6:g} us)"
+            " a period after its start")
+
+    grid = uniform_grid(release, time[-1], period / SAMPLES_PER_PERIOD)
+    settled = max(settle_time(grid, period_average(time, wave[name], grid, period), final[name], name)
+                  for name in OUTPUTS)
+    return (settled - release) * 1e6
 
 
 def measure(folder):
@@ -18,6 +37,7 @@ def measure(folder):
     }
     for name in OUTPUTS:
         check_settled(log[name], log[f"{name}_before"], name)
+    figures["settle_us"] = settle_us(folder, {name: positive(log[name], name) for name in OUTPUTS})
     return figures
 
 

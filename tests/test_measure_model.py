@@ -203,11 +203,20 @@ def test_stimulus_checked(tmp_path):
         model.check_stimulus(tmp_path, 3.3, 1.2)
 
 
-def test_analog_top_cut_out():
-    text = model.analog_top(model.TOP_LEVEL.read_text())
-    assert text.startswith(".subckt jointbias_analog ")
-    assert text.rstrip().endswith(".ends jointbias_analog")
-    assert "wake_sequencer" not in text
+def test_macro_top_reads_in_the_sequencer(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    text = model.macro_top(model.TOP_LEVEL.read_text())
+    for name in ("jointbias_analog", "jointbias", "wake_sequencer_cosim"):
+        assert f"\n.subckt {name} " in text
+    assert "$ROOT" not in text and "$PDK_ROOT" not in text
+    assert f'simulation="{model.ROOT}/build/cosim/wake_sequencer.so"' in text
+    assert ".include /kit/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" in text
+
+
+def test_macro_top_without_the_sequencer():
+    text = model.TOP_LEVEL.read_text().replace(".include $ROOT/netlist/wake_sequencer.spice", "")
+    with pytest.raises(MeasureError, match="does not include wake_sequencer.spice"):
+        model.macro_top(text)
 
 
 def test_without_signoff_fails(monkeypatch, capsys):

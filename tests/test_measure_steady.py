@@ -1,16 +1,36 @@
+import math
+
+import numpy as np
 import pytest
 
 from measure import steady
-from test_measure_common import LOG_CORRUPTIONS, assert_fails, figures_of, run_module, write_log
+from test_measure_common import (LOG_CORRUPTIONS, WAVE_CORRUPTIONS, assert_fails, figures_of, run_module, write_log,
+                                 write_wave)
+from test_measure_wakeup import PERIOD, Settling, time_axis
 
 IIDEAL = 1e-6
+OUTPUTS = ("isrc1", "isrc2", "isnk1", "isnk2")
+RELEASE = 4e-6
+END = 100e-6
+TAU = 3e-6
 
 
-def write_currents(folder, isrc1, isrc2, isnk1, isnk2, iideal=IIDEAL, before=None):
+def write_record(folder, outputs, end=END):
+    """The outputs at the deck's largest step of 20 ns, so that the straight lines between points stay on the curve."""
+    time = time_axis(end, extra=(RELEASE - 1e-11, RELEASE, *np.arange(0, end, 20e-9)))
+    write_wave(folder, {"time": time, **{name: outputs[name](time) for name in OUTPUTS}})
+
+
+def write_currents(folder, isrc1, isrc2, isnk1, isnk2, iideal=IIDEAL, before=None, release=RELEASE, taus=None):
+    """The log of the readings, and a record in which each output settles to its reading after release."""
     currents = {"isrc1": isrc1, "isrc2": isrc2, "isnk1": isnk1, "isnk2": isnk2}
     earlier = {f"{name}_before": value for name, value in currents.items()}
     earlier.update(before or {})
-    write_log(folder, {"iideal": iideal, **currents, **earlier})
+    write_log(folder, {"iideal": iideal, **currents, **earlier, "t_release": release, "t_period": PERIOD})
+    outputs = {name: Settling(abs(value), (taus or {}).get(name, TAU), release=RELEASE)
+               for name, value in currents.items()}
+    write_record(folder, outputs)
+    return outputs
 
 
 @pytest.mark.parametrize("currents, worst", [
@@ -69,9 +89,72 @@ def test_bad_input(tmp_path, capsys, corrupt):
     assert_fails(steady, tmp_path, capsys)
 
 
-def test_cli(tmp_path):
+# settling time: period averages of exponentials, whose 1% crossing is known in closed form
+
+def test_settle_known_answer(tmp_path, capsys):
+    outputs = write_currents(tmp_path, 1.0e-6, 1.0e-6, 1.0e-6, 1.0e-6)
+    want = outputs["isrc1"].settle(1.0e-6)
+    gain = TAU / PERIOD * (math.exp(PERIOD / TAU) - 1)
+    assert want == pytest.approx(TAU * math.log(100 * gain), rel=1e-9)
+    assert figures_of(steady, tmp_path, capsys)["settle_us"] == pytest.approx(want * 1e6, abs=1e-3)
+
+
+@pytest.mark.parametrize("slow, fast", [("isrc1", "isnk2"), ("isnk2", "isrc1")])
+def test_settle_worst_output_in_either_order(tmp_path, capsys, slow, fast):
+    taus = {slow: 12e-6, fast: 6e-6}
+    outputs = write_currents(tmp_path, 1.01e-6, 0.99e-6, 1.02e-6, 0.98e-6, taus=taus)
+    want = outputs[slow].settle(outputs[slow].final)
+    assert want > outputs[fast].settle(outputs[fast].final) + 5e-6
+    assert figures_of(steady, tmp_path, capsys)["settle_us"] == pytest.approx(want * 1e6, abs=1e-3)
+
+
+def test_settle_against_the_reading(tmp_path, capsys):
+    """An output that ends 2% off the reading has not settled to it."""
+    write_currents(tmp_path, 1.0e-6, 1.0e-6, 1.0e-6, 1.0e-6)
+    write_record(tmp_path, {**{name: Settling(1.0e-6, TAU, release=RELEASE) for name in OUTPUTS},
+                            "isnk1": Settling(1.02e-6, TAU, release=RELEASE)})
+    assert_fails(steady, tmp_path, capsys, "isnk1 ends outside 1% of its final value")
+
+
+def test_settle_needs_a_wakeup(tmp_path, capsys):
+    """With the outputs already at their reading when PD falls, the record shows no release."""
+    write_currents(tmp_path, 1.0e-6, 1.0e-6, 1.0e-6, 1.0e-6)
+    constant = lambda time: 1.0e-6 + 0 * time
+    write_record(tmp_path, {name: constant for name in OUTPUTS})
+    assert_fails(steady, tmp_path, capsys, "already within 1% of its final value at release")
+
+
+def test_release_missing(tmp_path, capsys):
+    write_currents(tmp_path, 1.0e-6, 1.0e-6, 1.0e-6, 1.0e-6)
+    log = (tmp_path / "run.log").read_text()
+    (tmp_path / "run.log").write_text("\n".join(line for line in log.splitlines() if "t_release" not in line))
+    assert_fails(steady, tmp_path, capsys, "run.log has no t_release")
+
+
+@pytest.mark.parametrize("release", [0.5e-6, END, 150e-6])
+def test_release_outside_record(tmp_path, capsys, release):
+    write_currents(tmp_path, 1.0e-6, 1.0e-6, 1.0e-6, 1.0e-6, release=release)
+    assert_fails(steady, tmp_path, capsys, "not inside the record")
+
+
+def test_record_missing(tmp_path, capsys):
+    write_currents(tmp_path, 1.0e-6, 1.0e-6, 1.0e-6, 1.0e-6)
+    (tmp_path / "wave.txt").unlink()
+    assert_fails(steady, tmp_path, capsys, "wave.txt is missing")
+
+
+@pytest.mark.parametrize("corrupt", WAVE_CORRUPTIONS)
+def test_bad_record(tmp_path, capsys, corrupt):
     write_currents(tmp_path, 1.02e-6, 0.99e-6, 1.005e-6, 0.97e-6)
+    corrupt(tmp_path)
+    assert_fails(steady, tmp_path, capsys)
+
+
+def test_cli(tmp_path):
+    outputs = write_currents(tmp_path, 1.02e-6, 0.99e-6, 1.005e-6, 0.97e-6)
     result = run_module("steady", environment={"SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode == 0, result.stderr
-    assert result.stdout.splitlines() == [
-        "iout_error_pct = -3", "mismatch_source_pct = 2.98507463", "mismatch_sink_pct = 3.5443038"]
+    lines = result.stdout.splitlines()
+    assert lines[:3] == ["iout_error_pct = -3", "mismatch_source_pct = 2.98507463", "mismatch_sink_pct = 3.5443038"]
+    assert lines[3].startswith("settle_us = ")
+    assert float(lines[3].split(" = ")[1]) == pytest.approx(outputs["isrc1"].settle(1.02e-6) * 1e6, abs=1e-3)

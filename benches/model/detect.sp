@@ -11,8 +11,9 @@ Vclk clk_i 0 0
 Xclk clk_i CLK VDD12 0 drive12
 Vpd pd_i 0 0
 Xpd pd_i PD VDD12 0 drive12
+Xfast 0 fast VDD12 0 drive12
 
-xclk CLK PD VDD12 VDD 0 0 phi1 phi2 pd_hv pd_hv_n clk_hv clkgen
+xclk CLK PD VDD12 VDD 0 0 phi1 phi2 pd_hv pd_hv_n clk_hv fast fast_hv clkgen
 XCW1 phi1 0 cparasitic C=15f
 XCW2 phi2 0 cparasitic C=15f
 XCW9 pd_hv 0 cparasitic C=10f

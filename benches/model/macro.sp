@@ -1,7 +1,7 @@
 jointbias against its model: steady state with the outputs at 1.5 V
 
 .include $ROOT/benches/fixture.spice
-.include analog.spice
+.include top.spice
 
 .param fclk=1e6 vref=0.5 tper={1/fclk} duty=0.5
 
@@ -19,8 +19,9 @@ Xpd pd_i PD VDD12 0 drive12
 Vref vref_i 0 {vref}
 Xref vref_i VREF 0 vref_source
 
-* macro without its sequencer, which plays no part in the output current
-Xdut VDD 0 VDD12 CLK PD VREF ISRC1 ISRC2 ISNK1 ISNK2 bias_ok12 por12_n jointbias_analog
+* macro
+Xdut VDD 0 VDD12 CLK PD VREF ISRC1 ISRC2 ISNK1 ISNK2 READY jointbias
+XCready READY 0 cparasitic C=20f
 
 * outputs into their next stages, whose meters come up to 1.5 V with the supply
 Xl1 ISRC1 m_src1 0 next_stage
@@ -54,6 +55,7 @@ Vm_snk2 m_snk2 0 pwl(0 0 1u 1.5)
 
 .control
 set num_threads=1
+set xtrtol=7
 save i(vm_src1) i(vm_src2) i(vm_snk1) i(vm_snk2) v(VDD) v(VDD12) v(VREF) v(CLK)
 tran 20n 120u uic
 quit
