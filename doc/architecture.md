@@ -30,14 +30,14 @@ The sawtooth on `vsc` is about I/(f·Ch) = 25 mV. Sampling it at the end of a co
 
 | block | file | contents | budget |
 |---|---|---|---|
-| clkgen | cells/clkgen.sch | PD gates CLK in the 1.2 V domain, two level shifters, phi1 delayed from CLK by two pairs of current-starved slow inverters into 30 fF (the 10 um devices at the rails with their gates tied on, short switches at the output), phi2 = NOR of the clock and `late` (phi1 delayed again by a second pair of the same stages), so each phase starts a full gap after the other ends, phi1 and phi2 drivers, `pd_hv` forced high while VDD12 is absent and while VDD is below VDD12 plus two PMOS gate-source voltages (2.2 to 2.5 V over the corners), phi1 held open while `sc_hold` is high | 1.5 uA at 1 MHz, 0 in power-down |
+| clkgen | cells/clkgen.sch | PD gates CLK in the 1.2 V domain, level shifters for CLK, PD and the gear signal `fast`, phi1 delayed from CLK by two pairs of current-starved slow inverters into 30 fF (the 10 um devices at the rails with their gates tied on, short switches at the output), phi2 = NOR of the clock and `late` (phi1 delayed again by a second pair of the same stages), so each phase starts a full gap after the other ends, phi1 and phi2 drivers, `pd_hv` forced high while VDD12 is absent and while VDD is below VDD12 plus two PMOS gate-source voltages (2.2 to 2.5 V over the corners), phi1 held open while `sc_hold` is high, `fast_hv` forced high while VDD12 is absent | 1.5 uA at 1 MHz, 0 in power-down |
 | sc_switch_array | cells/sc_switch_array.sch | C and Ch of 248 fF units, the phi1 and phi2 switches, the switch that holds `vsc` at VREF while `sc_hold` is high | switched net 8 fF or less |
 | servo_ota | cells/servo_ota.sch | folded cascode: PMOS pair (0.15 V overdrive) folded into NMOS cascodes, cascoded PMOS mirror loads, output copies six units long, a switched-capacitor Rz (Cz toggled between `vota` and `vcz`), Cc from `vcz` to VDD and C2 from `vota` to VDD, all of the array's cap_cmim unit, tail and sinks biased from `vgp` | 3 uA, offset 1.5 mV or less at three sigma |
 | sc_core | cells/sc_core.sch | sc_switch_array and servo_ota, the drawn core | |
 | mirror_bank | cells/mirror_bank.sch | PMOS source follower from `vota` (the gate buffer), Rf, reference device and cascode, two sourcing copies, a PMOS copy into a low-voltage cascode NMOS mirror with two sinking copies, cascode bias | 8 uA including the 2 uA sourced |
 | startup | cells/startup.sch | power-down clamps, preset replica fed from a Vgs/R source and driving `vota` and `vcz`, charge-sharing timer with a clocked flop that ends the preset, `sc_hold`, kick, `bias_ok` comparator and its shift into VDD12, VDD12 power-on reset from the clock generator's VDD12 detector | 0.5 uA once settled, 0 in power-down |
 | jointbias | netlist/jointbias.spice | top level, hand-written SPICE | |
-| wake_sequencer | rtl/wake_sequencer.sv | asynchronous reset, two-flop synchroniser, 7-bit counter, READY | |
+| wake_sequencer | rtl/wake_sequencer.sv | asynchronous reset, two-flop synchroniser, 7-bit counter, READY, and the gear output `fast` (high in reset, low from the 26th rising edge after the last release) | |
 
 ## Loop and compensation
 
@@ -69,7 +69,7 @@ The preset ends on a clocked edge. A timer pumps a small capacitor into 0.43 pF 
 
 A kick sinks a small current (15 to 90 nA over the corners, limited by a 0.5/100 device with its gate at VDD12) from `vcz` whenever a copy of the reference current is below about half its nominal value, the preset is over and the macro is not powered down. It is too slow to disturb a wake-up, but zero current is then no operating point even without a clock. The same comparator gives `bias_ok`, which is shifted into VDD12 by an inverter that reads low while VDD is absent.
 
-The sequencer is held in reset while PD is high, while `bias_ok` is low and during the VDD12 power-on reset. The reset comes from the clock generator's VDD12 detector, which has hysteresis, so it also holds on a slow VDD12 ramp, and from `pd_hv`, shifted into VDD12. READY rises on the 101st clock edge after the last release, so it never comes earlier than 100 full periods.
+The sequencer is held in reset while PD is high, while `bias_ok` is low and during the VDD12 power-on reset. The reset comes from the clock generator's VDD12 detector, which has hysteresis, so it also holds on a slow VDD12 ramp, and from `pd_hv`, shifted into VDD12. READY rises on the 101st clock edge after the last release, so it never comes earlier than 100 full periods. The gear output `fast` is a flop that the reset sets and the 26th rising edge after the last release clears, the edge that takes the count to 24.
 
 | wake-up term (every corner) | budget |
 |---|---|
@@ -107,7 +107,7 @@ Mismatch adds the OTA offset (1.5 mV or less at three sigma, 0.3%) and the mirro
 
 ## Verification
 
-Each locked row names a bench and a figure. The decks are `ota` (the OTA's offset over mismatch), `wakeup` (whole macro and sequencer from PD release, released in each clock phase, and with CLK starting 50 us and 1 ms late), `steady`, `line`, `outz`, `ripple`, `pd`, `loop` and `startup` (ramps of 1 us and 200 us from zero with PD low, both supply orders). Each deck measures C at its own corner from a kit cap_cmim of the switched array's geometry with mismatch off. The sequencer runs inside the whole-macro benches (`wakeup`, `startup`) through ngspice's d_cosim with Verilator, because an Icarus co-simulation cannot run again after a reset and those decks run several transients each. It runs there as the gate-level netlist that the kit's stock OpenROAD flow routed on sg13g2_stdcell, flattened by Yosys into the functions of its cells, and the `flow` bench holds that routing to zero violations and no negative slack at the slow and fast corners with a 5% derate. The benches in which READY plays no part use `jointbias_analog`, the top level without the sequencer, which keeps the co-simulation out of the runs that do not need it.
+Each locked row names a bench and a figure. The decks are `ota` (the OTA's offset over mismatch), `wakeup` (whole macro and sequencer from PD release, released in each clock phase, and with CLK starting 50 us and 1 ms late), `steady`, `line`, `outz`, `ripple`, `pd`, `loop` and `startup` (ramps of 1 us and 200 us from zero with PD low, both supply orders). Each deck measures C at its own corner from a kit cap_cmim of the switched array's geometry with mismatch off. The sequencer runs inside every whole-macro bench through ngspice's d_cosim with Verilator, because an Icarus co-simulation cannot run again after a reset and some decks run several transients each. It runs there as the gate-level netlist that the kit's stock OpenROAD flow routed on sg13g2_stdcell, flattened by Yosys into the functions of its cells, and the `flow` bench holds that routing to zero violations and no negative slack at the slow and fast corners with a 5% derate. Every whole-macro bench instantiates `jointbias` with that sequencer, because the gear it drives acts during the run. The DC benches instantiate the blocks and hold `fast` low, the normal gear.
 
 The real-number model (`model/jointbias_model.sv`) describes the macro by its equations. The switched capacitor takes C·V from the hold node every period, with C including the wiring of its switched node, the OTA integrates VREF less `vsc` on Cc through the Rz-Cc zero, and each output is the reference current times its own mirror ratio. It also covers power-down, the two supply detectors, the preset that ends on the fifth falling clock edge after release, `bias_ok`, and READY from the sequencer RTL itself. The `model` bench takes its parameters from short block simulations at each corner (the loop-break operating point, its AC responses and the capacitors of the extracted core), runs the model with them in Icarus, runs the whole macro on transistors with the same stimulus, and prints the agreement of the two on the output current. Records too long for CI use the model (`make model-sweeps`).
 

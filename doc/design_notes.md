@@ -46,7 +46,7 @@ With the preset's bias of attempt 2 in the note "Slow wake-up at ss, 125 C" (not
 The wake-up deck ran its four cases in one ngspice process, the 1 ms late clock last. At tt that case stopped 0.28 us after release with "timestep too small" and no trouble node, in a whole sign-off run and again by hand, while the same case alone in a fresh process ran through with every step limit tried (100 ns, 50 ns and none). That case now runs first. Runs: the wake-up run folder at tt, by hand, and `signoff sim signoff/jointbias.toml wakeup`, which then met every wake-up row at all three corners.
 
 ### Co-simulation halves the time step
-ngspice cuts the truncation tolerance trtol from 7 to 1 whenever a deck holds an XSPICE device. The wake-up and start-up decks set `xtrtol` back to 7, because the bridges only carry logic levels, and the wake-up case released in the low clock phase took 180,000 Newton iterations instead of 369,000. The benches in which READY plays no part instantiate `jointbias_analog`, the top level without the sequencer. Runs: wake-up case 2 at tt, by hand, with and without `xtrtol`.
+ngspice cuts the truncation tolerance trtol from 7 to 1 whenever a deck holds an XSPICE device. The wake-up and start-up decks set `xtrtol` back to 7, because the bridges only carry logic levels, and the wake-up case released in the low clock phase took 180,000 Newton iterations instead of 369,000. Every whole-macro deck now instantiates `jointbias` with its sequencer, because the gear acts during the run, and every one of them sets `xtrtol`. Runs: wake-up case 2 at tt, by hand, with and without `xtrtol`.
 
 ### Start-up deck without a stop time
 The start-up deck first ran an operating point to read the ramp time into its control section. With both supplies at zero that point still went through failed gmin and source stepping, and at five of six corner and ramp runs the stop time came out invalid. The stop time is now a parameter of the deck's `.tran` line, and the transients start from zero with `uic`. Run: `signoff sim signoff/jointbias.toml startup`, schematic.
@@ -96,6 +96,15 @@ The steady deck averaged the outputs from 80 to 100 us with no check that they h
 ### Well ties of the input pair
 Four 60 um segments of one side of the OTA pair in a single guard ring put P+ diffusion more than 20 um from the nearest well tie (rule LU.a). Each side is now drawn as two devices of two segments, each in its own ring. Run: `signoff run signoff/core.toml` (DRC).
 
+### One-flop fault after the gear output
+The planted fault `tests/faults/sequencer_one_flop.patch` no longer applied with `git apply` once the gear flop was declared beside the READY flop, and `patch -p1` took its first hunk only with fuzz and left the gear flop's condition on `sync[1]`, a bit that the faulty one-flop `sync` does not have. The patch was made again from the new RTL and cuts the synchroniser in the gear flop's condition too. The `logic` bench on a copy of the project with the patch applied then missed logic_bench with 25 failed checks. Run: `signoff sim signoff/jointbias.toml logic` on that copy.
+
+### Gear output unused in the model
+The real-number model connects the sequencer's `fast` only so that the sequencer testbench can read it, because the model's OTA has no slew limit. The Verilator lint of the measurement tests (`-Wall`) then stopped on an unused signal. The declaration is wrapped in a lint pragma. Run: `build/venv/bin/python -m pytest -q tests`.
+
+### Wake-up stop while the OTA comes alive
+The wake-up deck at tt with the gear's plumbing (schematic core) stopped in its first case, CLK 1 ms late, at 18.95 us with "timestep too small" and no node named. The other three cases ran through. The case alone in a fresh process stopped at the same point, and with every node saved its last accepted steps show the OTA's stack node `op[2]` alternating (2.517 V, 2.446 V, 2.581 V) while the folding-sink gate `vbn` reached 0.86 V and the folded branches began to conduct (design review, R22). No node of the gear shifter or the sequencer moved, and `fast_hv` sat at 3.3 V. The same case run only to 19 us went through. This is the class of stops in the note "Timestep too small", here at the point where the OTA wakes, and it is not mended. Runs: `signoff sim signoff/jointbias.toml wakeup --corner tt --schematic` (run folder `build/runs/wakeup_tt`), and case 4 by hand in `build/scratch/wakeup_case4`.
+
 ## Loop numbers at tt
 
 Runs: `signoff sim signoff/jointbias.toml loop` (crossover and phase margin at each corner, extracted core), and for Gm the same deck's operating point at tt run again by hand with a 1 kHz AC point, Gm being the OTA's output current (through the Rz stand-in and C2) over `vsc` less VREF.
@@ -112,35 +121,54 @@ Runs: `signoff sim signoff/jointbias.toml loop` (crossover and phase margin at e
 
 Over the corners (same bench): 26.7 kHz and 52.1 degrees at ss_cold, 15.6 kHz and 62.6 degrees at ff_hot.
 
+## Gear signal
+
+The sequencer's output `fast` selects the OTA's fast gear. It is the output of one flop, which the reset sets, so it is high while PD is high, while `bias_ok` is low and during the VDD12 power-on reset. Counted from the last of these releases, it falls on the 26th rising CLK edge, the one that takes the counter from 23 to 24, and stays low until the next reset. READY still rises on the 101st edge. After a PD release the last cause to go is usually `bias_ok`, which rises once the preset has brought the replica current up (4.2 us after PD fell in the wake-up deck's late-clock case at tt, schematic).
+
+The clock generator shifts `fast` to `fast_hv` on VDD with a shifter built like the one for PD:
+
+| device | size (W/L, um) | purpose |
+|---|---|---|
+| MG1, MG2 | 0.3/0.13 (lv P), 0.15/0.13 (lv N) | inverter on VDD12, gives `fast12_n` |
+| MG3, MG4 | 1/0.45 (N) | input pair on `fast` and `fast12_n`, strong enough to flip the latch at a 1.08 V gate |
+| MG5, MG6 | 0.3/2 (P) | cross-coupled latch loads, long so that the input pair wins |
+| MG7 | 1/0.45 (N) | pulls `fast_ls_n` low from `vdd12_low`, beside M69 of the PD shifter |
+| MG8, MG9 | 0.5/0.45 (P), 0.3/0.45 (N) | output inverter, `fast_hv` |
+| CPU3, CPU4 | 25 fF cap_cmim each | power-up state of the latch, as CPU1 and CPU2 |
+
+While VDD12 is absent both inputs are low, neither input device conducts, and MG7 holds the latch in the state that gives `fast_hv` high, which is the reset state of the sequencer and the fast gear. In every other state one input device holds the latch and no path conducts, so the shifter draws only leakage. In a scratch deck of the clock generator alone (CLK held low, `fast` through the bench's 1.2 V driver, schematic, `build/scratch/shifter`), `fast_hv` read 3.3 V at tt and 3.6 V at ff, 3.6 V, 125 C with VDD up and VDD12 at 0 V, then followed `fast` in power-down and while running. The clock generator's VDD current differed between the two gears by 0.08 pA at tt and 0.17 nA at ff, 125 C (4.39 nA against 4.56 nA in power-down), which is the leakage of whichever side is off.
+
+The steady deck now writes the four output currents and prints `settle_us`, the time after release at which the worst period-averaged output last leaves 1% of its reading over 90 to 100 us. Its post reuses the period average and the settling search of the wake-up post, and fails when the record, the release time or a wake-up at release is missing. With the OTA's gear devices not yet in the core, the figure measures the one-gear design.
+
 ## Sequencer bench
 
-The sequencer has a testbench of its own in Icarus, `benches/wake_sequencer_tb.sv`, which drives the real-number model (`jointbias_model`) with the RTL of `wake_sequencer` inside it, so READY comes from the sequencer while `bias_ok` and `por_n` come from the model. The bench does not trust the sequencer's view of its reset. It watches PD at the model's pin and the model's own `bias_ok` and `por_n`, takes the last of the three releases, counts the rising CLK edges after it and expects READY on exactly the 101st. An edge in the same time step as the release counts as before it, as it would for a `bias_ok` that the model updates on the edge, and the bench prints a note when that happens. Besides the checks below, a monitor looks at READY on every falling CLK edge, on every READY rise and 1 ns after every reset, and each scenario ends with a check that the monitor saw READY neither early, late nor high in reset. The clock starts 137 ps off the nanosecond grid, so a model that steps on a grid of whole nanoseconds never releases on a clock edge.
+The sequencer has a testbench of its own in Icarus, `benches/wake_sequencer_tb.sv`, which drives the real-number model (`jointbias_model`) with the RTL of `wake_sequencer` inside it, so READY and the gear output `fast` come from the sequencer while `bias_ok` and `por_n` come from the model. The bench does not trust the sequencer's view of its reset. It watches PD at the model's pin and the model's own `bias_ok` and `por_n`, takes the last of the three releases, counts the rising CLK edges after it and expects `fast` to fall on exactly the 26th and READY to rise on exactly the 101st. An edge in the same time step as the release counts as before it, as it would for a `bias_ok` that the model updates on the edge, and the bench prints a note when that happens. Besides the checks below, two monitors sample the outputs on every falling CLK edge and 1 ns after every reset, and READY also on each of its rises and `fast` on each of its falls. READY must be low in reset and up to edge 100 and high from edge 101. `fast` must be high in reset and up to edge 25 and low from edge 26. Each scenario ends with one check for each monitor that it saw no such miss. The clock starts 137 ps off the nanosecond grid, so a model that steps on a grid of whole nanoseconds never releases on a clock edge.
 
 | scenario | stimulus | checks |
 |---|---|---|
-| power-up | VDD and VDD12 ramp up over 10 us with PD high | `por_n` rises, while `bias_ok`, READY and the four outputs stay at zero |
-| PD release | PD falls | `bias_ok` rises, READY comes on edge 101, outputs between 0.5 and 2 uA |
-| VREF at 0 V | VREF at 0 V for 20 us, then 0.5 V again | `bias_ok` falls and READY with it, `bias_ok` rises again, READY on edge 101 |
-| VDD12 removed | VDD12 down to 0 V over 1 us, back after 10 us | `por_n` falls and READY with it, `por_n` rises again, READY on edge 101, outputs |
-| PD glitch with READY high | 300 ns of PD inside the low half of CLK | the glitch reaches the model shorter than a period with no edge inside, READY falls during it, READY on edge 101 after the last release |
-| PD glitch during the count | 700 ns of PD across a rising edge, 60 edges into a count | the count reached 60, the glitch covers one edge, READY on edge 101 after the last release and at least 101 edges after the glitch |
-| late clock | CLK held low for 50 us while PD falls | no CLK edge while held, READY low when CLK starts, READY on edge 101 after the last release and at least 101 edges after CLK started |
-| power-down | PD rises | READY low 1 ns later, outputs zero 1 us later |
+| power-up | VDD and VDD12 ramp up over 10 us with PD high | `por_n` rises, while `bias_ok`, READY and the four outputs stay at zero and `fast` is high |
+| PD release | PD falls | `bias_ok` rises, `fast` falls on edge 26, READY comes on edge 101, outputs between 0.5 and 2 uA |
+| VREF at 0 V | VREF at 0 V for 20 us, then 0.5 V again | `bias_ok` falls, READY falls and `fast` rises with it, `bias_ok` rises again, `fast` on edge 26, READY on edge 101 |
+| VDD12 removed | VDD12 down to 0 V over 1 us, back after 10 us | `por_n` falls, READY falls and `fast` rises with it, `por_n` rises again, `fast` on edge 26, READY on edge 101, outputs |
+| PD glitch with READY high | 300 ns of PD inside the low half of CLK | the glitch reaches the model shorter than a period with no edge inside, READY falls and `fast` rises during it, `fast` on edge 26 and READY on edge 101 after the last release |
+| PD glitch during the count | 700 ns of PD across a rising edge, 60 edges into a count | the count reached 60, the glitch covers one edge, `fast` rises during it, `fast` on edge 26 and READY on edge 101 after the last release, READY at least 101 edges after the glitch |
+| late clock | CLK held low for 50 us while PD falls | no CLK edge while held, READY low and `fast` high when CLK starts, `fast` on edge 26 and READY on edge 101 after the last release, READY at least 101 edges after CLK started |
+| power-down | PD rises | READY low and `fast` high 1 ns later, outputs zero 1 us later |
 
-The reset test, `benches/wake_sequencer_reset_tb.sv`, runs 24 copies of the sequencer alone. Each copy starts from a flop state written into it at time 0, before any clock: unknown (as Icarus leaves it), all ones, or one of six states drawn from the fixed seeds 1 to 6. Each copy gets one reset cause (PD high, `bias_ok` low or `por_n` low) at 0.1 us, held across two rising edges until 3.3 us, and READY is sampled 1 ns after the cause, on every falling edge up to 115 us and on every change. `unknown_outputs` counts the copies whose READY was X or Z at any of those samples. A 25th copy has its READY flop set to X at 50 us, after its reset has been released. Its samples are counted apart, and the runner fails when the test does not see them, so a blind check cannot pass. The runner also fails when a start state had not reached READY before the reset.
+The reset test, `benches/wake_sequencer_reset_tb.sv`, runs 24 copies of the sequencer alone. Each copy starts from a flop state written into it at time 0, before any clock: unknown (as Icarus leaves it), all ones, or one of six states drawn from the fixed seeds 1 to 6. Each copy gets one reset cause (PD high, `bias_ok` low or `por_n` low) at 0.1 us, held across two rising edges until 3.3 us, and READY and `fast` are each sampled 1 ns after the cause, on every falling edge up to 115 us and on every change of either. `unknown_outputs` counts the outputs, two to a copy, that were X or Z at any of those samples. A 25th copy has its READY and gear flops set to X at 50 us, after its reset has been released. Its samples are counted apart for each output, and the runner fails when the test does not see X on both, so a blind check cannot pass. The runner also fails when a start state had not reached the outputs before the reset.
 
-`measure/logic.py` compiles both with `iverilog -g2012`, runs them, and fails on a compile error or a "sorry" from Icarus, on a run that stops or writes to stderr, on any line that is neither a result nor a count, and when fewer than the planned 36 checks, 24 cases or 2760 samples ran. It prints `failures` for the row logic_bench and `unknown_outputs` for logic_reset. The measurement tests also run the reset test on a copy of the sequencer whose READY flop is left out of the reset, and it reports the three copies that start unknown.
+`measure/logic.py` compiles both with `iverilog -g2012`, runs them, and fails on a compile error or a "sorry" from Icarus, on a run that stops or writes to stderr, on any line that is neither a result nor a count, and when fewer than the planned 56 checks, 24 cases or 5520 samples ran. It prints `failures` for the row logic_bench and `unknown_outputs` for logic_reset. The measurement tests also run the reset test on two copies of the sequencer, one whose READY flop and one whose gear flop is left out of the reset, and each reports the three copies that start unknown.
 
-The planted fault `tests/faults/sequencer_one_flop.patch` cuts the release synchroniser to one flop and leaves LAST_COUNT at 98, so READY comes on edge 100. The bench then counts 13 failed checks (READY on edge 100 after every release, the monitor in each scenario with a release, and 100 edges after the late clock started), and the reset test still passes.
+The planted fault `tests/faults/sequencer_one_flop.patch` cuts the release synchroniser to one flop and leaves both counts as they are, so `fast` falls on edge 25 and READY comes on edge 100. The bench then counts 25 failed checks (`fast` and READY one edge early after every release, both monitors in each scenario with a release, and READY 100 edges after the late clock started), and the reset test still passes.
 
 | figure | value |
 |---|---|
-| logic.failures (row logic_bench) | 0 of 36 checks |
-| logic.unknown_outputs (row logic_reset) | 0 of 24 copies, 2760 samples |
-| X samples seen on the 25th copy | 66 |
-| failed checks with the planted fault | 13 of 36 |
+| logic.failures (row logic_bench) | 0 of 56 checks |
+| logic.unknown_outputs (row logic_reset) | 0 of 48 outputs in 24 copies, 5520 samples |
+| X samples seen on the 25th copy | 66 on READY, 66 on `fast` |
+| failed checks with the planted fault | 25 of 56 |
 
-Runs: `signoff sim signoff/jointbias.toml logic --corner tt`, with the real-number model at its tt defaults, and the fault through signoff's faults check on a configuration that held only the two logic rows, because `--only faults` on the whole configuration also simulates every other row on its clean copy. The reset test needs only the RTL. With the model, `bias_ok` rose 0.72 us after PD fell, and the outputs read 0.998 uA once READY was high.
+Runs: `signoff sim signoff/jointbias.toml flow logic` (run folder `build/runs/flow_logic`), RTL with the real-number model at its tt defaults, and the fault as the same `logic` bench on a copy of the committed project with the patch applied by `patch -p1`, where the row logic_bench was missed with 25. The reset test needs only the RTL. With the model, `bias_ok` rose 0.72 us after PD fell, `fast` fell 25.68 us after `bias_ok` rose, and the outputs read 0.998 uA once READY was high.
 
 ## Run time
 
@@ -235,20 +263,20 @@ Nearly all of the 0.7% comes from the wiring of the switched node (13.9 fF on 1.
 
 The wake-up sequencer is placed and routed by the kit's stock OpenROAD-flow-scripts on sg13g2_stdcell. `flow/run.sh` runs the whole flow (`make finish`) in a fresh work folder on one thread, with the design's settings in `flow/config.mk` and its constraints in `flow/constraint.sdc`. `make flow` routes it in `build/flow` for the benches, and the `flow` bench routes it again in its own run folder, prints the figures below and fails unless both runs routed the same netlist.
 
-The flow repairs and times two corners, the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty of the platform, with a 5% derate early and late on cells and nets, and it repairs hold to 0.1 ns. CLK has a 1000 ns period. PD, bias_ok and por_n are asynchronous reset causes whose release the sequencer synchronises itself, so they are held to 10 ns to every flop with no hold check, and READY is timed as read in the CLK domain with 200 ns outside the macro. The setup slack therefore comes from that 10 ns bound (the recovery check at the counter's flops), not from the clock period. After the flow's final report a hook writes the worst slack of each corner on the extracted wiring, and `measure.flow` reads it together with the route stage's DRC report and metrics. A routing violation is a DRC marker left by the detailed router or a net that breaks the antenna rule.
+The flow repairs and times two corners, the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty of the platform, with a 5% derate early and late on cells and nets, and it repairs hold to 0.1 ns. CLK has a 1000 ns period. PD, bias_ok and por_n are asynchronous reset causes whose release the sequencer synchronises itself, so they are held to 10 ns to every flop with no hold check, and READY is timed as read in the CLK domain with 200 ns outside the macro. `fast` goes to the gear's level shifter in the clock generator, which has no clock of its own, and gets the same 200 ns bound as READY. The setup slack therefore comes from that 10 ns bound (the recovery check at the counter's flops), not from the clock period, and `fast` has about 799 ns of setup slack at both corners. After the flow's final report a hook writes the worst slack of each corner on the extracted wiring, and `measure.flow` reads it together with the route stage's DRC report and metrics. A routing violation is a DRC marker left by the detailed router or a net that breaks the antenna rule.
 
-Synthesis gives 39 cells (806 um², 10 flops). The routed netlist has 48 (885 um²), with the port buffers, the clock tree and one hold delay cell between the two synchroniser flops. The core is 53.76 um by 56.70 um (15 rows, 29% used) on a die of 88.32 um by 94.92 um. It can hardly be smaller, because the platform's power grid stops with PDN-0185 when the core is narrower than about 53.6 um in either direction (a core of 14 rows, 52.92 um, was refused).
+Synthesis gives 44 cells (871 um², 11 flops). The gear flop is set by the reset, which the library has no flop for, so synthesis keeps its complement in a reset flop and inverts it before the output buffer. `fast` is still the output of one flop through an inverter and a buffer, so it cannot glitch. The routed netlist has 55 cells (963 um²), with the port buffers, the clock tree and one hold delay cell between the two synchroniser flops. The core is 53.76 um by 56.70 um (15 rows, 32% used) on a die of 88.32 um by 94.92 um. It can hardly be smaller, because the platform's power grid stops with PDN-0185 when the core is narrower than about 53.6 um in either direction (a core of 14 rows, 52.92 um, was refused).
 
 | figure | limit | value |
 |---|---|---|
 | route_violations | 0 | 0 |
-| setup_slack_slow_ns | 0 or more | 8.952 |
-| hold_slack_slow_ns | 0 or more | 0.385 |
-| setup_slack_fast_ns | 0 or more | 9.592 |
-| hold_slack_fast_ns | 0 or more | 0.129 |
+| setup_slack_slow_ns | 0 or more | 8.883 |
+| hold_slack_slow_ns | 0 or more | 0.394 |
+| setup_slack_fast_ns | 0 or more | 9.563 |
+| hold_slack_fast_ns | 0 or more | 0.132 |
 
-Run: `signoff sim signoff/jointbias.toml flow` on the committed design. The bench took 68 s and 72 s in two runs (54 s and 58 s of user CPU time, one thread). The flow's own steps account for about 27 s of it (detailed routing 11 s, global routing 8 s, clock tree 4 s) and the rest is the flow's make between steps. `make all` spends about 80 s more on the flow and the co-simulation library before the sign-off starts, and in the sign-off the bench holds one core for about 70 s. The detailed router left 3 violations after its first pass and none after its second. The report of that first pass, from the same design with the router stopped there, is one of the test fixtures.
+Run: `signoff sim signoff/jointbias.toml flow logic` on the design with the gear output (run folder `build/runs/flow_logic`). The flow took 51 s in the bench and 49 s in `make flow` (about 40 s of user CPU time, one thread), and both routed the same netlist. Before the gear output the bench took 68 s and 72 s in two runs, of which the flow's own steps were about 27 s (detailed routing 11 s, global routing 8 s, clock tree 4 s) and the rest the flow's make between steps. `make all` spends about 80 s more on the flow and the co-simulation library before the sign-off starts. The detailed router left 18, 11 and 2 violations after its first three passes and none after its fourth. Before the gear output it left 3 after its first pass and none after its second. The report of that first pass, from the same design with the router stopped there, is one of the test fixtures.
 
-The wake-up and start-up benches simulate the routed netlist (`6_final.v`, without fill cells). The kit's Verilog flops take their clock and data from the delayed signals of their specify timing checks, which Verilator ignores (with a warning), so in Verilator they would never switch. Yosys therefore flattens the netlist into the functions of the kit's typical Liberty, and the build stops if any cell is left unflattened. vlnggen then compiles it for d_cosim as before. The clock tree buffers and the hold delay cell become plain buffers there, so the co-simulation checks the routed logic, not its timing. In a scratch deck with the wrapper `wake_sequencer_cosim` alone (kit models at tt, 1 MHz CLK), READY rose 0.8 to 1.5 ns after the 101st rising CLK edge that followed each release (PD released in the high and in the low clock phase, then bias_ok, then por_n) and fell within 2.5 ns of each cause being asserted. The RTL's library gave the same times in the same deck.
+Every whole-macro bench simulates the routed netlist (`6_final.v`, without fill cells). The kit's Verilog flops take their clock and data from the delayed signals of their specify timing checks, which Verilator ignores (with a warning), so in Verilator they would never switch. Yosys therefore flattens the netlist into the functions of the kit's typical Liberty, and the build stops if any cell is left unflattened. vlnggen then compiles it for d_cosim as before. The clock tree buffers and the hold delay cell become plain buffers there, so the co-simulation checks the routed logic, not its timing. In a scratch deck with the wrapper `wake_sequencer_cosim` alone (kit models at tt, 1 MHz CLK), READY rose 0.8 to 1.5 ns after the 101st rising CLK edge that followed each release (PD released in the high and in the low clock phase, then bias_ok, then por_n) and fell within 2.5 ns of each cause being asserted. The RTL's library gave the same times in the same deck. With the gear output the same releases put the fall of `fast` 1.1 to 1.4 ns after the 26th rising edge and READY 1.1 to 1.4 ns after the 101st, and `fast` rose within 2.0 ns of each cause (scratch deck `build/scratch/cosim`, routed netlist of the gear output). The output vector of `wake_sequencer_pins` is {ready, fast}, and this deck is what showed that vlnggen puts `ready` on the first node of the d_cosim instance's output list.
 
 With the gate-level sequencer, `signoff sim signoff/jointbias.toml wakeup --corner tt` (extracted core, 21.6 minutes on one core) met function_typical and function (0.716%), wakeup_settle (0.0062%), ready_never_early (46.6 us) and the overshoot goal (10.2%). READY first read above half of VDD12 at the same time points as in an earlier run of the wake-up deck at tt with the RTL's library: 115.0 us in the two cases released at 10.25 us and 10.75 us, 160.0 us with the clock 50 us late and 1110.25 us with it 1 ms late. The start-up deck and the other corners have not been run with the gate-level sequencer yet.
