@@ -140,6 +140,26 @@ While VDD12 is absent both inputs are low, neither input device conducts, and MG
 
 The steady deck now writes the four output currents and prints `settle_us`, the time after release at which the worst period-averaged output last leaves 1% of its reading over 90 to 100 us. Its post reuses the period average and the settling search of the wake-up post, and fails when the record, the release time or a wake-up at release is missing. With the OTA's gear devices not yet in the core, the figure measures the one-gear design.
 
+Every whole-macro bench now runs the routed sequencer. The runs below are `signoff sim signoff/jointbias.toml BENCH --schematic --samples 0` (`ss_cold` and `ff_hot` through a copy of the configuration with one bench at each corner's own temperature), on the design with the gear's plumbing and the schematic core, one ngspice thread a run. Times are from the deck being written to its log being closed.
+
+| bench | corner | figures | time |
+|---|---|---|---|
+| steady | tt | error 0.024%, settle_us 47.96, active current 15.92 uA | 118 s |
+| steady | tt, 125 C | refused: isrc1 still moves by 1.95% between its windows (see "Steady readings before settling") | 118 s |
+| steady | ss_cold | error 0.028%, settle_us 47.03, active current 19.98 uA | 126 s |
+| steady | ff_hot | error 0.026%, settle_us 50.72, active current 9.75 uA | 126 s |
+| wakeup | tt | **no value**: case 4 stopped at 18.95 us (note "Wake-up stop while the OTA comes alive") | 637 s |
+| wakeup | ss_cold | **no value**: case 4 stopped at 1124.25 us, on a rising CLK edge, with VREF named | 854 s for both corners side by side |
+| wakeup | ff_hot | **no value**: case 3 stopped at 80.54 us, 40 ns after a falling CLK edge, no node named | |
+| startup, 1 us ramp | tt | error 0.018%, settle_us 51.13, READY margin 54.87 us, overshoot 52.8% | 326 s |
+| ripple | tt | 0.317% | 207 s |
+| pd | tt | 0.28 nA | 18 s |
+| pd | ff_hot | 11.70 nA | 18 s |
+| loop | tt | 21.9 kHz, 60.1 degrees | 33 s |
+| model | tt | agreement -0.035%, model -0.018% and transistors 0.020% against f·C·Vref | 145 s |
+
+The wake-up cases that ran through were read by hand with the wake-up post's own measure of one case. At tt, cases 1 to 3 read 0.016% against f·C·Vref, settled within 1% 47.2, 49.4 and 69.0 us after release, overshot by 10.9% to 11.5%, and READY first read above half of VDD12 at 115.0 us, 115.0 us and 160.0 us, the same time points as before the gear output. At ss_cold the four cases settled 45.2, 48.1, 76.3 and 26.6 us after their release (case 4 from its record to 1124.25 us) with READY margins of 57.2 us or more, and at ff_hot cases 1, 2 and 4 settled 50.1, 51.1 and 21.4 us after release with margins of 53.1 us or more. Run folders: `build/runs/steady_tt`, `steady_corners`, `wakeup_tt`, `wakeup_corners`, `startup_tt`, `ripple_tt`, `pd_tt`, `pd_ff_hot`, `loop_tt` and `model_tt`.
+
 ## Sequencer bench
 
 The sequencer has a testbench of its own in Icarus, `benches/wake_sequencer_tb.sv`, which drives the real-number model (`jointbias_model`) with the RTL of `wake_sequencer` inside it, so READY and the gear output `fast` come from the sequencer while `bias_ok` and `por_n` come from the model. The bench does not trust the sequencer's view of its reset. It watches PD at the model's pin and the model's own `bias_ok` and `por_n`, takes the last of the three releases, counts the rising CLK edges after it and expects `fast` to fall on exactly the 26th and READY to rise on exactly the 101st. An edge in the same time step as the release counts as before it, as it would for a `bias_ok` that the model updates on the edge, and the bench prints a note when that happens. Besides the checks below, two monitors sample the outputs on every falling CLK edge and 1 ns after every reset, and READY also on each of its rises and `fast` on each of its falls. READY must be low in reset and up to edge 100 and high from edge 101. `fast` must be high in reset and up to edge 25 and low from edge 26. Each scenario ends with one check for each monitor that it saw no such miss. The clock starts 137 ps off the nanosecond grid, so a model that steps on a grid of whole nanoseconds never releases on a clock edge.
@@ -279,4 +299,4 @@ Run: `signoff sim signoff/jointbias.toml flow logic` on the design with the gear
 
 Every whole-macro bench simulates the routed netlist (`6_final.v`, without fill cells). The kit's Verilog flops take their clock and data from the delayed signals of their specify timing checks, which Verilator ignores (with a warning), so in Verilator they would never switch. Yosys therefore flattens the netlist into the functions of the kit's typical Liberty, and the build stops if any cell is left unflattened. vlnggen then compiles it for d_cosim as before. The clock tree buffers and the hold delay cell become plain buffers there, so the co-simulation checks the routed logic, not its timing. In a scratch deck with the wrapper `wake_sequencer_cosim` alone (kit models at tt, 1 MHz CLK), READY rose 0.8 to 1.5 ns after the 101st rising CLK edge that followed each release (PD released in the high and in the low clock phase, then bias_ok, then por_n) and fell within 2.5 ns of each cause being asserted. The RTL's library gave the same times in the same deck. With the gear output the same releases put the fall of `fast` 1.1 to 1.4 ns after the 26th rising edge and READY 1.1 to 1.4 ns after the 101st, and `fast` rose within 2.0 ns of each cause (scratch deck `build/scratch/cosim`, routed netlist of the gear output). The output vector of `wake_sequencer_pins` is {ready, fast}, and this deck is what showed that vlnggen puts `ready` on the first node of the d_cosim instance's output list.
 
-With the gate-level sequencer, `signoff sim signoff/jointbias.toml wakeup --corner tt` (extracted core, 21.6 minutes on one core) met function_typical and function (0.716%), wakeup_settle (0.0062%), ready_never_early (46.6 us) and the overshoot goal (10.2%). READY first read above half of VDD12 at the same time points as in an earlier run of the wake-up deck at tt with the RTL's library: 115.0 us in the two cases released at 10.25 us and 10.75 us, 160.0 us with the clock 50 us late and 1110.25 us with it 1 ms late. The start-up deck and the other corners have not been run with the gate-level sequencer yet.
+With the gate-level sequencer, `signoff sim signoff/jointbias.toml wakeup --corner tt` (extracted core, 21.6 minutes on one core) met function_typical and function (0.716%), wakeup_settle (0.0062%), ready_never_early (46.6 us) and the overshoot goal (10.2%). READY first read above half of VDD12 at the same time points as in an earlier run of the wake-up deck at tt with the RTL's library: 115.0 us in the two cases released at 10.25 us and 10.75 us, 160.0 us with the clock 50 us late and 1110.25 us with it 1 ms late. Runs of every whole-macro bench with the gear output are in the section "Gear signal" (schematic core).
