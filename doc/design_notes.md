@@ -145,18 +145,18 @@ Every whole-macro bench now runs the routed sequencer. The runs below are `signo
 | bench | corner | figures | time |
 |---|---|---|---|
 | steady | tt | error 0.024%, settle_us 47.96, active current 15.92 uA | 118 s |
-| steady | tt, 125 C | refused: isrc1 still moves by 1.95% between its windows (see "Steady readings before settling") | 118 s |
-| steady | ss_cold | error 0.028%, settle_us 47.03, active current 19.98 uA | 126 s |
-| steady | ff_hot | error 0.026%, settle_us 50.72, active current 9.75 uA | 126 s |
+| steady | tt, 125 C | refused: isrc1 still moves by 1.95% between its windows (see "Steady readings before settling") | 121 s |
+| steady | ss_cold | error 0.028%, settle_us 47.03, active current 19.98 uA | 128 s |
+| steady | ff_hot | error 0.026%, settle_us 50.72, active current 9.75 uA | 127 s |
 | wakeup | tt | **no value**: case 4 stopped at 18.95 us (note "Wake-up stop while the OTA comes alive") | 637 s |
-| wakeup | ss_cold | **no value**: case 4 stopped at 1124.25 us, on a rising CLK edge, with VREF named | 854 s for both corners side by side |
-| wakeup | ff_hot | **no value**: case 3 stopped at 80.54 us, 40 ns after a falling CLK edge, no node named | |
+| wakeup | ss_cold | **no value**: case 4 stopped at 1124.25 us, on a rising CLK edge, with VREF named | 853 s |
+| wakeup | ff_hot | **no value**: case 3 stopped at 80.54 us, 40 ns after a falling CLK edge, no node named | 678 s |
 | startup, 1 us ramp | tt | error 0.018%, settle_us 51.13, READY margin 54.87 us, overshoot 52.8% | 326 s |
 | ripple | tt | 0.317% | 207 s |
 | pd | tt | 0.28 nA | 18 s |
 | pd | ff_hot | 11.70 nA | 18 s |
-| loop | tt | 21.9 kHz, 60.1 degrees | 33 s |
-| model | tt | agreement -0.035%, model -0.018% and transistors 0.020% against f·C·Vref | 145 s |
+| loop | tt | 21.9 kHz, 60.1 degrees | 16 s |
+| model | tt | agreement -0.035%, model -0.018% and transistors 0.020% against f·C·Vref | 145 s for the whole command |
 
 The wake-up cases that ran through were read by hand with the wake-up post's own measure of one case. At tt, cases 1 to 3 read 0.016% against f·C·Vref, settled within 1% 47.2, 49.4 and 69.0 us after release, overshot by 10.9% to 11.5%, and READY first read above half of VDD12 at 115.0 us, 115.0 us and 160.0 us, the same time points as before the gear output. At ss_cold the four cases settled 45.2, 48.1, 76.3 and 26.6 us after their release (case 4 from its record to 1124.25 us) with READY margins of 57.2 us or more, and at ff_hot cases 1, 2 and 4 settled 50.1, 51.1 and 21.4 us after release with margins of 53.1 us or more. Run folders: `build/runs/steady_tt`, `steady_corners`, `wakeup_tt`, `wakeup_corners`, `startup_tt`, `ripple_tt`, `pd_tt`, `pd_ff_hot`, `loop_tt` and `model_tt`.
 
