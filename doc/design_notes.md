@@ -103,7 +103,7 @@ The planted fault `tests/faults/sequencer_one_flop.patch` no longer applied with
 The real-number model connects the sequencer's `fast` only so that the sequencer testbench can read it, because the model's OTA has no slew limit. The Verilator lint of the measurement tests (`-Wall`) then stopped on an unused signal. The declaration is wrapped in a lint pragma. Run: `build/venv/bin/python -m pytest -q tests`.
 
 ### Wake-up stop while the OTA comes alive
-The wake-up deck at tt with the gear's plumbing (schematic core) stopped in its first case, CLK 1 ms late, at 18.95 us with "timestep too small" and no node named. The other three cases ran through. The case alone in a fresh process stopped at the same point, and with every node saved its last accepted steps show the OTA's stack node `op[2]` alternating (2.517 V, 2.446 V, 2.581 V) while the folding-sink gate `vbn` reached 0.86 V and the folded branches began to conduct (design review, R22). No node of the gear shifter or the sequencer moved, and `fast_hv` sat at 3.3 V. The same case run only to 19 us went through. This is the class of stops in the note "Timestep too small", here at the point where the OTA wakes, and it is not mended. Runs: `signoff sim signoff/jointbias.toml wakeup --corner tt --schematic` (run folder `build/runs/wakeup_tt`), and case 4 by hand in `build/scratch/wakeup_case4`.
+The wake-up deck at tt with the gear's plumbing (schematic core) stopped in its first case, CLK 1 ms late, at 18.95 us with "timestep too small" and no node named. The other three cases ran through. The case alone in a fresh process stopped at the same point, and with every node saved its last accepted steps show the OTA's stack node `op[2]` alternating (2.517 V, 2.446 V, 2.581 V) while the folding-sink gate `vbn` reached 0.86 V and the folded branches began to conduct (design review, R22). No node of the gear shifter or the sequencer moved, and `fast_hv` sat at 3.3 V. The same case run only to 19 us went through. The commit before the gear output, built apart and run with the same command, stopped in the same case at 18.85 us with the PD pin named, so the stop is older than the gear output. This is the class of stops in the note "Timestep too small", here at the point where the OTA wakes, and it is not mended. Runs: `signoff sim signoff/jointbias.toml wakeup --corner tt --schematic` (run folder `build/runs/wakeup_tt`), and case 4 by hand in `build/scratch/wakeup_case4`.
 
 ## Loop numbers at tt
 
