@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read twice against the specification before any circuit was drawn, with each case worked out on paper and nothing simulated. The first reading (R1 to R9) found faults in the first plan, which was corrected. The second reading of the corrected plan found the gate-load fault R10 and the start-up faults R11 and R12. The architecture then changed (gate buffer, OTA divided by five, preset of the Rz-Cc node, clock-counted preset, kick and `bias_ok` from their own copy of the reference current), and a fresh reviewer who saw only the specification and the changed plan (`doc/architecture.md`) found F1 to F3. The first cut was then reviewed against its own runs (R13 to R21). After the folded-cascode OTA, the switched-capacitor Rz, the larger C2 and the current-starved delay stages, a second fresh reviewer, again given only the specification and the changed plan, worked the cases F4 to F11 by hand.
+The plan was read twice against the specification before any circuit was drawn, with each case worked out on paper and nothing simulated. The first reading (R1 to R9) found faults in the first plan, which was corrected. The second reading of the corrected plan found the gate-load fault R10 and the start-up faults R11 and R12. The architecture then changed (gate buffer, OTA divided by five, preset of the Rz-Cc node, clock-counted preset, kick and `bias_ok` from their own copy of the reference current), and a fresh reviewer who saw only the specification and the changed plan (`doc/architecture.md`) found F1 to F3. The first cut was then reviewed against its own runs (R13 to R21). After the folded-cascode OTA, the switched-capacitor Rz, the larger C2 and the current-starved delay stages, a second fresh reviewer, again given only the specification and the changed plan, worked the cases F4 to F11 by hand. The drawn core, the model and the sequencer were then read against a clean-clone CI run and run folders of the steady deck with the loop and OTA nodes saved (R22 to R26). The plan was changed to a live OTA at the end of the preset with two gears, and a third fresh reviewer, given only the specification and the changed plan, found R27 to R30 by hand. A scratch run of the first proposed fix found R31.
 
 Each row names the test or run that covers it. Where the covering part is not built yet, the row says so and the part stands on ``signoff/pending``.
 
@@ -174,3 +174,53 @@ Each row names the test or run that covers it. Where the covering part is not bu
      - low
      - None. The clock generator's 1.8 to 2.4 uA is recorded as a miss of its 1.5 uA budget line, inside the active-current row.
      - ``steady`` (``active_current``)
+   * - R22
+     - After the preset the OTA was dead for 25 to 35 us. Its folding-sink gate `vbn` started from VSS and was charged by about 1 uA into 36 long gates, and the folded branches conducted only once `vbn` was within a few millivolts of its final value. At tt, 125 C `vota` held still from 10 us to 45 us while the output sat 16% low.
+     - serious
+     - Every bias node of the OTA is at its operating point when the preset ends. While ``sc_hold`` is high, copies of the OTA's bias branches at a larger current, fed from `vgp`, charge the same nodes at the same current density (design notes, "Live OTA at the end of the preset").
+     - ``steady`` prints ``settle_us``, held at 80 us or less by the project row ``settle_time`` at every corner and temperature and at the two crossing rows; runs with the OTA's bias nodes saved at tt and at ss, 125 C (design notes)
+   * - R23
+     - The OTA's normal gear stays linear for about 17 mV and puts out about 15 nA, so a live OTA still needs 50 to 120 us to move `vota` by 50 to 120 mV after a preset that leaves the current up to 27% off.
+     - serious
+     - Two gears. In the fast gear extra sink segments, switched at their sources by ``fast_hv``, bring the folding sinks to at least 0.8 of the tail. The sequencer's ``fast`` is high in reset and falls on the 26th rising edge after the last release, and clkgen shifts it to ``fast_hv``.
+     - ``settle_time`` rows; ``accuracy`` at all nine points; the crossing rows; ``wakeup.overshoot_pct`` held at 5% by the project goal; the sequencer bench checks ``fast`` after each release cause and the reset test counts it
+   * - R24
+     - Three crossings missed outside CI: accuracy at ss, 3.6 V, 125 C and at ff MOS with slow passives, 3.6 V, 125 C (both unsettled), and the phase margin at ff, 3.0 V, -40 C.
+     - serious
+     - The two crossings that a corner's own devices reach are rows of ``signoff/jointbias.toml`` on ``steady`` and ``loop``. The passive crossings stay in ``make crossings``.
+     - ``accuracy_ss_hot_high``, ``settle_time_ss_hot_high``, ``phase_margin_ss_hot_high``, ``accuracy_ff_cold_low``, ``settle_time_ff_cold_low``, ``phase_margin_ff_cold_low`` and the fast-gear phase margin rows; ``make crossings`` (design notes, "Crossings")
+   * - R25
+     - CI took 49 to 61 minutes against 30, and the records were long because the loop settled late.
+     - serious
+     - Shorter records once the loop settles early, and the model bench split so that its fault reruns only the block simulations. Not done with the two gears; it follows them.
+     - the whole ``.ci/run`` time, ``cpu_ci`` in ``signoff/pending``
+   * - R26
+     - About 2% of whole-macro runs stop with "timestep too small", and the stop depends on the whole step sequence.
+     - serious
+     - Not found yet. The stops seen are recorded in the design notes, "Timestep too small".
+     - every run of every bench in CI; ``make robust``; open in ``signoff/pending``
+   * - R27
+     - A gear change 48 periods after release with a 2 mV offset step puts a 0.7% to 1.7% jump into the output at about 55 us, which the steady deck's settle check would refuse.
+     - serious
+     - The gear changes on the 26th edge, and the two gears' systematic offsets are matched within 1 mV.
+     - ``ota`` prints the offset of each gear; ``settle_time`` at every corner and temperature
+   * - R28
+     - The CI budget assumed records that the wake-up table does not allow.
+     - serious
+     - The budget is restated from measured run times, bench by bench.
+     - each bench's CPU time in the design notes, "Run time"; ``cpu_ci`` in ``signoff/pending``
+   * - R29
+     - The loop bench's rhigh stand-in puts the pole of C2 and Rz at 119 kHz, but the sampled Cz leaves 4/7 of the difference each period, a pole at f·ln(7/4)/2π = 89 kHz, so the bench overstated the phase margin by 3 to 5 degrees.
+     - serious
+     - The post takes the phase difference of the two poles at crossover off the phase margin, beside the sampling delay, and a transient injection at crossover at tt checks the correction once.
+     - ``loop`` at every corner, in both gears, and the crossing rows; the transient check in the design notes
+   * - R30
+     - At ss, 3.0 V, 125 C the normal gear's crossover falls to about 12.7 kHz, so a 0.6% jump at the gear change takes about 31 us to reach 0.05%.
+     - minor
+     - The gear changes by about 30 us after release, and the wake-up budget is stated with the hot crossover.
+     - ``settle_time`` at ss_cold, 125 C
+   * - R31
+     - `vbn` held at 1.0 V for the first 4 us after release, with the tail still off, drew current through the PMOS load diodes, and the sourcing copy held `vota` at VDD, the zero-current state, for the whole record at ss, 3.0 V, 125 C.
+     - fatal if built that way
+     - No bias node is driven to a fixed voltage. The charge of each bias node during the preset comes from a `vgp`-fed copy, so it follows the tail.
+     - ``startup`` at every corner; ``settle_time`` at all nine points
