@@ -2,7 +2,7 @@ jointbias servo loop gain, broken at the gate buffer input
 
 .include $ROOT/benches/fixture.spice
 
-.param fclk=1e6 vref=0.5 lsc=150u lz=400u
+.param fclk=1e6 vref=0.5 lsc=150u lz=400u fast=0
 
 * supplies
 Vdd VDD 0 {vdd}
@@ -30,6 +30,10 @@ XCW3 vsc 0 cparasitic C=10f
 XCW4 vota 0 cparasitic C=10f
 XCW5 vgp VDD cparasitic C=10f
 XCW6 sc_hold 0 cparasitic C=10f
+
+* gear, normal first and then fast
+Vfast fast_i 0 {fast*vdd}
+Rfast fast_i fast_hv 1k
 
 * running state of the preset flop and the VDD detector
 .include $ROOT/benches/dc_hold.spice
@@ -75,13 +79,16 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* these must equal fclk and vref above, and the unit counts of C and Cz in sc_core
+* these must equal fclk and vref above, and the unit counts of C, Cz and C2 in sc_core
 let fclk = 1e6
 let vref = 0.5
 let c_units = 8
 let cz_units = 3
+let c2_units = 4
 let t_period = 1/fclk
 echo "t_period = $&t_period"
+echo "cz_units = $&cz_units"
+echo "c2_units = $&c2_units"
 
 * C at this corner
 ac lin 1 1e6 1e6
@@ -115,6 +122,17 @@ let loop_gain = -v(vota)/v(vota_b)
 let tre = real(loop_gain)
 let tim = imag(loop_gain)
 wrdata wave.txt tre tim
+
+alterparam fast=1
+reset
+op
+let iref_fast_dc = i(vmref)
+echo "iref_fast_dc = $&iref_fast_dc"
+ac dec 40 100 10meg
+let loop_gain = -v(vota)/v(vota_b)
+let tre = real(loop_gain)
+let tim = imag(loop_gain)
+wrdata wave_fast.txt tre tim
 quit
 .endc
 .end

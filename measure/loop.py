@@ -1,5 +1,6 @@
-"""Crossover and phase margin of the servo loop from the loop-break bench."""
+"""Crossover and phase margin of the servo loop in both gears, from the loop-break bench."""
 
+import math
 import sys
 
 import numpy as np
@@ -8,14 +9,15 @@ from measure.common import MeasureError, main, positive, read_log, read_wave
 
 REFERENCE_TOLERANCE = 0.02
 START_PHASE = (-180.0, 45.0)
+GEARS = (("", "wave.txt", "iref_dc"), ("_fast", "wave_fast.txt", "iref_fast_dc"))
 
 
-def check_reference(iref_dc, iideal):
+def check_reference(iref_dc, iideal, what="iref_dc"):
     """The bench resistor must stand for 1/(f*C), or the loop is broken at the wrong bias."""
     error = iref_dc / positive(iideal, "iideal") - 1
     if not abs(error) <= REFERENCE_TOLERANCE:
         raise MeasureError(
-            f"iref_dc is {100 * error:+.2f}% off iideal, beyond {REFERENCE_TOLERANCE:.0%},"
+            f"{what} is {100 * error:+.2f}% off iideal, beyond {REFERENCE_TOLERANCE:.0%},"
             " so the bench resistor does not stand for 1/(f*C)")
 
 
@@ -56,20 +58,54 @@ def sampling_delay(frequency, period):
     return 360 * frequency * period / 2
 
 
-def measure(folder):
-    log = read_log(folder, ("iideal", "iref_dc", "t_period"))
-    check_reference(log["iref_dc"], log["iideal"])
-    period = positive(log["t_period"], "t_period")
+def sampled_pole(cz_units, c2_units, period):
+    """Poles in Hz of C2 with Rz: the bench's resistor 1/(f*Cz), and the switched Cz it stands for.
 
-    wave = read_wave(folder, ("frequency", "tre", "tim"))
-    positive(wave["frequency"][0], "the lowest frequency")
-    frequency, phase = crossover(wave["frequency"], wave["tre"] + 1j * wave["tim"])
+    Cz meets C2 once a period and leaves C2/(C2 + Cz) of their difference, which decays
+    as a pole at f*ln(1 + Cz/C2)/(2*pi), below the resistor's f*(Cz/C2)/(2*pi).
+    """
+    ratio = positive(cz_units, "cz_units") / positive(c2_units, "c2_units")
+    return ratio / (2 * math.pi * period), math.log1p(ratio) / (2 * math.pi * period)
+
+
+def gear(frequency, gain, period, poles):
+    """Crossover in Hz, phase margin and the two corrections in degrees, for one gear."""
+    resistor_pole, switched_pole = poles
+
+    # the switched Cz's pole in place of the resistor's
+    jf = 1j * frequency
+    corrected = gain * (1 + jf / resistor_pole) / (1 + jf / switched_pole)
+    at, phase = crossover(frequency, corrected)
+    pole_deg = math.degrees(math.atan(at / switched_pole) - math.atan(at / resistor_pole))
 
     # The bench stands a resistor in for the switched capacitor, and a resistor has no
     # sampling delay. The switched capacitor acts on the mean of a period, half a period
     # late, so that delay's phase at crossover comes off the margin.
-    delay = sampling_delay(frequency, period)
-    return {"crossover_khz": frequency / 1e3, "phase_margin_deg": 180 + phase - delay, "sampling_delay_deg": delay}
+    delay = sampling_delay(at, period)
+    return at, 180 + phase - delay, delay, pole_deg
+
+
+def measure(folder):
+    names = ["iideal", "t_period", "cz_units", "c2_units"] + [current for _, _, current in GEARS]
+    log = read_log(folder, names)
+    for _, _, current in GEARS:
+        check_reference(log[current], log["iideal"], current)
+    period = positive(log["t_period"], "t_period")
+    poles = sampled_pole(log["cz_units"], log["c2_units"], period)
+
+    figures = {}
+    for suffix, file_name, _ in GEARS:
+        wave = read_wave(folder, ("frequency", "tre", "tim"), file_name=file_name)
+        try:
+            positive(wave["frequency"][0], "the lowest frequency")
+            at, margin, delay, pole_deg = gear(wave["frequency"], wave["tre"] + 1j * wave["tim"], period, poles)
+        except MeasureError as error:
+            raise MeasureError(f"{file_name}: {error}") from None
+        figures[f"crossover{suffix}_khz"] = at / 1e3
+        figures[f"phase_margin{suffix}_deg"] = margin
+        figures[f"sampling_delay{suffix}_deg"] = delay
+        figures[f"sampled_cz{suffix}_deg"] = pole_deg
+    return figures
 
 
 if __name__ == "__main__":
