@@ -2,7 +2,7 @@ jointbias servo OTA input offset, from the closed loop at its DC operating point
 
 .include $ROOT/benches/fixture.spice
 
-.param fclk=1e6 vref=0.5 lsc=150u lz=400u
+.param fclk=1e6 vref=0.5 lsc=150u lz=400u fast=0
 
 * supplies
 Vdd VDD 0 {vdd}
@@ -19,7 +19,7 @@ Vref vref_i 0 {vref}
 Xref vref_i VREF 0 vref_source
 
 * the macro's blocks, loop closed. The OTA output carries no DC current, so vsc sits
-* one input offset away from VREF whatever the mirrors do.
+* one input offset away from VREF whatever the mirrors do, in either gear.
 xclk CLK PD VDD12 VDD 0 sc_hold phi1 phi2 pd_hv pd_hv_n clk_hv clkgen
 xcore phi1 phi2 sc_hold fast_hv VREF vsc vota vcz vgp VDD 0 sc_core
 xbank VDD 0 vota vgp vgn vsc ISRC1 ISRC2 ISNK1 ISNK2 mirror_bank
@@ -30,6 +30,10 @@ XCW3 vsc 0 cparasitic C=10f
 XCW4 vota 0 cparasitic C=10f
 XCW5 vgp VDD cparasitic C=10f
 XCW6 sc_hold 0 cparasitic C=10f
+
+* gear, normal first and then fast
+Vfast fast_i 0 {fast*vdd}
+Rfast fast_i fast_hv 1k
 
 * running state of the preset flop and the VDD detector
 .include $ROOT/benches/dc_hold.spice
@@ -101,6 +105,14 @@ echo "iref_dc = $&iref_dc"
 echo "iideal = $&iideal"
 echo "vsc_dc = $&vsc_dc"
 echo "vref_dc = $&vref_dc"
+
+alterparam fast=1
+reset
+op
+let iref_fast_dc = i(vmref)
+let vsc_fast_dc = v(vsc)
+echo "iref_fast_dc = $&iref_fast_dc"
+echo "vsc_fast_dc = $&vsc_fast_dc"
 quit
 .endc
 .end

@@ -1,4 +1,4 @@
-ota bench stand-in: a 1.3 mV offset and a reference current 1% high
+ota bench stand-in: a 1.3 mV offset, -0.6 mV in the fast gear, and a reference current 1% high
 vref n_ref 0 0.4998
 vsc n_sc 0 0.5011
 rsc n_sc 0 0.99meg
@@ -14,5 +14,11 @@ echo "vref_dc = $&vref_dc"
 echo "vsc_dc = $&vsc_dc"
 echo "iref_dc = $&iref_dc"
 echo "iideal = $&iideal"
+alter vsc dc = 0.4992
+op
+let vsc_fast_dc = v(n_sc)
+let iref_fast_dc = -i(vsc)
+echo "vsc_fast_dc = $&vsc_fast_dc"
+echo "iref_fast_dc = $&iref_fast_dc"
 .endc
 .end
