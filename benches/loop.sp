@@ -68,6 +68,7 @@ Vm_snk2 m_snk2 0 1.5
 
 * start the self-biased loop near its operating point, not in its zero-current state
 .nodeset v(vota)={vdd-1.6} v(vcz)={vdd-1.6} v(vgp)={vdd-0.9} v(vsc)=0.5 v(vgn)=0.8 v(xstart.ct)={vdd} v(xstart.x)=0 v(bias_ok)={vdd}
+.nodeset v(xcore.xota.vt)=1.3 v(xcore.xota.vbn)=1.1 v(xcore.xota.vcn)=1.5 v(xcore.xota.vcp)={vdd-1.1}
 
 * 1 TOhm from every node to ground lets the Newton operating point converge; it adds 3 pA at most.
 * abstol goes back to 1 pA: with the looser transient setting the operating point at ff, 125 C
