@@ -2,7 +2,7 @@ jointbias servo loop gain, broken at the gate buffer input
 
 .include $ROOT/benches/fixture.spice
 
-.param fclk=1e6 vref=0.5 lsc=150u lz=400u
+.param fclk=1e6 vref=0.5 lsc=150u lz=400u fast=0
 
 * supplies
 Vdd VDD 0 {vdd}
@@ -13,7 +13,10 @@ Vclk clk_i 0 0
 Xclk clk_i CLK VDD12 0 drive12
 Vpd pd_i 0 0
 Xpd pd_i PD VDD12 0 drive12
-Xfast 0 fast VDD12 0 drive12
+
+* gear, normal first and then fast
+Vfast fast_i 0 {fast*vdd12}
+Xfast fast_i fast VDD12 0 drive12
 
 * reference
 Vref vref_i 0 {vref}
@@ -65,6 +68,7 @@ Vm_snk2 m_snk2 0 1.5
 
 * start the self-biased loop near its operating point, not in its zero-current state
 .nodeset v(vota)={vdd-1.6} v(vcz)={vdd-1.6} v(vgp)={vdd-0.9} v(vsc)=0.5 v(vgn)=0.8 v(xstart.ct)={vdd} v(xstart.x)=0 v(bias_ok)={vdd}
+.nodeset v(xcore.xota.vt)=1.3 v(xcore.xota.vbn)=1.1 v(xcore.xota.vcn)=1.5 v(xcore.xota.vcp)={vdd-1.1}
 
 * 1 TOhm from every node to ground lets the Newton operating point converge; it adds 3 pA at most.
 * abstol goes back to 1 pA: with the looser transient setting the operating point at ff, 125 C
@@ -76,13 +80,16 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* these must equal fclk and vref above, and the unit counts of C and Cz in sc_core
+* these must equal fclk and vref above, and the unit counts of C, Cz and C2 in sc_core
 let fclk = 1e6
 let vref = 0.5
 let c_units = 8
 let cz_units = 3
+let c2_units = 4
 let t_period = 1/fclk
 echo "t_period = $&t_period"
+echo "cz_units = $&cz_units"
+echo "c2_units = $&c2_units"
 
 * C at this corner
 ac lin 1 1e6 1e6
@@ -116,6 +123,17 @@ let loop_gain = -v(vota)/v(vota_b)
 let tre = real(loop_gain)
 let tim = imag(loop_gain)
 wrdata wave.txt tre tim
+
+alterparam fast=1
+reset
+op
+let iref_fast_dc = i(vmref)
+echo "iref_fast_dc = $&iref_fast_dc"
+ac dec 40 100 10meg
+let loop_gain = -v(vota)/v(vota_b)
+let tre = real(loop_gain)
+let tim = imag(loop_gain)
+wrdata wave_fast.txt tre tim
 quit
 .endc
 .end

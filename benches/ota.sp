@@ -2,7 +2,7 @@ jointbias servo OTA input offset, from the closed loop at its DC operating point
 
 .include $ROOT/benches/fixture.spice
 
-.param fclk=1e6 vref=0.5 lsc=150u lz=400u
+.param fclk=1e6 vref=0.5 lsc=150u lz=400u fast=0
 
 * supplies
 Vdd VDD 0 {vdd}
@@ -13,14 +13,17 @@ Vclk clk_i 0 0
 Xclk clk_i CLK VDD12 0 drive12
 Vpd pd_i 0 0
 Xpd pd_i PD VDD12 0 drive12
-Xfast 0 fast VDD12 0 drive12
+
+* gear, normal first and then fast
+Vfast fast_i 0 {fast*vdd12}
+Xfast fast_i fast VDD12 0 drive12
 
 * reference
 Vref vref_i 0 {vref}
 Xref vref_i VREF 0 vref_source
 
 * the macro's blocks, loop closed. The OTA output carries no DC current, so vsc sits
-* one input offset away from VREF whatever the mirrors do.
+* one input offset away from VREF whatever the mirrors do, in either gear.
 xclk CLK PD VDD12 VDD 0 sc_hold phi1 phi2 pd_hv pd_hv_n clk_hv fast fast_hv clkgen
 xcore phi1 phi2 sc_hold fast_hv VREF vsc vota vcz vgp VDD 0 sc_core
 xbank VDD 0 vota vgp vgn vsc ISRC1 ISRC2 ISNK1 ISNK2 mirror_bank
@@ -63,6 +66,7 @@ Vm_snk2 m_snk2 0 1.5
 
 * start the self-biased loop near its operating point, not in its zero-current state
 .nodeset v(vota)={vdd-1.6} v(vcz)={vdd-1.6} v(vgp)={vdd-0.9} v(vsc)=0.5 v(vgn)=0.8 v(xstart.ct)={vdd} v(xstart.x)=0 v(bias_ok)={vdd}
+.nodeset v(xcore.xota.vt)=1.3 v(xcore.xota.vbn)=1.1 v(xcore.xota.vcn)=1.5 v(xcore.xota.vcp)={vdd-1.1}
 
 * 1 TOhm from every node lets the Newton operating point converge, and abstol of 1 pA keeps
 * the reference current exact at ff, 125 C, as in the loop bench
@@ -102,6 +106,14 @@ echo "iref_dc = $&iref_dc"
 echo "iideal = $&iideal"
 echo "vsc_dc = $&vsc_dc"
 echo "vref_dc = $&vref_dc"
+
+alterparam fast=1
+reset
+op
+let iref_fast_dc = i(vmref)
+let vsc_fast_dc = v(vsc)
+echo "iref_fast_dc = $&iref_fast_dc"
+echo "vsc_fast_dc = $&vsc_fast_dc"
 quit
 .endc
 .end
