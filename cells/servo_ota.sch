@@ -264,7 +264,7 @@ C {lab_pin.sym} 2700 -30 0 0 {name=l1061 lab=sfs1,sfs2}
 C {lab_pin.sym} 2700 30 0 0 {name=l1062 lab=VSS}
 T {switch nodes, estimates} 2760 -20 0 0 0.2 0.2 {}
 
-T {bias start-up: each bias node charged thirty times faster from vgp, at its own density, while sc_hold is high (vbn through the whole fast gear)} 3600 -720 0 0 0.3 0.3 {}
+T {bias start-up: while sc_hold is high each bias node is charged thirty times faster from vgp at its own density, and vbn ten times through the whole fast gear} 3600 -720 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3600 -600 0 0 {name=MHP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 -630 0 0 {name=l1063 lab=VDD}
 C {lab_pin.sym} 3580 -600 0 0 {name=l1064 lab=sc_hold}
@@ -313,18 +313,18 @@ C {lab_pin.sym} 3580 150 0 0 {name=l1092 lab=sc_hold}
 C {lab_pin.sym} 3620 180 0 0 {name=l1093 lab=sbh}
 C {lab_pin.sym} 3620 150 0 0 {name=l1094 lab=VSS}
 T {switch} 3660 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3600 250 0 0 {name=MSBPB l=2u w=48.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3600 250 0 0 {name=MSBPB l=2u w=16.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 220 0 0 {name=l1095 lab=VDD}
 C {lab_pin.sym} 3580 250 0 0 {name=l1096 lab=vgp}
 C {lab_pin.sym} 3620 280 0 0 {name=l1097 lab=sbb}
 C {lab_pin.sym} 3620 250 0 0 {name=l1098 lab=VDD}
-T {thirty MSBP for the whole fast gear, because vgp still moves after the preset while the sinks' gates take 7 us alone} 3660 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3600 350 0 0 {name=MSBB l=10u w=13.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {ten MSBP for the whole fast gear, because vgp still moves after the preset while the sinks' gates alone take 7 us; 7 uA while fast_hv is high} 3660 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 350 0 0 {name=MSBB l=10u w=4.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 320 0 0 {name=l1099 lab=sbb}
 C {lab_pin.sym} 3580 350 0 0 {name=l1100 lab=sbb}
 C {lab_pin.sym} 3620 380 0 0 {name=l1101 lab=sbs}
 C {lab_pin.sym} 3620 350 0 0 {name=l1102 lab=VSS}
-T {thirty MSB in one device, at the density of MSB within 40 mV over the corners} 3660 330 0 0 0.2 0.2 {}
+T {ten MSB in one device, at the density of MSB within 40 mV over the corners} 3660 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3600 450 0 0 {name=MSBBS l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 420 0 0 {name=l1103 lab=sbs}
 C {lab_pin.sym} 3580 450 0 0 {name=l1104 lab=fast_hv}
