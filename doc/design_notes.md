@@ -90,15 +90,102 @@ Attempt 3, not kept, made on top of attempt 2: the OTA's folding sinks at 0.70 o
 
 Attempt 5, not kept: folding sinks at 0.70 of the tail as in attempt 3, with wider and longer mirror units so that the load mirrors stay matched at five times the branch current. The OTA alone at ss, 125 C, with `vsc` swept against VREF and `vota` held at its operating point, puts out at most 14.6 nA either way, reached within 25 mV of input, so at that corner the slew is about a sixth of the folded branch's swing, as attempt 3 found. A 1 mV source in series with the gates of each device group (OTA run folder at tt, nominal models, by hand) gives the input-referred weight of its threshold: 1.00 for each half of the pair, 0.40 for each folding sink, and 0.06 to 0.07 for each load mirror device (MD1, MD2, MPX, MDN, MON, MOP). Weighted with the kit's threshold spread this gives 0.34 mV of sigma, of the 0.43 mV measured over 30 samples (width, length and mobility spread make up the rest), with MDN, MD1, MD2, MPX and the two sinks at 0.12 to 0.15 mV each. At sinks of 0.70 the mirror weights rise to 0.23, since they scale with the branch current. Mirror units of 1.5/10 (PMOS) and 1/10 (NMOS) in place of 0.5/10 took the mean offset from -2.13 mV to -0.23 mV but left sigma at 0.86 mV, so the offset read 2.80 mV at three sigma; units of 1/10 and 0.7/10 read 3.09 mV. Longer units (2/40 and 1.5/20, or 1.5/30 and 1/20) read 3.95 and 3.91 mV, and their gate capacitance on `m1`, `m2` and `n1` put poles close to the crossover: the loop bench's phase margin fell to -11.7 and 12.9 degrees at ss_cold. The offset that the loads add grows with the ratio of the OTA's largest output current to its Gm, so a faster slew of this kind needs better-matched loads, and better-matched loads are slower nodes. No size met the 1.5 mV row with a usable phase margin, and the accuracy row at ss, 125 C stays in `signoff/pending` after these five attempts. Runs: `signoff sim signoff/jointbias.toml ota --corner tt --samples 30 --schematic` (base design 1.40 mV, mean -0.11 mV, sigma 0.43 mV) and `loop --corner ss_cold,tt,ff_hot --schematic`, on copies with the sizes named; the DC sweep and the 1 mV sources on the OTA run folder, by hand.
 
+With the two gears and the bias start-up of the note "OTA dead after the preset", the steady deck with the gear driven by hand settles within 1% 34.5 us after release at ss, 125 C and reads +0.011% against f·C·Vref, with 0.013% between its last two windows (schematic core). The extracted core has not been run with them, since the drawn core lacks the gear pin.
+
 ### Steady readings before settling
 The steady deck averaged the outputs from 80 to 100 us with no check that they had settled, so its accuracy figures at some points came from outputs still on their way. It now reads ten whole periods from 90 us, and its post fails unless the ten periods before agree within 0.05%, as the line and compliance decks do. Run over the nine corner and temperature points, the check refused five readings: tt at 125 C (+2.8% from one window to the next), ss_cold at 27 C (-0.26%) and 125 C (+2.6%), and ff_hot at -40 C (+0.49%) and 27 C (-0.15%). The other four read 0.65% to 0.78%. The same decks run by hand to 300 us show slow wake-ups, not an oscillation. At tt, 125 C the preset leaves the output 16% low, the OTA output slews, the output passes its final value at about 95 us and overshoots by 5%, and it stays within 1% from 114 us after release, at +0.67% against f·C·Vref. At ff_hot, -40 C the output starts high, undershoots and stays within 1% from 85 us, at +0.82%. The preset's error follows temperature (note "Slow wake-up at ss, 125 C"), and each corner's own temperature pairs slow devices with the cold end and fast ones with the hot end, so the wake-up rows, which run at those three points, do not see it. READY rises about 101 us after release whatever the temperature, so at tt and ss, 125 C it would come before the outputs have settled. The accuracy row has no value at the five points, the wake-up beyond 100 us at tt and ss, 125 C is listed in `signoff/pending`, and the deck keeps its 100 us record, since reading every point settled would take about 220 us and add about 2.5 hours of CPU to each whole run. Runs: `signoff sim signoff/jointbias.toml steady --samples 0`, extracted core, and the run folders at tt, 125 C and ff_hot, -40 C by hand to 300 us with the loop nodes saved.
 
 ### Well ties of the input pair
 Four 60 um segments of one side of the OTA pair in a single guard ring put P+ diffusion more than 20 um from the nearest well tie (rule LU.a). Each side is now drawn as two devices of two segments, each in its own ring. Run: `signoff run signoff/core.toml` (DRC).
 
+### OTA dead after the preset
+With the wake-up deck's gear signal driven by hand (a scratch copy of the steady deck in which `fast_hv` follows VDD until 26 us after release, schematic core), the OTA of the first drawn design stayed dead for several microseconds after the preset ended at 8.5 us. At tt the folding-sink gate `vbn` was 0.23 V at the end of the preset (1.11 V final), `vt` 0.62 V (1.29 V), `vcp` 2.65 V (2.19 V), and the mirror diode `m1` sat near VDD until about 14 us. At ss, 3.0 V, 125 C the same nodes took until 20 us and the output sat 25% low until the gear change. The bias nodes are charged from `vgp` by currents of a fraction of a microampere into picofarads (about 10 pF on `vbn`, 15 pF on `vt` through the pair's gates), and `vgp` itself only comes down during the last two microseconds of the preset.
+
+The OTA now charges each bias node from `vgp` while `sc_hold` is high, at thirty times its own current and at its own density, so that a node ends the preset where its diode puts it for the `vgp` of that moment and follows the tail, never a fixed voltage. Each boost runs into a node of its own that a switch joins to the bias node, so the boost devices' channel charge stays off the bias node when the switch opens, and a rail clamp holds that node while the boost is off. The tail boost (thirty tails) is sunk by a dump at the pair's density with its gate on VREF, switched at its source. `vbn` gets two more things. A matched charge of ten times MSBP stays on through the whole fast gear, because `vgp` still moves after the preset (by up to 125 mV at ss, 125 C, the preset's own error) while the sinks' gates alone settle in about 7 us. An unmatched charge of thirty times MSBP during `sc_hold` makes `vbn` lead the tail at the end of the preset, because a lagging `vbn` leaves the sinks below half the tail and the folded branches off. It comes back to within about 50 mV of its operating point 0.5 us after the preset. Nothing of this draws current in power-down, where `vgp` is at VDD. The power-down deck reads 16.6 nA at ff_hot (11.3 nA before, row 200 nA) with `fast_hv` open, and 16.7 nA with it held at VDD as in power-down. The macro's supply current in the OTA bench at tt is 7.69 uA in the normal gear, as before, and 14.7 uA in the fast gear.
+
+Runs of the scratch steady deck (schematic core, OTA netlist with a zero-volt source in series with its output, node voltages saved), at the end of the preset. The operating point is that of the OTA alone, in the fast gear, at the `vgp` and `vota` of that instant.
+
+| node | tt, 27 C: end of preset | operating point | ss, 3.0 V, 125 C: end of preset | operating point |
+|---|---|---|---|---|
+| `vgp` (final) | 2.472 V (2.435 V) | | 2.283 V (2.159 V) | |
+| `vt` | 1.237 V | 1.262 V | 1.132 V | 1.146 V |
+| `vbn` | 1.435 V | 1.048 V | 1.240 V | 0.957 V |
+| `vcn` | 1.415 V | 1.451 V | 1.223 V | 1.251 V |
+| `vcp` | 2.286 V | 2.264 V | 2.097 V | 2.066 V |
+| `m1` (fast-gear diode) | 1.18 V, 2.18 V 1 us later | | 2.38 V, 1.85 V 1 us later | |
+
+| OTA output current after the preset | tt, 27 C | ss, 3.0 V, 125 C |
+|---|---|---|
+| 0 to 0.5 us | +7.7 nA mean, -122 to +92 nA | +44.5 nA mean, -34 to +136 nA |
+| 0.5 to 1 us | -11.7 nA | +9.8 nA |
+| 1 to 2 us | -13.1 nA | -7.0 nA |
+| 2 to 5 us | -9.9 nA | -17.8 nA |
+| 5 to 10 us | -3.3 nA | -27.3 nA |
+| 10 to 20 us | +0.3 nA | -31.4 nA |
+
+The folded branches conduct from the end of the preset at both points. The NMOS half of the output (`n1`) follows about 0.4 us later at ss, 125 C, which makes the common-mode step of the folded branches show as the output current of the first half microsecond, about 22 fC on Cc in all. Attempts on the way, each with the OTA's nodes saved, none kept:
+
+1. Matched boosts of seven times, switched at the sources of the boost diodes. At ss, 125 C `vbn` was 0.64 V at the end of the preset, the folding nodes rose to 1.0 V, the cascodes MC1 and MC2 cut off, and the OTA stayed dead until 20 us.
+2. Thirty times in the same form. The run stopped with timestep too small at 8.507 us with `vcn` named until each switch node got 2 fF of estimated wiring. Then `vcn` dropped by 110 mV when the preset ended, from the channel charge of the boost diodes, and at ss, 125 C the OTA was dead until 13 us. With each boost joined to its node by a switch it was still dead until 11 us. `vgp` was 125 mV above its final value at the end of the preset and kept moving, and `vbn`, left to its own diode, lagged the tail.
+3. The `vbn` boost kept through the fast gear. The OTA was dead from 8.6 us to 9.3 us at ss, 125 C. The dump, switched at its drain, drew 1.6 uA from `vt` for 0.5 us after the preset while its channel filled, and the pair's own stack (four 60/10 segments) then delivered more than the sinks took. Switched at its source, the dump left `vt` alone, but `vbn` still lagged the tail by 100 mV at the end of the preset. The unmatched charge of `vbn` cured that. Ten times in place of thirty for the fast-gear part (14.7 uA in place of 26.6 uA in the fast gear) kept it cured, while ten times for both left the OTA dead for 1 us at ss, 125 C.
+4. The operating point of the OTA bench failed at ff_hot, -40 C and in one mismatch sample, with the boost nodes left to leakage. The rail clamps and a nodeset of the OTA's bias nodes in the DC benches fixed it in all 9 points and 30 samples. A clamp on the fast-gear boost node, gated like its join switch by `fast_hv`, drew 65 uA in power-down while `fast_hv` is left open in the whole-macro benches, because both switches then conduct. That node has no clamp.
+
+Runs: scratch copies of the steady deck at tt and ss_cold at 125 C with `fast_hv` driven, run by hand on the OTA of each attempt; `signoff sim signoff/jointbias.toml ota --corner tt,ss_cold,ff_hot --at temp=-40,27,125 --schematic` and `--samples 30`; `signoff sim signoff/jointbias.toml pd --corner ff_hot --schematic`.
+
+### Fast gear and its offset
+In the fast gear the folding sinks carry 0.84 to 0.92 of the tail over the nine corner and temperature points (0.88 at tt), from an extra string of eleven 2.4/10 segments on each side whose switch sits at its source. The folded branches then carry about 0.38 of the tail instead of 0.04. The first cut read -8.2 mV of offset in the fast gear against -0.08 mV in the normal gear (OTA bench, tt, schematic). At eight times the branch current the diode MD1 ran at 0.24 V of drain voltage while its copy MOP sat at 0.32 V, because the output cascodes ran at a sixth of the density of the diodes' cascodes. With the cascodes at equal density the step between the gears was still 1.2 to 1.4 mV at all nine corner and temperature points. A DC check of the stacks alone showed why: the NMOS copy of twelve 0.5/10 segments passes 1.6% more than a sixth of the diode of two segments once the gate is at 1.15 V, and 0.2% at 0.7 V, so the ratio of a stack depends on its inversion level.
+
+Dividing by parallel units instead (diodes of six units, copies of one) made the step smaller than 0.3 mV, but the normal gear's offset sigma rose from 0.43 to 0.50 and 0.54 mV (mean plus three sigma 1.59 and 1.73 mV against the 1.5 mV row), since the diodes then run at a sixth of the density with a higher gm/I. What we kept is halfway. The PMOS diodes are three 0.5/10 units in parallel against a copy of two in series, and the NMOS diode is three strings of two against a copy of four, so each stack ratio is two, not six. The step is now -0.24 to +0.20 mV at the nine points, and the normal gear's offset went down, as the table shows. The same change raised the poles of the mirror nodes and gave about 6 degrees of phase margin at ff, 3.0 V, -40 C (next note).
+
+| figure (OTA bench, schematic) | normal gear | fast gear |
+|---|---|---|
+| offset at tt, nominal | -0.048 mV | -0.081 mV |
+| offset over the nine points, nominal | -0.095 to -0.034 mV | -0.323 to +0.135 mV |
+| offset, 30 samples at tt, mean and sigma | -0.114 mV, 0.384 mV | -0.203 mV, 1.247 mV |
+| row ota_offset (3 sigma about the mean) | -1.267 mV (1.40 mV before) | |
+
+The step between the gears over the 30 samples has a mean of -0.09 mV and a sigma of 0.92 mV. Runs: `signoff sim signoff/jointbias.toml ota --corner tt --samples 30 --schematic` and the nine points as above.
+
+### Phase margin at ff, 3.0 V, -40 C
+The loop bench's rhigh stand-in for Rz puts the pole of C2 at f·Cz/(2π·C2), 119 kHz. The real Cz shares its charge with C2 once a period and leaves 4/7 of the difference, which is a pole at f·ln(1 + Cz/C2)/2π, 89 kHz. The post now multiplies the measured loop gain by the ratio of the two poles before it looks for the crossover, and then takes off the half-period sampling delay as before. It prints both corrections in degrees (`sampled_cz_deg`, `sampling_delay_deg`). With the first drawn design on the schematic this reads 57.0 degrees at tt, 51.9 at ss_cold, 63.3 at ff_hot and 42.2 degrees at ff, 3.0 V, -40 C (crossover 33.4 kHz).
+
+A PTAT share of the tail did not flatten the crossover. With half of the tail from `vgp` and the rest from a ΔVgs cell (eight NMOS against one over 400 um of rppd), the crossover at ff, 3.0 V, -40 C over that at ss, 3.0 V, 125 C came out 2.540, against 2.545 without it. Three things add up. The pair's Gm goes only as the tail current to the power 0.58 at its inversion level (the whole tail cut to 0.88 moved the crossover by 7.2%), the cell's current rose only as T to the power 0.53 because its own ΔVgs shrinks as its current grows, and f·C·Vref already gives the cold corner 0.82 of the hot corner's tail through the capacitor corners, while rppd's corners move the PTAT share the other way. Even a wholly PTAT tail would only reach the ratio that the capacitor corners give today. A shorter pair (two 60/10 or 120/10 segments a side) did not help either. The pair's transit lag at the crossover is mostly returned through its own input capacitance at `vsc`, and the higher Gm raised the crossover to 42 and 49 kHz (37.3 and 29.1 degrees, the second with Cc and Cz at 80 and 4 units). What helped is the change of the load mirrors in the previous note. Their diodes run at a lower density, so the mirror poles move up without more branch current.
+
+| corner (schematic) | crossover, normal gear | phase margin | crossover, fast gear | phase margin |
+|---|---|---|---|---|
+| tt | 21.6 kHz | 62.6 deg | 21.4 kHz | 65.1 deg |
+| ss_cold | 26.4 kHz | 57.6 deg | 26.2 kHz | 60.2 deg |
+| ff_hot | 15.7 kHz | 68.2 deg | 15.3 kHz | 71.0 deg |
+| ff, 3.0 V, -40 C | 32.5 kHz | 50.2 deg | 32.0 kHz | 53.8 deg |
+| ss, 3.0 V, 125 C | 12.9 kHz | 72.6 deg | 12.8 kHz | 74.5 deg |
+
+Both corrections are included. At ff, 3.0 V, -40 C they take off 5.8 and 4.8 degrees. The crossover of the normal gear at ss, 3.0 V, 125 C stays above the 12.5 kHz that its settling needs. Runs: `signoff sim signoff/jointbias.toml loop --corner tt,ss_cold,ff_hot --schematic`, the same with `--at temp=125`, and `signoff sim benches/crossings.toml loop --corner ff_cold_low --schematic`.
+
+We checked the correction once with a transient loop injection at tt, in a scratch copy of the steady deck with the clock running (schematic core). Three sine sources of 1.5 mV at 15, 20 and 30 kHz in series between `vota` and the gate buffer, started at 100 us, gave T = -v(`vota`)/v(buffer side) from the Fourier components over 200 to 400 us. The loop bench is read at the same frequencies.
+
+| frequency | transient | AC bench | AC bench, sampled Cz | AC bench, sampled Cz and delay |
+|---|---|---|---|---|
+| 15 kHz | 1.444, -106.9 deg | 1.468, -104.5 deg | 1.459, -106.9 deg | -109.6 deg |
+| 20 kHz | 1.075, -111.7 deg | 1.094, -108.9 deg | 1.082, -112.1 deg | -115.7 deg |
+| 30 kHz | 0.700, -121.7 deg | 0.722, -117.8 deg | 0.705, -122.3 deg | -127.7 deg |
+
+The sampled Cz's pole is right within 0.7 degrees and 1% in magnitude. The half-period delay does not show in the transient, so with both corrections the bench is about 3.6 degrees on the safe side at the tt crossover. The post keeps the delay.
+
+### Gear change and overshoot
+Run with the gear driven as above (schematic core), the four points of the wake-up goals read as follows. The settling time is the end of the last 1 us window average outside 1% of the final reading (90 to 100 us), counted from release at 4 us. The jump is the largest move of that average within 15 us after the gear change at 30 us.
+
+| point | within 1% from | 80 to 90 us against 90 to 100 us | against f·C·Vref | jump at the gear change | largest excess over the final value |
+|---|---|---|---|---|---|
+| tt, 27 C | 20.0 us | -0.0002% | +0.022% | +0.71% | +9.1% (sourcing, near 11 us) |
+| tt, 125 C | 28.5 us | +0.010% | +0.014% | within the settling | +0.12% |
+| ss_cold, 125 C | 34.5 us | +0.013% | +0.011% | within the settling | +0.10% |
+| ff_hot, -40 C | 20.8 us | -0.003% | +0.058% | +1.05% | +32.7% (sourcing, 9 to 10 us) |
+
+The first drawn design read 48, 86, 96 and 71 us there, and its windows disagreed by up to 2.6% at 125 C. Two things are left. The gear change moves the output by 0.7% at tt and 1.05% at ff, -40 C, although the two gears' offsets differ by less than 0.25 mV. The folded branches lose 0.30 of the tail at once, and the NMOS half of the output follows 0.2 to 0.3 us later than the PMOS half, so the common-mode step leaves 10 to 25 fC on Cc. A 0.25 pF cap_cmim from `m1` to VDD, which delays the PMOS half alike, cut the jump to 0.07% at tt and 0.32% at ff, -40 C, but cost 2.5 degrees at ff, 3.0 V, -40 C (47.4 degrees), so it was not kept. The excess over the final value in the first microseconds comes from the gate network after the preset, not from the OTA. At tt `vgp` overshoots its final value by 10 mV as it comes down through Rf, and at ff, -40 C the preset itself lands 30% high. Runs: scratch copies of the steady deck at the four points, by hand, with the OTA's nodes saved.
+
 ## Loop numbers at tt
 
-Runs: `signoff sim signoff/jointbias.toml loop` (crossover and phase margin at each corner, extracted core), and for Gm the same deck's operating point at tt run again by hand with a 1 kHz AC point, Gm being the OTA's output current (through the Rz stand-in and C2) over `vsc` less VREF.
+Runs: `signoff sim signoff/jointbias.toml loop` (crossover and phase margin at each corner, extracted core, before the two gears), and for Gm the same deck's operating point at tt run again by hand with a 1 kHz AC point, Gm being the OTA's output current (through the Rz stand-in and C2) over `vsc` less VREF. The schematic figures of the OTA with two gears, both corrections included, are in the note "Phase margin at ff, 3.0 V, -40 C".
 
 | quantity | value |
 |---|---|
@@ -108,9 +195,9 @@ Runs: `signoff sim signoff/jointbias.toml loop` (crossover and phase margin at e
 | Rz | 1/(f·Cz), Cz 3 units (0.74 pF), 1.35 MOhm at 1 MHz |
 | C2 | 4 units, 0.99 pF |
 | crossover | 21.6 kHz |
-| phase margin | 56.8 degrees after the 3.9 degree sampling delay |
+| phase margin | 56.8 degrees after the 3.9 degree sampling delay, and 53.4 degrees with the sampled Cz as well (3.4 degrees) |
 
-Over the corners (same bench): 26.7 kHz and 52.1 degrees at ss_cold, 15.6 kHz and 62.6 degrees at ff_hot.
+Over the corners (same bench): 26.7 kHz and 52.1 degrees at ss_cold, 15.6 kHz and 62.6 degrees at ff_hot, before the sampled Cz was accounted for.
 
 ## Sequencer bench
 
