@@ -62,7 +62,9 @@ def sampled_pole(cz_units, c2_units, period):
     """Poles in Hz of C2 with Rz: the bench's resistor 1/(f*Cz), and the switched Cz it stands for.
 
     Cz meets C2 once a period and leaves C2/(C2 + Cz) of their difference, which decays
-    as a pole at f*ln(1 + Cz/C2)/(2*pi), below the resistor's f*(Cz/C2)/(2*pi).
+    as a pole at f*ln(1 + Cz/C2)/(2*pi), below the resistor's f*(Cz/C2)/(2*pi). Cc's own
+    share of Cz's charge is left out of both, which keeps the correction about half a
+    degree on the safe side at 30 kHz.
     """
     ratio = positive(cz_units, "cz_units") / positive(c2_units, "c2_units")
     return ratio / (2 * math.pi * period), math.log1p(ratio) / (2 * math.pi * period)
