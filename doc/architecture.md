@@ -32,7 +32,7 @@ The sawtooth on `vsc` is about I/(f·Ch) = 25 mV. Sampling it at the end of a co
 |---|---|---|---|
 | clkgen | cells/clkgen.sch | PD gates CLK in the 1.2 V domain, level shifters for CLK, PD and the gear signal `fast`, phi1 delayed from CLK by two pairs of current-starved slow inverters into 30 fF (the 10 um devices at the rails with their gates tied on, short switches at the output), phi2 = NOR of the clock and `late` (phi1 delayed again by a second pair of the same stages), so each phase starts a full gap after the other ends, phi1 and phi2 drivers, `pd_hv` forced high while VDD12 is absent and while VDD is below VDD12 plus two PMOS gate-source voltages (2.2 to 2.5 V over the corners), phi1 held open while `sc_hold` is high, `fast_hv` forced high while VDD12 is absent | 1.5 uA at 1 MHz, 0 in power-down |
 | sc_switch_array | cells/sc_switch_array.sch | C and Ch of 248 fF units, the phi1 and phi2 switches, the switch that holds `vsc` at VREF while `sc_hold` is high | switched net 8 fF or less |
-| servo_ota | cells/servo_ota.sch | folded cascode: PMOS pair (0.15 V overdrive) folded into NMOS cascodes, cascoded PMOS mirror loads, output copies six units long, a switched-capacitor Rz (Cz toggled between `vota` and `vcz`), Cc from `vcz` to VDD and C2 from `vota` to VDD, all of the array's cap_cmim unit, tail and sinks biased from `vgp` | 3 uA, offset 1.5 mV or less at three sigma |
+| servo_ota | cells/servo_ota.sch | folded cascode: PMOS pair (0.15 V overdrive) folded into NMOS cascodes, cascoded PMOS mirror loads whose output copies are a sixth of the folded branches, two gears (folding sinks at 0.54 of the tail, or 0.84 to 0.92 while `fast_hv` is high), a bias start-up that charges every bias node from `vgp` while `sc_hold` is high, a switched-capacitor Rz (Cz toggled between `vota` and `vcz`), Cc from `vcz` to VDD and C2 from `vota` to VDD, all of the array's cap_cmim unit, tail and sinks biased from `vgp` | 3 uA (7 uA more in the fast gear), offset 1.5 mV or less at three sigma in the normal gear |
 | sc_core | cells/sc_core.sch | sc_switch_array and servo_ota, the drawn core | |
 | mirror_bank | cells/mirror_bank.sch | PMOS source follower from `vota` (the gate buffer), Rf, reference device and cascode, two sourcing copies, a PMOS copy into a low-voltage cascode NMOS mirror with two sinking copies, cascode bias | 8 uA including the 2 uA sourced |
 | startup | cells/startup.sch | power-down clamps, preset replica fed from a Vgs/R source and driving `vota` and `vcz`, charge-sharing timer with a clocked flop that ends the preset, `sc_hold`, kick, `bias_ok` comparator and its shift into VDD12, VDD12 power-on reset from the clock generator's VDD12 detector | 0.5 uA once settled, 0 in power-down |
@@ -57,7 +57,7 @@ The gate buffer is there because the mirror gates are large. About 8 pF of gate 
 | Rf | 55 kOhm rppd over an n-well on VDD, pole near 240 kHz with the gates |
 | target crossover and phase margin | 15 to 30 kHz, 60 degrees after the sampling delay |
 
-The loop break is an AC bench. ngspice has no periodic analysis, so in that bench the clock is stopped with phi1 open and kit rhigh resistors stand in for both switched capacitors, one for 1/(f·C) at `vsc` and one for 1/(f·Cz) between `vota` and `vcz`. The deck measures rhigh at its own corner and temperature and sets both lengths, and the post fails unless the DC reference current is within 2% of f·C·Vref. A resistor has no sampling delay, so the post takes 360·fc·T/2 degrees (T the clock period) off the phase margin. The same operating point, taken over mismatch samples, gives the OTA's input offset as V(`vsc`) less VREF (the `ota` bench).
+The loop break is an AC bench. ngspice has no periodic analysis, so in that bench the clock is stopped with phi1 open and kit rhigh resistors stand in for both switched capacitors, one for 1/(f·C) at `vsc` and one for 1/(f·Cz) between `vota` and `vcz`. The deck measures rhigh at its own corner and temperature and sets both lengths, and the post fails unless the DC reference current is within 2% of f·C·Vref. A resistor has no sampling delay, so the post takes 360·fc·T/2 degrees (T the clock period) off the phase margin. The stand-in also puts the pole of C2 at 1/(2π·Rz·C2), 119 kHz, where the real Cz, which shares its charge with C2 once a period and leaves 4/7 of the difference, puts it at f·ln(1 + Cz/C2)/2π, 89 kHz. The post replaces the one pole by the other before it reads the crossover, and a transient injection at tt agreed with that within 0.7 degrees (design notes, "Phase margin at ff, 3.0 V, -40 C"). The bench breaks the loop in both gears. The same operating point, taken over mismatch samples, gives the OTA's input offset as V(`vsc`) less VREF (the `ota` bench).
 
 ## Power-down, start-up and wake-up
 
@@ -71,14 +71,28 @@ A kick sinks a small current (15 to 90 nA over the corners, limited by a 0.5/100
 
 The sequencer is held in reset while PD is high, while `bias_ok` is low and during the VDD12 power-on reset. The reset comes from the clock generator's VDD12 detector, which has hysteresis, so it also holds on a slow VDD12 ramp, and from `pd_hv`, shifted into VDD12. READY rises on the 101st clock edge after the last release, so it never comes earlier than 100 full periods. The gear output `fast` is a flop that the reset sets and the 26th rising edge after the last release clears, the edge that takes the count to 24.
 
-| wake-up term (every corner) | budget |
-|---|---|
-| preset, ended by the flop | 5 us |
-| residual preset error, up to 9% of the current, approached from one side | 10 us |
-| small-signal settling to 1%, 4.6/(2π·fc) at 15 kHz | 50 us |
-| margin to the 100 us row | 35 us |
+### Live bias and two gears
 
-The wake-up bench also prints the largest period-averaged excess of an output over its final value (`overshoot_pct`), which a project goal holds at 20% or less.
+The first drawn design woke up slowly away from each corner's own temperature. The OTA's bias nodes started from VSS and were charged by fractions of a microampere into picofarads, so the OTA stayed dead for 25 to 35 us after the preset. Once alive, its folding sinks at 0.54 of the tail let it put out only about 15 nA, so it slewed Cc at about 1 mV/us, while the preset's Vgs/R bias, which drifts by about -0.17%/K against f·C·Vref, left the current up to 27% off.
+
+While `sc_hold` is high, the OTA now charges each of its bias nodes (`vt`, `vbn`, `vcn`, `vcp`) from `vgp` at thirty times its own current and at its own density. A node therefore ends the preset where its own diode puts it for the `vgp` of that moment, so it follows the tail and is never driven to a fixed voltage. A bias node held at a fixed voltage while the tail is still off draws the folded branches through the load diodes and keeps `vota` at VDD, the zero-current state (design review, R31). `vbn` also gets a matched charge of ten times its own for the whole fast gear, because `vgp` still moves after the preset.
+
+The OTA has two gears. In the fast gear an extra string of sink segments on each side, switched at its source by `fast_hv`, brings the folding sinks to 0.84 to 0.92 of the tail. The pair and so Gm stay the same, so crossover and phase margin are nearly those of the normal gear, while the output current and the linear input range grow several times. The load mirrors are divided by parallel units and short strings (each stack ratio is two), so that their ratio does not depend on the inversion level, and the systematic offsets of the two gears agree within 0.25 mV. A step between the gears reaches the output through Rz, about 2.7 times the step over VREF, which is 1.3% per millivolt. The fast gear's larger random offset never sets the final value.
+
+The sequencer drives `fast`, high in reset and cleared by the 26th rising clock edge after the last release, and clkgen shifts it to `fast_hv`, which reads high while VDD12 is absent. The gear change follows a clock edge and is a driven edge.
+
+| wake-up term (every corner and temperature) | budget |
+|---|---|
+| preset, ended by the flop, with every OTA bias node charged | 5 us |
+| dead time of the OTA after the preset | 0 us |
+| fast gear: up to 120 mV on `vota`, then linear settling | 20 us |
+| gear change on the 26th edge, about 27 us after release | |
+| normal gear: the rest of the jump and of the error, at 1/(2π·fc) with fc of 12.8 kHz or more | 30 us |
+| settled within 1% | 80 us or less after release (row `settle_time`) |
+| margin to READY at about 102 us | 20 us or more |
+| overshoot after release | 5% (project goal) |
+
+The wake-up bench also prints the largest period-averaged excess of an output over its final value (`overshoot_pct`), which a project goal holds at 5% or less. The steady deck prints the settling time (`settle_us`) at every corner and temperature.
 
 ## Budgets
 
