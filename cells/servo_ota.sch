@@ -259,11 +259,6 @@ C {lab_pin.sym} 2680 -150 0 0 {name=l1058 lab=fast_hv}
 C {lab_pin.sym} 2720 -120 0 0 {name=l1059 lab=VSS}
 C {lab_pin.sym} 2720 -150 0 0 {name=l1060 lab=VSS}
 T {matched to MSW1} 2760 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2700 0 0 0 {name=CWF[1:0] model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2700 -30 0 0 {name=l1061 lab=sfs1,sfs2}
-C {lab_pin.sym} 2700 30 0 0 {name=l1062 lab=VSS}
-T {switch nodes, estimates} 2760 -20 0 0 0.2 0.2 {}
-
 T {bias start-up: each bias node charged thirty times faster from vgp, at its own density, while sc_hold is high (vbn through the whole fast gear)} 3600 -720 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3600 -600 0 0 {name=MHP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 -630 0 0 {name=l1063 lab=VDD}
@@ -391,11 +386,6 @@ C {lab_pin.sym} 4380 200 0 0 {name=l1144 lab=sc_hold_n}
 C {lab_pin.sym} 4420 230 0 0 {name=l1145 lab=vcp}
 C {lab_pin.sym} 4420 200 0 0 {name=l1146 lab=VDD}
 T {joins the boost to vcp} 4460 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4400 350 0 0 {name=CWB[10:0] model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 4400 320 0 0 {name=l1147 lab=sbh,tb,tds,sbb,sbs,cb,bnb,bns,ncs,pbd,sc_hold_n}
-C {lab_pin.sym} 4400 380 0 0 {name=l1148 lab=VSS}
-T {boost and switch nodes, estimates} 4460 330 0 0 0.2 0.2 {}
-
 T {rail clamps of the boost nodes while the boosts are off, so that no node of the OTA is left to leakage} 5200 -720 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5200 -600 0 0 {name=MTBC l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5220 -630 0 0 {name=l2001 lab=VDD}
