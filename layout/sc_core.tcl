@@ -1,17 +1,35 @@
 # sc_core layout: the cap_cmim array of C and Ch and the servo OTA below it (Magic, IHP SG13G2)
 
 # device sizes, w and l in um
-set size(unit)     {12.8 12.8}    ;# XCS XCH, XCZ XCC XC2
-set size(switch)   {0.5 0.45}     ;# MS1 MS2 of the array, MSZ1 MSZ2
-set size(hold)     {1.0 0.45}     ;# MSH
-set size(pair)     {60 10}        ;# M1 M2 and their dummies
-set size(tail)     {30 10}        ;# MT
-set size(sinkbias) {16.2 10}      ;# MSBP
-set size(sink)     {4.8 10}       ;# MS1 MS2 MSB of the OTA and their dummies
-set size(fold)     {1 2}          ;# MC1 MC2 MBNT
-set size(mirror)   {0.5 10}       ;# MD1 MD2 MPX MOP MBP MDN MON MBN MBNC
-set size(cascode)  {1 1}          ;# MDC1 MDC2 MPXC MOPC MDNC MONC
-set size(cbias)    {1.5 10}       ;# MBCP
+set size(unit)        {12.8 12.8}    ;# XCS XCH, XCZ XCC XC2
+set size(switch)      {0.5 0.45}     ;# MS1 MS2 of the array, MSZ1 MSZ2, MBCJ MHN
+set size(hold)        {1.0 0.45}     ;# MSH
+set size(pair)        {60 10}        ;# M1 M2 and their dummies
+set size(tail)        {30 10}        ;# MT
+set size(sinkbias)    {16.2 10}      ;# MSBP
+set size(sink)        {4.8 10}       ;# MS1 MS2 MSB of the OTA and their dummies
+set size(gear)        {2.4 10}       ;# MSF1 MSF2
+set size(gearswitch)  {1 0.45}       ;# MSW1 MSW2
+set size(fold)        {1 2}          ;# MC1 MC2 MBNT
+set size(mirror)      {0.5 10}       ;# MD1 MD2 MPX MOP MBP MDN MON MBN MBNC, each unit
+set size(cascode)     {1 1}          ;# MDC1 MDC2 MPXC MOPC MDNC MONC, each unit
+set size(cbias)       {1.5 10}       ;# MBCP
+
+# bias start-up: a size is the whole width of the schematic device, drawn as parallel
+# fingers no wider than $finger
+set size(tailcharge)  {90 2}         ;# MTB
+set size(tailfollow)  {180 2}        ;# MTD
+set size(tailswitch)  {16 0.45}      ;# MTBS MTDS
+set size(sinkcharge)  {48.6 2}       ;# MSBPH
+set size(gearcharge)  {48.6 2}       ;# MSBPB
+set size(geardiode)   {13.2 10}      ;# MSBB
+set size(sinkswitch)  {4 0.45}       ;# MSBPHS MSBBS MSBJ
+set size(cbiascopy)   {4.5 2}        ;# MBCPB
+set size(foldcopy)    {30 2}         ;# MBNTB
+set size(mirrorcopy)  {15 10}        ;# MBNB MBNCB
+set size(cascodecopy) {6 10}         ;# MBPB
+set size(release)     {1 0.45}       ;# MBNBS MBNCBS MBPJ MTBC MSBPHC MBCPBC MTDC MHP
+set finger 16.2
 
 # The centre column gap of a unit block is 2.4 um wider than the others, so the Metal5
 # islands of its drops fit between the MIM edges with 0.6 um to the sheet and to each MIM.
@@ -110,11 +128,10 @@ proc unit_block {plan cols rows x0 y0 sheet drops} {
 # TopMetal1 to the sheet and the substrate below it, which the plate itself shields.
 set unit [magic::gencell_makecell sg13g2::cap_cmim w [lindex $size(unit) 0] l [lindex $size(unit) 1] ccov 10]
 
-proc device {kind key segments {east 1}} {
-    global generated size
-    set name $kind/$key/$segments/$east
+proc device {kind w l segments {east 1}} {
+    global generated
+    set name $kind/$w/$l/$segments/$east
     if {![info exists generated($name)]} {
-        lassign $size($key) w l
         set generated($name) [magic::gencell_makecell sg13g2::sg13_hv_${kind}mos w $w l $l \
             nf $segments guard 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0 doports 0 grc $east]
     }
@@ -211,10 +228,18 @@ set array_pins [list phi2 $x2 m2 phi1 $x1 m2 sc_hold $xh m2 vsc $xsc m3 VREF $xr
 # Rows run from north to south, each below its routing channel. The first list of a row
 # gives the channel's tracks from south to north. A device is its kind, size, segments,
 # the nets of its diffusions from west to east ("-" where two series segments share one),
-# its gate and its guard ring; "gap" starts a new well. Pair and sinks are common centroid:
-# M1 as two halves either side of M2, MS1 and MS2 crossed over two rows around MSB. M2 is
-# drawn as two devices too, because four 60 um segments in one ring put P+ more than 20 um
-# from the well tie (LU.a).
+# its gate and its guard ring; "gap" starts a new well. A device given "*" segments is one
+# wide device of the schematic, drawn as parallel fingers between the two nets given.
+# Devices in one well step down in height from west to east, because a short device
+# between two tall ones leaves a notch in the well (NW.b).
+#
+# The pair is common centroid, M1 as two halves either side of M2. M2 is drawn as two
+# devices too, because four 60 um segments in one ring put P+ more than 20 um from the well
+# tie (LU.a). The folding sinks take four rows between one set of dummies, a quarter of
+# each chain in a row. MS1 and MS2 swap sides from row to row, so their centroids meet on
+# MSB, and each gear chain MSF1 or MSF2 sits beside its own sink. The last row has two gear
+# segments a side, then the switch and a dummy segment, so that MSB has a gear-size
+# neighbour in every row.
 set rows {
     {
         {VDD vt a1 a2 f1 f2 vbn vgp vsc VREF sc_hold phi2 phi1}
@@ -229,31 +254,89 @@ set rows {
         {p pair 1 {vt vt} vt vt}
     }
     {
-        {VSS vbn f1 f2 s1 sb s2}
+        {VDD VSS tds VREF vt tb sbh sbb sbs cb bnb bns ncs pbd vcn vcp vbn sc_hold_n vgp sc_hold fast_hv}
+        {p tailfollow * {VSS tds} VREF tds}
+        gap
+        {p sinkcharge * {sbh VDD} vgp VDD}
+        {p gearcharge * {sbb VDD} vgp VDD}
+        {p tailcharge * {tb VDD} vgp VDD}
+        {p cascodecopy 1 {pbd VDD} pbd VDD}
+        {p cbiascopy * {cb VDD} vgp VDD}
+        {p release 1 {tb VDD} sc_hold VDD}
+        {p release 1 {sbh VDD} sc_hold VDD}
+        {p release 1 {cb VDD} sc_hold VDD}
+        {p release 1 {vcp pbd} sc_hold_n VDD}
+        {p release 1 {sc_hold_n VDD} sc_hold VDD}
+        gap
+        {n switch 1 {sc_hold_n VSS} sc_hold VSS}
+        {n release 1 {tds VSS} sc_hold_n VSS}
+        {n tailswitch * {vt tds} sc_hold VSS}
+        {n tailswitch * {vt tb} sc_hold VSS}
+        {n sinkswitch * {vbn sbh} sc_hold VSS}
+        {n sinkswitch * {vbn sbb} fast_hv VSS}
+        {n geardiode * {sbb sbs} sbb VSS}
+        {n sinkswitch * {sbs VSS} fast_hv VSS}
+        {n switch 1 {vcn cb} sc_hold VSS}
+        {n foldcopy * {cb bnb} cb VSS}
+        {n mirrorcopy * {bnb bns} bnb VSS}
+        {n release 1 {bns VSS} sc_hold VSS}
+        {n mirrorcopy * {pbd ncs} bnb VSS}
+        {n release 1 {ncs VSS} sc_hold VSS}
+    }
+    {
+        {VSS vbn f1 f2 s1.1 sf1.1 sb.1 sf2.1 s2.1}
         {n sink 1 {VSS VSS} VSS VSS}
-        {n sink 6 {f1 - - - - - s1} vbn VSS}
-        {n sink 6 {vbn - - - - - sb} vbn VSS}
-        {n sink 6 {f2 - - - - - s2} vbn VSS}
+        {n sink 3 {f1 - - s1.1} vbn VSS}
+        {n gear 3 {f1 - - sf1.1} vbn VSS}
+        {n sink 3 {vbn - - sb.1} vbn VSS}
+        {n gear 3 {f2 - - sf2.1} vbn VSS}
+        {n sink 3 {f2 - - s2.1} vbn VSS}
         {n sink 1 {VSS VSS} VSS VSS}
     }
     {
-        {VSS vbn s1 sb s2}
+        {VSS vbn s1.1 sf1.1 sb.1 sf2.1 s2.1 s1.2 sf1.2 sb.2 sf2.2 s2.2}
         {n sink 1 {VSS VSS} VSS VSS}
-        {n sink 6 {s2 - - - - - VSS} vbn VSS}
-        {n sink 6 {sb - - - - - VSS} vbn VSS}
-        {n sink 6 {s1 - - - - - VSS} vbn VSS}
+        {n sink 3 {s2.1 - - s2.2} vbn VSS}
+        {n gear 3 {sf2.1 - - sf2.2} vbn VSS}
+        {n sink 3 {sb.1 - - sb.2} vbn VSS}
+        {n gear 3 {sf1.1 - - sf1.2} vbn VSS}
+        {n sink 3 {s1.1 - - s1.2} vbn VSS}
+        {n sink 1 {VSS VSS} VSS VSS}
+    }
+    {
+        {VSS vbn s1.2 sf1.2 sb.2 sf2.2 s2.2 s1.3 sf1.3 sb.3 sf2.3 s2.3}
+        {n sink 1 {VSS VSS} VSS VSS}
+        {n sink 3 {s1.2 - - s1.3} vbn VSS}
+        {n gear 3 {sf1.2 - - sf1.3} vbn VSS}
+        {n sink 3 {sb.2 - - sb.3} vbn VSS}
+        {n gear 3 {sf2.2 - - sf2.3} vbn VSS}
+        {n sink 3 {s2.2 - - s2.3} vbn VSS}
+        {n sink 1 {VSS VSS} VSS VSS}
+    }
+    {
+        {VSS vbn fast_hv sfs1 sfs2 s1.3 sf1.3 sb.3 sf2.3 s2.3}
+        {n sink 1 {VSS VSS} VSS VSS}
+        {n sink 3 {s2.3 - - VSS} vbn VSS}
+        {n gear 2 {sf2.3 - sfs2} vbn VSS}
+        {n gearswitch 1 {sfs2 VSS} fast_hv VSS}
+        {n gear 1 {VSS VSS} VSS VSS}
+        {n sink 3 {sb.3 - - VSS} vbn VSS}
+        {n gear 1 {VSS VSS} VSS VSS}
+        {n gearswitch 1 {VSS sfs1} fast_hv VSS}
+        {n gear 2 {sfs1 - sf1.3} vbn VSS}
+        {n sink 3 {s1.3 - - VSS} vbn VSS}
         {n sink 1 {VSS VSS} VSS VSS}
     }
     {
         {VDD d1 d2 x1 op m1 m2 n1 vcp vcn vgp vota}
-        {p mirror 1 {d1 VDD} m1 VDD}
-        {p cascode 1 {m1 d1} vcp VDD}
-        {p mirror 1 {d2 VDD} m2 VDD}
-        {p cascode 1 {m2 d2} vcp VDD}
-        {p mirror 1 {x1 VDD} m2 VDD}
-        {p cascode 1 {n1 x1} vcp VDD}
-        {p mirror 6 {op - - - - - VDD} m1 VDD}
-        {p cascode 1 {vota op} vcp VDD}
+        {p mirror 3 {d1 VDD d1 VDD} m1 VDD}
+        {p cascode 3 {m1 d1 m1 d1} vcp VDD}
+        {p mirror 3 {d2 VDD d2 VDD} m2 VDD}
+        {p cascode 3 {m2 d2 m2 d2} vcp VDD}
+        {p mirror 3 {x1 VDD x1 VDD} m2 VDD}
+        {p cascode 3 {n1 x1 n1 x1} vcp VDD}
+        {p mirror 2 {op - VDD} m1 VDD}
+        {p cascode 2 {vota - op} vcp VDD}
         {p mirror 3 {vcp - - VDD} vcp VDD}
         {p cbias 2 {vcn - VDD} vgp VDD}
     }
@@ -265,13 +348,13 @@ set rows {
         {n mirror 1 {bn VSS} bn VSS}
         {n mirror 1 {vcp VSS} bn VSS}
         {n cascode 1 {n1 dn} vcn VSS}
-        {n mirror 2 {dn - VSS} n1 VSS}
+        {n mirror 6 {dn - VSS - dn - VSS} n1 VSS}
         gap
         {n switch 1 {vota cz} phi1 VSS}
         {n switch 1 {cz vcz} phi2 VSS}
         gap
-        {n mirror 12 {ono - - - - - - - - - - - VSS} n1 VSS}
-        {n cascode 1 {vota ono} vcn VSS}
+        {n mirror 4 {ono - - - VSS} n1 VSS}
+        {n cascode 6 {vota - - - - - ono} vcn VSS}
     }
 }
 
@@ -279,14 +362,19 @@ set rows {
 # those of the capacitor nets rise from their drops. The clocks keep to the west edge with
 # the VSS trunk between them and vgp: beside phi1 the vgp trunk took 10 fF from it, whose
 # 3.5 V step moved the source mirrors by 3 mV every half period.
-array set trunk_x {
-    phi2 1.0 phi1 1.8 VSS 2.6 vgp 3.4 vbn 4.2 f1 5.0 f2 5.8 m1 6.6 m2 7.4
-    VDD 9.0 n1 9.8 vcp 10.6 vcn 11.4 s1 12.2 s2 13.0 sb 13.8
+set trunk_order {
+    phi2 phi1 sc_hold fast_hv VSS vgp VREF vt vbn f1 f2 m1 m2 VDD n1 vcp vcn
+    s1.1 s1.2 s1.3 sf1.1 sf1.2 sf1.3 sb.1 sb.2 sb.3 sf2.1 sf2.2 sf2.3 s2.1 s2.2 s2.3
+}
+set x 1.0
+foreach net $trunk_order {
+    set trunk_x($net) $x
+    set x [expr {$x + 0.8}]
 }
 array set drop_offset {vota -2.0 cz 0.0 vcz 2.0}
 
 # ports: the channel whose track runs out to the west edge
-set ports {phi1 1 phi2 1 sc_hold 1 vsc 1 VREF 1 vgp 1 VDD 1 VSS 2 vota 5 vcz 5}
+set ports {phi1 1 phi2 1 sc_hold 1 fast_hv 2 vsc 1 VREF 1 vgp 1 VDD 1 VSS 2 vota 8 vcz 8}
 
 # OTA capacitors: Cz, Cc and C2 inside a ring of dummies, on a Metal5 sheet on VDD. Ten
 # columns by eleven rows: C2 takes four units as a square west of the centre channel, and
@@ -307,7 +395,7 @@ load servo_ota
 box values 0 0 0 0
 
 set track_pitch 0.8
-set row_x 20.0
+set row_x 28.0
 set well_gap 4.0
 set stubs {}
 
@@ -321,6 +409,20 @@ proc stub {x y net track {via1 1}} {
     }
     rect m2 [expr {$x - 0.1}] [expr {min($y, $track) - 0.15}] [expr {$x + 0.1}] [expr {max($y, $track) + 0.15}]
     square via2 $x $track 0.2
+}
+
+# a row entry as drawn: kind, finger width, length, segments, columns, gate and ring
+proc drawn {device} {
+    lassign $device kind key segments columns gate ring
+    lassign $::size($key) w l
+    if {$segments eq "*"} {
+        set segments [expr {int(ceil($w / $::finger - 1e-6))}]
+        set w [expr {$w / $segments}]
+        set ends $columns
+        set columns {}
+        for {set k 0} {$k <= $segments} {incr k} { lappend columns [lindex $ends [expr {$k % 2}]] }
+    }
+    return [list $kind $w $l $segments $columns $gate $ring]
 }
 
 set y [expr {$south - 1.0}]
@@ -340,7 +442,7 @@ foreach row $rows {
     set height 0
     foreach device $devices {
         if {$device eq "gap"} continue
-        set height [expr {max($height, [lindex $size([lindex $device 1]) 0] / 2.0 + 1.4)}]
+        set height [expr {max($height, [lindex [drawn $device] 1] / 2.0 + 1.4)}]
     }
     set center [expr {$y - 1.0 - $height}]
     set y [expr {$center - $height - 1.0}]
@@ -355,13 +457,12 @@ foreach row $rows {
             set previous ""
             continue
         }
-        lassign $device kind key segments columns gate ring
-        lassign $size($key) w l
+        lassign [drawn $device] kind w l segments columns gate ring
         set step [expr {$l + 0.38}]
         set reach [expr {$segments * $step / 2.0 + 0.51}]
         set east [expr {$i == [llength $devices] - 1 || [lindex $devices [expr {$i + 1}]] eq "gap"}]
         set xd [expr {$x + $reach}]
-        getcell [device $kind $key $segments $east] child 0 0 parent ${xd}um ${center}um
+        getcell [device $kind $w $l $segments $east] child 0 0 parent ${xd}um ${center}um
         set x [expr {$xd + $reach}]
 
         set sd_y [expr {$center + max(0, $w / 2.0 - 0.25)}]
