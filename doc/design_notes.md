@@ -105,6 +105,15 @@ The real-number model connects the sequencer's `fast` only so that the sequencer
 ### Wake-up stop while the OTA comes alive
 The wake-up deck at tt with the gear's plumbing (schematic core) stopped in its first case, CLK 1 ms late, at 18.95 us with "timestep too small" and no node named. The other three cases ran through. The case alone in a fresh process stopped at the same point, and with every node saved its last accepted steps show the OTA's stack node `op[2]` alternating (2.517 V, 2.446 V, 2.581 V) while the folding-sink gate `vbn` reached 0.86 V and the folded branches began to conduct (design review, R22). No node of the gear shifter or the sequencer moved, and `fast_hv` sat at 3.3 V. The same case run only to 19 us went through. The commit before the gear output, built apart and run with the same command, stopped in the same case at 18.85 us with the PD pin named, so the stop is older than the gear output. This is the class of stops in the note "Timestep too small", here at the point where the OTA wakes, and it is not mended. Runs: `signoff sim signoff/jointbias.toml wakeup --corner tt --schematic` (run folder `build/runs/wakeup_tt`), and case 4 by hand in `build/scratch/wakeup_case4`.
 
+### Wire estimates refused by LVS
+The two-gear schematic of the OTA carried estimated wire loads (`cparasitic`) on the gear's switch nodes `sfs1` and `sfs2` and on eleven start-up nodes. LVS of sc_core refuses ideal elements, as it did for the first drawn core, so these estimates are now out of `cells/servo_ota.sch`, and every bench takes those nodes' wiring from the extraction. Run: `signoff run signoff/core.toml --only lvs`.
+
+### Well notches in the start-up row
+The first draw of the start-up row put each 1/0.45 PMOS switch beside the wide device it serves. A short device between two tall ones leaves a notch in the shared n-well narrower than 0.62 um, and DRC found four (rule NW.b). The PMOS of that row now step down in height from west to east, the wide ones first and the switches last. Run: `signoff run signoff/core.toml --only drc`.
+
+### Steady stop at tt with the two-gear core
+With the two-gear core drawn, the steady deck at tt and 27 C stopped at 97.54 us with "timestep too small" and no node named, in both of its runs of the same deck (the typical row and the 27 C point of the accuracy row). Run again by hand with every node saved from 96 us, it stopped at the same point. That is 40 ns after a falling CLK edge, where the clock generator's `late` falls and `p2q` rises to start phi2. No node of the core moves in the last steps and no node is outside the rails, so this is the class of stops in the note "Timestep too small", met here on the nominal run. It is not mended. The record up to the stop reads +0.72% against f·C·Vref on every output over 87 to 97 us, with 77 to 87 us the same within 0.001%, and the supply draws 16.6 uA over the period from 96 us. Runs: `signoff sim signoff/jointbias.toml steady loop ota --corner tt --samples 0` (run folder `build/runs/macro_tt`), and the tt folder by hand in `build/scratch/steady_stop`.
+
 ## Loop numbers at tt
 
 Runs: `signoff sim signoff/jointbias.toml loop` (crossover and phase margin at each corner, extracted core), and for Gm the same deck's operating point at tt run again by hand with a 1 kHz AC point, Gm being the OTA's output current (through the Rz stand-in and C2) over `vsc` less VREF.
@@ -138,7 +147,7 @@ The clock generator shifts `fast` to `fast_hv` on VDD with a shifter built like 
 
 While VDD12 is absent both inputs are low, neither input device conducts, and MG7 holds the latch in the state that gives `fast_hv` high, which is the reset state of the sequencer and the fast gear. In every other state one input device holds the latch and no path conducts, so the shifter draws only leakage. In a scratch deck of the clock generator alone (CLK held low, `fast` through the bench's 1.2 V driver, schematic, `build/scratch/shifter`), `fast_hv` read 3.3 V at tt and 3.6 V at ff, 3.6 V, 125 C with VDD up and VDD12 at 0 V, then followed `fast` in power-down and while running. The clock generator's VDD current differed between the two gears by 0.08 pA at tt and 0.17 nA at ff, 125 C (4.39 nA against 4.56 nA in power-down), which is the leakage of whichever side is off.
 
-The steady deck now writes the four output currents and prints `settle_us`, the time after release at which the worst period-averaged output last leaves 1% of its reading over 90 to 100 us. Its post reuses the period average and the settling search of the wake-up post, and fails when the record, the release time or a wake-up at release is missing. With the OTA's gear devices not yet in the core, the figure measures the one-gear design.
+The steady deck now writes the four output currents and prints `settle_us`, the time after release at which the worst period-averaged output last leaves 1% of its reading over 90 to 100 us. Its post reuses the period average and the settling search of the wake-up post, and fails when the record, the release time or a wake-up at release is missing. The figures in the table below come from the schematic core, and those of the drawn core with both gears are in the section "Drawn core".
 
 Every whole-macro bench now runs the routed sequencer. The runs below are `signoff sim signoff/jointbias.toml BENCH --schematic --samples 0` (`ss_cold` and `ff_hot` through a copy of the configuration with one bench at each corner's own temperature), on the design with the gear's plumbing and the schematic core, one ngspice thread a run. Times are from the deck being written to its log being closed.
 
@@ -215,9 +224,46 @@ The ngspice runs of the first nine benches add up to about 5.4 hours, which on 8
 
 `make duty` runs the steady deck at tt with the clock at 48% and 52% duty (extracted core). The error against f·C·Vref is 0.631% at 48%, 0.724% at 50% and 0.817% at 52%, so two points of duty move the output by 0.093%, inside the 0.13% of the plan's estimate for 48% (design review, R9). Run: `make duty`.
 
+## Drawn core
+
+`layout/sc_core.tcl` draws sc_core in 235.4 um by 625.3 um (0.147 mm²), the unit array of C and Ch at the top, the OTA's rows in the middle and the units of Cz, Cc and C2 at the bottom. The OTA is drawn as rows of devices, each below a routing channel, with Metal4 trunks west of the rows joining a net's tracks in several channels. The two gears added 83 um of height to the one-gear core (235.4 um by 542 um).
+
+| row | devices |
+|---|---|
+| 1 | tail MT and sink bias MSBP, then the input pair in its own well, M1 as two halves either side of M2 |
+| 2 | bias start-up: MTD in its own well, the PMOS charge sources and their releases, the NMOS switches and bias copies |
+| 3 to 6 | folding sinks MS1, MS2, MSB and the gear's MSF1, MSF2 with MSW1, MSW2, between one set of dummies |
+| 7 | PMOS load mirrors and cascodes with their parallel units, the cascode bias |
+| 8 | NMOS folding cascodes, bias diodes and load mirrors, and the Cz switches MSZ1, MSZ2 |
+
+The sinks take a quarter of each chain in every row. MS1 and MS2 swap sides from row to row, so both centroids lie on MSB, and MSF1 and MSF2 sit beside their own sinks, three segments a row and two in the last, where each ends in its switch and a dummy segment. `fast_hv` enters at the west edge in the start-up row's channel and runs on a trunk beside `sc_hold`, both west of the VSS trunk with the clocks. The start-up devices wider than 16.2 um are drawn as parallel fingers of at most that width, so their width in the script is the schematic's and a change of width is one edit.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| core_function, reference current against f·C·Vref | 0.715% | 0.643% | 0.800% |
+
+DRC and LVS are clean, and the planted fault `tests/faults/cz_switch_clock.patch` is caught by LVS (phi1 lacks a gate, phi2 has one more). Run: `signoff run signoff/core.toml` on 282850b (run folder `build/runs/core_signoff`), extracted core.
+
+In the macro at tt (other blocks as schematics), the extracted core gives:
+
+| bench | point | figures |
+|---|---|---|
+| steady | 27 C | **no value**: stopped at 97.54 us (note "Steady stop at tt with the two-gear core"), +0.72% read by hand |
+| steady | -40 C | error 0.729%, settle_us 37.0, active current 19.87 uA |
+| steady | 125 C | error 0.707%, settle_us 31.5, active current 11.54 uA |
+| steady | 125 C, 3.6 V | error 0.711%, settle_us 31.9 |
+| steady | 125 C, 3.0 V | error 0.704%, settle_us 31.4 |
+| steady | -40 C, 3.0 V | error 0.725%, settle_us 37.0 |
+| loop | 27 C | normal gear 21.34 kHz, 59.5 degrees; fast gear 21.11 kHz, 64.2 degrees |
+| loop | 125 C, 3.6 V | 14.07 kHz, 68.1 degrees; fast gear 72.1 degrees |
+| loop | -40 C, 3.0 V | 28.99 kHz, 50.7 degrees; fast gear 56.1 degrees |
+| ota | 27 C | offset 0.075 mV, fast gear 0.018 mV, step at the gear change -0.057 mV |
+
+The hot point that settled only after about 114 us with the one-gear core (note "Steady readings before settling") now settles in 31.5 us. Runs: `signoff sim signoff/jointbias.toml steady loop ota --corner tt --samples 0` (run folder `build/runs/macro_tt`) and `signoff sim signoff/jointbias.toml steady --corner tt --samples 0 --at temp=125` (`build/runs/steady_tt_125`), on 282850b, extracted core.
+
 ## Switched node of C
 
-`signoff sim signoff/core.toml wiring` reads the capacitance-only extraction of the drawn core. The switched node (the top plates of C's eight units and the switches beside them) has 13.83 fF to ground and 0.059 fF to `vsc`. A lone cap_cmim unit drawn by the same script reads 1.096 fF to ground, almost all of it from its TopMetal1 strap to the substrate through the Metal5 sheet, so eight units alone account for 8.77 fF and the wiring beyond them is 5.06 fF. The project goal of 8 fF to ground (design review, R20) is missed on the whole node; `signoff/pending` carries that goal with the reason, and the goal on the wiring beyond the units holds it. Run: `signoff sim signoff/core.toml wiring`, extracted core.
+`signoff sim signoff/core.toml wiring` reads the capacitance-only extraction of the drawn core. The switched node (the top plates of C's eight units and the switches beside them) has 13.83 fF to ground and 0.059 fF to `vsc`. A lone cap_cmim unit drawn by the same script reads 1.096 fF to ground, almost all of it from its TopMetal1 strap to the substrate through the Metal5 sheet, so eight units alone account for 8.77 fF and the wiring beyond them is 5.06 fF. The project goal of 8 fF to ground (design review, R20) is missed on the whole node; `signoff/pending` carries that goal with the reason, and the goal on the wiring beyond the units holds it. The two-gear core left the array as it was and gives the same figures. Runs: `signoff sim signoff/core.toml wiring`, extracted core, and `signoff run signoff/core.toml` on 282850b, extracted core.
 
 ## Robustness sweep
 
