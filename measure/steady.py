@@ -1,18 +1,18 @@
-"""Output current accuracy, mismatch and settling time from the steady-state bench."""
+"""Output current accuracy, mismatch, settling time and overshoot from the steady-state bench."""
 
 import sys
 
 from measure.common import (OUTPUTS, MeasureError, check_settled, deviation_pct, main, positive, read_log,
                             read_wave, uniform_grid, worst_signed)
-from measure.wakeup import SAMPLES_PER_PERIOD, period_average, settle_time
+from measure.wakeup import SAMPLES_PER_PERIOD, overshoot_pct, period_average, settle_time
 
 
 def mismatch_pct(first, second, what):
     return 100 * (first - second) / positive((first + second) / 2, what)
 
 
-def settle_us(folder, final):
-    """Time after release at which the worst period-averaged output last leaves 1% of its final reading."""
+def wakeup_figures(folder, final):
+    """Settling time after release and the largest period-averaged excess over the final readings."""
     log = read_log(folder, ("t_release", "t_period"))
     wave = read_wave(folder, ("time", *OUTPUTS))
     time, release = wave["time"], log["t_release"]
@@ -25,7 +25,8 @@ def settle_us(folder, final):
     grid = uniform_grid(release, time[-1], period / SAMPLES_PER_PERIOD)
     settled = max(settle_time(grid, period_average(time, wave[name], grid, period), final[name], name)
                   for name in OUTPUTS)
-    return (settled - release) * 1e6
+    excess = max(overshoot_pct(time, wave[name], final[name], period, release) for name in OUTPUTS)
+    return {"settle_us": (settled - release) * 1e6, "overshoot_pct": excess}
 
 
 def measure(folder):
@@ -37,7 +38,7 @@ def measure(folder):
     }
     for name in OUTPUTS:
         check_settled(log[name], log[f"{name}_before"], name)
-    figures["settle_us"] = settle_us(folder, {name: positive(log[name], name) for name in OUTPUTS})
+    figures.update(wakeup_figures(folder, {name: positive(log[name], name) for name in OUTPUTS}))
     return figures
 
 

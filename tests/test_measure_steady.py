@@ -6,7 +6,7 @@ import pytest
 from measure import steady
 from test_measure_common import (LOG_CORRUPTIONS, WAVE_CORRUPTIONS, assert_fails, figures_of, run_module, write_log,
                                  write_wave)
-from test_measure_wakeup import PERIOD, Settling, time_axis
+from test_measure_wakeup import OVERSHOOT_TOLERANCE, PERIOD, Settling, time_axis
 
 IIDEAL = 1e-6
 OUTPUTS = ("isrc1", "isrc2", "isnk1", "isnk2")
@@ -124,6 +124,46 @@ def test_settle_needs_a_wakeup(tmp_path, capsys):
     assert_fails(steady, tmp_path, capsys, "already within 1% of its final value at release")
 
 
+# overshoot: the largest one-period average over the reading after release, worst output
+
+@pytest.mark.parametrize("big, small", [("isrc2", "isnk1"), ("isnk1", "isrc2")])
+def test_overshoot_known_answer(tmp_path, capsys, big, small):
+    """0.6*5*(1 - exp(-0.2)) = 54.38% over the reading for the big one, 29.26% for the small one."""
+    write_currents(tmp_path, 1.0e-6, 1.0e-6, 1.0e-6, 1.0e-6)
+    outputs = {name: Settling(1.0e-6, TAU, release=RELEASE) for name in OUTPUTS}
+    outputs[big] = Settling(1.0e-6, 5e-6, start=-0.6, release=RELEASE)
+    outputs[small] = Settling(1.0e-6, 20e-6, start=-0.3, release=RELEASE)
+    write_record(tmp_path, outputs)
+    want = outputs[big].peak_excess_pct(1.0e-6, END)
+    assert want == pytest.approx(54.381, abs=1e-3)
+    assert figures_of(steady, tmp_path, capsys)["overshoot_pct"] == pytest.approx(want, abs=OVERSHOOT_TOLERANCE)
+
+
+def test_no_overshoot_from_below(tmp_path, capsys):
+    write_currents(tmp_path, 1.0e-6, 1.0e-6, 1.0e-6, 1.0e-6)
+    assert figures_of(steady, tmp_path, capsys)["overshoot_pct"] == pytest.approx(0, abs=OVERSHOOT_TOLERANCE)
+
+
+def test_undershoot_is_not_overshoot(tmp_path, capsys):
+    """An output that starts at half its reading and dips no further reads 0, not 50."""
+    write_currents(tmp_path, 1.0e-6, 1.0e-6, 1.0e-6, 1.0e-6)
+    outputs = {name: Settling(1.0e-6, TAU, release=RELEASE) for name in OUTPUTS}
+    outputs["isnk2"] = Settling(1.0e-6, TAU, start=0.5, release=RELEASE)
+    write_record(tmp_path, outputs)
+    assert figures_of(steady, tmp_path, capsys)["overshoot_pct"] == pytest.approx(0, abs=OVERSHOOT_TOLERANCE)
+
+
+def test_overshoot_against_the_reading(tmp_path, capsys):
+    """The excess is taken over the 90 to 100 us reading, not over where the record ends."""
+    write_currents(tmp_path, 1.0e-6, 1.0e-6, 1.0e-6, 1.0e-6)
+    outputs = {name: Settling(1.0e-6, TAU, release=RELEASE) for name in OUTPUTS}
+    outputs["isrc1"] = Settling(0.995e-6, 5e-6, start=-0.6, release=RELEASE)
+    write_record(tmp_path, outputs)
+    figures = figures_of(steady, tmp_path, capsys)
+    want = 100 * (outputs["isrc1"].average(RELEASE + PERIOD, PERIOD) / 1.0e-6 - 1)
+    assert figures["overshoot_pct"] == pytest.approx(want, abs=OVERSHOOT_TOLERANCE)
+
+
 def test_release_missing(tmp_path, capsys):
     write_currents(tmp_path, 1.0e-6, 1.0e-6, 1.0e-6, 1.0e-6)
     log = (tmp_path / "run.log").read_text()
@@ -158,3 +198,5 @@ def test_cli(tmp_path):
     assert lines[:3] == ["iout_error_pct = -3", "mismatch_source_pct = 2.98507463", "mismatch_sink_pct = 3.5443038"]
     assert lines[3].startswith("settle_us = ")
     assert float(lines[3].split(" = ")[1]) == pytest.approx(outputs["isrc1"].settle(1.02e-6) * 1e6, abs=1e-3)
+    assert lines[4].startswith("overshoot_pct = ")
+    assert float(lines[4].split(" = ")[1]) == pytest.approx(0, abs=OVERSHOOT_TOLERANCE)
