@@ -197,7 +197,7 @@ Each row names the test or run that covers it. Where the covering part is not bu
    * - R26
      - About 2% of whole-macro runs stop with "timestep too small", and the stop depends on the whole step sequence.
      - serious
-     - Not found yet. The stops seen are recorded in the design notes, "Timestep too small".
+     - Not mended. Each stop is a NaN on every node from the first failed Newton attempt, which ngspice carries into every shorter step, since each attempt starts from the last iterate of the one before. In the clock generator alone the stops went from 4 of 122 runs to none with the kit's body-resistance parameters at zero in a scratch copy of its model cards (a diagnosis only); the device that first produces the NaN is not found. Design notes, "Timestep too small" and "A NaN that every shorter step inherits".
      - every run of every bench in CI; ``make robust``; open in ``signoff/pending``
    * - R27
      - A gear change 48 periods after release with a 2 mV offset step puts a 0.7% to 1.7% jump into the output at about 55 us, which the steady deck's settle check would refuse.

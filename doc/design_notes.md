@@ -40,7 +40,7 @@ With KLU, pivot and gmin settings the same decks failed at the same time point, 
 
 With the core drawn, the whole CI run had ten runs stop. The steady deck at tt reproduced its stop by hand at the same time point (75.5748 us), which made it possible to save every node up to the stop. Three physical causes were found and fixed, each described in its own note below: long-channel gates of the clock generator switched by fast edges, the limiter chain of the VDD12 detector enabled by a fast edge, and output meters held at 1.5 V before the supply was up. After these fixes one run of 32 at tt in the steady deck still stopped (mismatch sample 12), and the 1 ms late-clock case of the wake-up deck stopped once in an earlier form of the deck. Both stopped exactly at a rising edge of the CLK source, after a quiet stretch of 20 ns steps, with the CLK pin named and no node out of its rails at the last accepted point. A limit of 100 Newton iterations per point instead of 10 stopped at the same point. With gear integration both cases ran through, but one of the first 19 mismatch samples of the steady deck then stopped during the supply ramp (that population was not finished). Saving every node up to the stop of the steady deck at ff, -40 C, with a smooth clock in place of the pulse source, showed trap ringing: in the quiet stretch before the edge the level shifter, the 1.2 V input stage and `pd_hv` alternated in sign at every 20 ns step (`clk12` ±2.7 mV, `clk_hv_n` ±0.8 mV), the undamped error of trapezoidal integration on nodes whose time constants are picoseconds. A clock whose edges were a smooth function of time (no source breakpoint) stopped at its rising edges too, and `xmu` of 0.4 left the run unchanged to the step. The final design with trap, in a run of every bench at every corner that was stopped after the steady and wake-up decks had finished (35 runs), had three stops, all at a rising CLK edge (the steady deck at ff_hot at -40 C and at 27 C, and the wake-up deck at tt in its late-clock case). Gear integration damps that error, but the same set of runs with gear had three of its first 26 runs stop: the steady deck at ff_hot, -40 C, again at a rising CLK edge, the steady deck at tt during the 1 us supply ramp (in an earlier gear run a regenerative node rose by 0.4 V within one 20 ns step there), and the wake-up deck at tt, in three of its four cases. The ringing is therefore not the cause, and the project stays with trap, which also takes fewer time points. What the stops have in common is that once Newton fails on a step, every shorter step from the same point fails too, down to 1e-20 s, even where the shorter step does not reach the edge. The fast nodes of the clock generator's 1.2 V input stage and level shifter (`clk12`, `clk12_n`, `clk12_m`, `ls_foot`, `clk_hv`, `clk_hv_n`) carry 10 fF of estimated wiring each in the schematic. In the last run of every bench at every corner (`signoff sim signoff/jointbias.toml` with all nine benches, extracted core, 84 runs, section "Run time"), two runs stopped: mismatch sample 28 of the steady deck, 8.13 us into the run and 133 ns after a rising CLK edge, with the CLK pin named, and the wake-up deck at tt in its late-clock case at 1158.25 us, exactly at a rising CLK edge. The second no longer occurs, since that record now ends earlier (note "Late-clock record"); the first is listed in `signoff/pending`. `make robust` had two of its 120 short wake-ups stop the same way (section "Robustness sweep").
 
-With the preset's bias of attempt 2 in the note "Slow wake-up at ss, 125 C" (not kept), the steady deck at ff_hot, -40 C stopped 1 ns into a rising CLK edge at 14.0 us, with the CLK pin named. By hand, the same run folder stopped earlier with tighter settings (reltol 1e-4 at 0.19 us, during the supply ramp, with the PD pin named, and a maximum step of 5 ns at 8.0 us), at the same point with gmin of 1e-10, and ran through with abstol of 1 nA or with gear integration. A stop that comes sooner as the tolerances tighten fits the reading above, that the residual noise of the device currents at very short steps exceeds abstol. abstol of 1 nA was then tried on the whole design. It moved the power-down reading at ff_hot from 11.36 nA to 11.42 nA, and in the 30 mismatch samples of the steady deck at tt sample 28 ran through but sample 25 stopped, at 11.5056 us, 5.6 ns after a falling CLK edge, with the CLK pin named. In its last accepted step (0.54 ns) the clock generator's `x` fell from 3.0 V to 2.0 V and the stack node `q_m` below it rose from 1.31 V to 2.35 V. That folder ran through with any one of abstol 10 nA, gear, cshunt 1 fF, reltol 3e-3 or vntol 100 uV. The wake-up deck at ff_hot then stopped at 1013.25 us in its late-clock case with no node named. One stop in 30 runs is the rate of the present setting, so abstol stays at 100 pA and the stops stay unexplained. Runs: the two run folders by hand, `signoff sim signoff/jointbias.toml steady --corner tt --samples 30` and `wakeup --corner ff_hot`, extracted core, with the preset of attempt 2.
+With the preset's bias of attempt 2 in the note "Slow wake-up at ss, 125 C" (not kept), the steady deck at ff_hot, -40 C stopped 1 ns into a rising CLK edge at 14.0 us, with the CLK pin named. By hand, the same run folder stopped earlier with tighter settings (reltol 1e-4 at 0.19 us, during the supply ramp, with the PD pin named, and a maximum step of 5 ns at 8.0 us), at the same point with gmin of 1e-10, and ran through with abstol of 1 nA or with gear integration. A stop that comes sooner as the tolerances tighten fits the reading above, that the residual noise of the device currents at very short steps exceeds abstol. abstol of 1 nA was then tried on the whole design. It moved the power-down reading at ff_hot from 11.36 nA to 11.42 nA, and in the 30 mismatch samples of the steady deck at tt sample 28 ran through but sample 25 stopped, at 11.5056 us, 5.6 ns after a falling CLK edge, with the CLK pin named. In its last accepted step (0.54 ns) the clock generator's `x` fell from 3.0 V to 2.0 V and the stack node `q_m` below it rose from 1.31 V to 2.35 V. That folder ran through with any one of abstol 10 nA, gear, cshunt 1 fF, reltol 3e-3 or vntol 100 uV. The wake-up deck at ff_hot then stopped at 1013.25 us in its late-clock case with no node named. One stop in 30 runs is the rate of the present setting, so abstol stays at 100 pA and the stops stay unexplained. The note "A NaN that every shorter step inherits" below gives what was found later: each stop is a NaN that ngspice carries from one failed attempt into every shorter one. Runs: the two run folders by hand, `signoff sim signoff/jointbias.toml steady --corner tt --samples 30` and `wakeup --corner ff_hot`, extracted core, with the preset of attempt 2.
 
 ### Late-clock wake-up case after three resets
 The wake-up deck ran its four cases in one ngspice process, the 1 ms late clock last. At tt that case stopped 0.28 us after release with "timestep too small" and no trouble node, in a whole sign-off run and again by hand, while the same case alone in a fresh process ran through with every step limit tried (100 ns, 50 ns and none). That case now runs first. Runs: the wake-up run folder at tt, by hand, and `signoff sim signoff/jointbias.toml wakeup`, which then met every wake-up row at all three corners.
@@ -201,6 +201,13 @@ The first draw of the start-up row put each 1/0.45 PMOS switch beside the wide d
 ### Steady stop at tt with the two-gear core
 With the two-gear core drawn, the steady deck at tt and 27 C stopped at 97.54 us with "timestep too small" and no node named, in both of its runs of the same deck (the typical row and the 27 C point of the accuracy row). Run again by hand with every node saved from 96 us, it stopped at the same point. That is 40 ns after a falling CLK edge, where the clock generator's `late` falls and `p2q` rises to start phi2. No node of the core moves in the last steps and no node is outside the rails, so this is the class of stops in the note "Timestep too small", met here on the nominal run. It is not mended. The record up to the stop reads +0.72% against f·C·Vref on every output over 87 to 97 us, with 77 to 87 us the same within 0.001%, and the supply draws 16.6 uA over the period from 96 us. Runs: `signoff sim signoff/jointbias.toml steady loop ota --corner tt --samples 0` (run folder `build/runs/macro_tt`), and the tt folder by hand in `build/scratch/steady_stop`.
 
+### A NaN that every shorter step inherits
+The clean-clone CI run on the two-gear design had far more stops than the 2% of earlier designs: every case of the wake-up deck at tt, the steady deck at tt and 27 C, four of the thirty mismatch samples, two start-up runs and the model bench's whole-macro run. They are deterministic: the wake-up deck at tt run again by hand stopped at the same four time points (14.2161 us in the late-clock case, 59.54, 103.54 and 102.54 us in the others). Except for the late-clock case, all of them, and all three stops of a census of 40 short wake-ups at tt (the `make robust` deck with its record taken to 70 us, VDD 3.0 to 3.6 V, release stepped across a clock period), sit 39.9 ns after a falling CLK edge, where the clock generator's `late` falls and `p2q` rises to start phi2; the census stops were all at VDD 3.3 V.
+
+With every node saved (census run at VDD 3.3 V, release 4.25 us, by hand from 41.4 us), each period crosses that edge in steps of about 2 ns: `late` falls from 2.95 V to 1.36 V in one step, and in the next `p2q` goes from 0.62 V to 3.08 V and phi2 from 0 to 1.56 V, with `p2q` then overshooting to 3.44 V. At 42.5399 us the state at the last accepted point matched that of the period before within 30 mV, yet the next step failed at every length. With `set ngdebug`, ngspice reports every node as NaN from the first failed attempt on. ngspice's default build has no predictor: each Newton attempt starts from the last iterate of the one before, so once one attempt has produced a NaN, every shorter step starts from it and fails, down to 2.5e-20 s. That is why the earlier notes found that a stop did not depend on the step or on the tolerances. In the late-clock case, where the step at the stop was pinned at its 100 ns maximum and the step sequence therefore did not change, abstol of 1 pA or 1 nA, reltol 1e-4, vntol 1 uV, gmin 1e-11, cshunt 1 fF, itl4 of 100 and gear integration all stopped at 14.2161 us, and with `set ngdebug` that case too reported NaN. With the sequencer's d_cosim replaced by fixed sources it stopped at 13.2467 us, so the co-simulation is not the cause.
+
+Trtol of 1 instead of 7 did not cure it: the same census with `xtrtol=1` had one stop in its first 20 runs (at 8.012 us, 12 ns after a rising CLK edge) and took 1.9 times as long. The clock generator alone (its netlist as in the macro, phi1 and phi2 loaded with 100 fF or 150 fF, VDD from 3.0 V to 3.6 V in 10 mV steps, 70 us each at tt, 122 runs) reproduced the stops: 4 of 122 stopped, at rising CLK edges and once 11 ns after PD release, each with NaN on every node. A copy of the kit's MOS model cards in a scratch folder, changed one way at a time, then showed where the NaN comes from. With the body-resistance parameters `rbulko`, `rwello`, `rjunso` and `rjundo` at zero, 0 of the 122 runs stopped. With the gate resistance (`rshg`, `rgo`) at zero instead, 8 of 122 stopped, and with the induced-gate-noise switch `swign` at zero the single case tried stopped at the same time point. In the kit's PSP cards the body network puts each source and drain junction on an internal node behind up to 5000·L/W ohms (167 kOhm for a 0.3/10 device). The cshunt option does not reach that node, and PSP in OSDI does not limit junction voltages between Newton iterations. So the body network is implicated in the NaN, but the device that first produces it was not found, and no change to the circuit, its drivers or the settings has yet removed it. The changed cards were only a diagnosis: every bench keeps the kit's model. The stops stay on the pending list. Runs: `signoff sim signoff/jointbias.toml wakeup --corner tt` (run folder `build/runs/wk_tt`), the census and clock-generator sweeps in `build/census` and `build/scratch/ck`, and the late-clock case by hand in `build/scratch/wk4`; none of them is committed.
+
 ## Loop numbers at tt
 
 Runs: `signoff sim signoff/jointbias.toml loop` (crossover and phase margin at each corner, extracted core, before the two gears), and for Gm the same deck's operating point at tt run again by hand with a 1 kHz AC point, Gm being the OTA's output current (through the Rz stand-in and C2) over `vsc` less VREF. The schematic figures of the OTA with two gears, both corrections included, are in the note "Phase margin at ff, 3.0 V, -40 C".
@@ -216,6 +223,18 @@ Runs: `signoff sim signoff/jointbias.toml loop` (crossover and phase margin at e
 | phase margin | 56.8 degrees after the 3.9 degree sampling delay, and 53.4 degrees with the sampled Cz as well (3.4 degrees) |
 
 Over the corners (same bench): 26.7 kHz and 52.1 degrees at ss_cold, 15.6 kHz and 62.6 degrees at ff_hot, before the sampled Cz was accounted for.
+
+With the two gears and the drawn two-gear core, the loop bench gives (both corrections included; `signoff run signoff/jointbias.toml`, extracted core, on the design of the note "A NaN that every shorter step inherits"):
+
+| point | crossover, normal gear | phase margin, normal gear | crossover, fast gear | phase margin, fast gear |
+|---|---|---|---|---|
+| tt | 21.3 kHz | 59.6 degrees | 21.1 kHz | 64.4 degrees |
+| ss_cold | 26.2 kHz | 54.7 degrees | 25.8 kHz | 59.4 degrees |
+| ff_hot | 15.4 kHz | 65.4 degrees | 15.0 kHz | 70.4 degrees |
+| ss_cold devices, 3.6 V, 125 C | 12.8 kHz | 70.5 degrees | 12.7 kHz | 73.9 degrees |
+| ff_hot devices, 3.0 V, -40 C | 32.2 kHz | 46.1 degrees | 31.4 kHz | 52.8 degrees |
+
+The same run's steady deck read the outputs against f·C·Vref at eight of the nine corner and temperature points, +0.64% to +0.82% (worst +0.818% at ff_hot, -40 C), each within 1% of its final reading 19.4 to 36.3 us after release, so the loop now settles long before READY at every temperature, and +0.66% settled by 34.8 us at ss_cold devices, 3.6 V, 125 C. The ninth point (tt, 27 C) and the crossing at ff_hot devices, 3.0 V, -40 C stopped with "timestep too small" (`signoff/pending`). The same deck's overshoot over the final reading is 37.2% at ff_hot, -40 C, 24.0% at ff_hot, 27 C, 20.8% at tt, -40 C and 9.0% at ss_cold, -40 C, and under 2.4% at the other points: the preset lands high at the cold end, as the note "Gear change and overshoot" describes. The OTA bench gave 29 of its 30 mismatch samples (sample 23's operating point did not converge): offset mean 0.136 mV, sigma 0.416 mV, three-sigma bounds +1.38 mV and -1.11 mV.
 
 ## Gear signal
 
