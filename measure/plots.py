@@ -24,6 +24,23 @@ def figure(title, run):
     return fig, axis
 
 
+def stop_time(folder):
+    """The time at which ngspice stopped the run with "timestep too small", in us, or None."""
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        return None
+    for line in log.read_text(errors="replace").splitlines():
+        if "timestep too small" in line.lower() and "time =" in line:
+            return 1e6 * float(line.split("time =")[1].split(",")[0])
+    return None
+
+
+def no_value(folder):
+    """Why a run folder gives no value, in a few words for a plot."""
+    stop = stop_time(folder)
+    return f"stopped at {stop:.2f} us, no value" if stop is not None else "not settled, no value"
+
+
 def save(fig, path):
     fig.tight_layout()
     fig.savefig(path)
@@ -39,8 +56,9 @@ def temperature(spec, run, out):
             try:
                 points.append((temp, steady.measure(spec / "steady" / f"{corner}_temp_{temp}")["iout_error_pct"]))
             except MeasureError:
+                reason = no_value(spec / "steady" / f"{corner}_temp_{temp}")
                 axis.plot(temp, -0.6 - 0.5 * row, "x", color=COLOURS[corner])
-                axis.annotate(f" {corner}: not settled, no value", (temp, -0.6 - 0.5 * row), color=COLOURS[corner],
+                axis.annotate(f" {corner}: {reason}", (temp, -0.6 - 0.5 * row), color=COLOURS[corner],
                               fontsize=7, ha="right" if temp > 100 else "left", va="center")
         if points:
             axis.plot(*zip(*points), "o-", color=COLOURS[corner], label=corner)
@@ -67,8 +85,15 @@ def supply(spec, run, out):
 
 def compliance(spec, run, out, supplies={"ss_cold": 3.0, "tt": 3.3, "ff_hot": 3.6}):
     fig, axis = figure("Output change over output voltage, against the reading at 1.5 V", run)
-    for corner in CORNERS:
-        found = read_log(spec / "outz" / corner, [f"{name}_{end}" for name in ("isrc1", "isnk1") for end in ("lo", "mid", "hi")])
+    for row, corner in enumerate(CORNERS):
+        try:
+            found = read_log(spec / "outz" / corner,
+                             [f"{name}_{end}" for name in ("isrc1", "isnk1") for end in ("lo", "mid", "hi")])
+        except MeasureError:
+            reason = no_value(spec / "outz" / corner)
+            axis.annotate(f"{corner}: {reason}", (0.02, 0.05 + 0.07 * row), xycoords="axes fraction",
+                          color=COLOURS[corner], fontsize=7)
+            continue
         for name, style in (("isrc1", "o-"), ("isnk1", "s--")):
             middle = found[f"{name}_mid"]
             voltages = [0.6, 1.5, supplies[corner] - 0.6]
@@ -81,11 +106,28 @@ def compliance(spec, run, out, supplies={"ss_cold": 3.0, "tt": 3.3, "ff_hot": 3.
 
 
 def wakeup(spec, run, out):
-    folder = spec / "wakeup" / "tt"
-    found = read_log(folder, ("t_release1",))
-    wave = read_wave(folder, ("time", *OUTPUTS, "ready"), file_name="wave1.txt")
+    """Case 1 of the wake-up bench at tt, or at the first other corner whose case 1 ran through."""
+    skipped = []
+    for corner in ("tt", "ff_hot", "ss_cold"):
+        folder = spec / "wakeup" / corner
+        try:
+            found = read_log(folder, ("t_release1",))
+            wave = read_wave(folder, ("time", *OUTPUTS, "ready"), file_name="wave1.txt")
+        except MeasureError:
+            skipped.append(corner)
+            continue
+        # the case's record runs to 170 us; a shorter one is where ngspice stopped it
+        if wave["time"][-1] < 169e-6:
+            skipped.append(corner)
+            continue
+        break
+    else:
+        raise MeasureError("no corner of the wake-up bench ran its case 1 through")
     time = 1e6 * (wave["time"] - found["t_release1"])
-    fig, axis = figure("Wake-up at tt, released 10.25 us into the run (case 1 of the wake-up bench)", run)
+    title = f"Wake-up at {corner}, released 10.25 us into the run (case 1 of the wake-up bench)"
+    if skipped:
+        title += f"\n{', '.join(skipped)}: stopped by ngspice, no record"
+    fig, axis = figure(title, run)
     for name in OUTPUTS:
         axis.plot(time, 1e6 * np.abs(wave[name]), label=name, linewidth=0.8)
     axis.set_xlabel("time after PD release (us)")
