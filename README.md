@@ -22,34 +22,38 @@ jointbias is a switched-capacitor current reference hard macro for IHP SG13G2. A
 
 ## Results
 
-The figures below are from `.ci/run` on a clean clone of commit d814828. Its `signoff run signoff/jointbias.toml` simulated every bench with sc_core as its capacitance-only extraction of the drawn layout, and the clock generator, mirror bank and start-up block as schematics. The sequencer ran as its routed gate-level netlist in the whole-macro benches, and as RTL in Icarus in its own bench. The run ended SIGNOFF OPEN on both configurations. `signoff/pending` lists every row that is missed or has no value, with its reason, and [the datasheet](doc/datasheet.md) has every row with its worst value and corner, the accuracy budget and the main curves.
+The figures below are from `.ci/run` on a clean clone of commit e5d8c83, the two-gear design. Its `signoff run signoff/jointbias.toml` simulated every bench with sc_core as its capacitance-only extraction of the drawn layout, and the clock generator, mirror bank and start-up block as schematics. The sequencer ran as its routed gate-level netlist in the whole-macro benches, and as RTL in Icarus in its own bench. The run ended SIGNOFF OPEN on both configurations. Not signed off: 14 runs of that sign-off stop in ngspice with "timestep too small". The same runs stop in every run of the same commit; each stop examined so far is a NaN that ngspice carries into every shorter step (design notes, "A NaN that every shorter step inherits"). Together they leave fifteen rows, three goals and one planted fault without a value. `signoff/pending` lists each of them with its reason and the figures of the runs that did end, and [the datasheet](doc/datasheet.md) has every row with its worst value and corner, the accuracy budget and the main curves.
 
 | row | limit | worst over corners | where |
 |---|---|---|---|
-| function_typical, output against f·C·Vref, whole macro with its sequencer | within 3% | 0.72% | tt |
-| function, every corner | within 3% | 0.78% | ff_hot |
-| accuracy, steady state, -40 C to 125 C | within 3% | **no value** at five of nine points, where the loop has not settled when the steady deck reads; 0.65% to 0.78% at the other four, and +0.64% to +0.82% where the same deck was run on by hand until settled | |
-| accuracy_mismatch, mean plus and minus three sigma | within 3% | **no value**: sample 28 stops in ngspice; the other 29 give 1.88% and 0.10% | tt |
-| line regulation | 0.5 %/V | 0.021 %/V | ff_hot |
-| output compliance | 0.5% | 0.16% | ff_hot |
-| supply ripple, 50 mV at 200 kHz | 2% | 1.14% | ss_cold |
-| wake-up settling, 100 us after release (project goal: within 0.5%) | within 1% | 0.061% | ss_cold |
-| READY margin after wake-up | 0 us or more | 38.8 us | ff_hot |
-| power-down current | 200 nA | 11.4 nA | ff_hot |
-| active current | 25 uA | 16.4 uA | tt |
-| phase margin, after the sampling delay | 45 degrees | 52.1 degrees | ss_cold |
-| start-up from zero, 1 us and 200 us ramps | within 3% | 0.78% | ff_hot, 1 us |
-| model agreement, real-number model against the transistors | within 1% | -0.012% | ss_cold |
-| sequencer bench around the model, failed checks | 0 | 0 of 36 | Icarus |
+| function_typical, output against f·C·Vref, whole macro with its sequencer | within 3% | **no value**: the wake-up deck at tt stops in all four of its cases | tt |
+| function, every corner | within 3% | **no value** at tt and ss_cold (stops); 0.79% at ff_hot | |
+| accuracy, steady state, -40 C to 125 C | within 3% | **no value** at tt, 27 C (the steady deck stops at 55.5 us); 0.64% to 0.82% at the other eight points | ff_hot, -40 C |
+| settling after release, within 1% of final (project row) | 80 us | **no value** at tt, 27 C; 19.4 us to 36.3 us at the other eight points | tt, -40 C |
+| accuracy_mismatch, mean plus and minus three sigma | within 3% | **no value**: four of 30 samples stop; the other 26 give +1.75% and +0.02% | tt |
+| line regulation | 0.5 %/V | 0.016 %/V | ff_hot |
+| output compliance | 0.5% | **no value** at tt (stop); 0.16% at ff_hot | |
+| supply ripple, 50 mV at 200 kHz | 2% | 1.11% | ss_cold |
+| wake-up settling, 100 us after release | within 1% | **no value** at tt and ss_cold (stops); 0.080% at ff_hot | |
+| READY margin after wake-up | 0 us or more | **no value** at tt and ss_cold; 69.4 us at ff_hot | |
+| power-down current | 200 nA | 16.9 nA | ff_hot |
+| active current | 25 uA | **no value**: the steady deck at tt stops before its supply reading | tt |
+| phase margin, normal gear, after the sampling delay and the sampled Cz | 45 degrees | 54.7 degrees | ss_cold |
+| phase margin, fast gear (project row) | 45 degrees | 59.4 degrees | ss_cold |
+| crossing: ss devices and passives, 3.6 V, 125 C (project rows) | 3%, 80 us, 45 degrees | 0.66%, settled by 34.8 us, 70.5 and 73.9 degrees | |
+| crossing: ff devices and passives, 3.0 V, -40 C (project rows) | 3%, 80 us, 45 degrees | **no value** for accuracy and settling (stop); 46.1 and 52.8 degrees | |
+| start-up from zero, 1 us and 200 us ramps | within 3% | **no value** at tt (stops with both ramps); 0.79% at ff_hot | |
+| model agreement, real-number model against the transistors | within 1% | **no value** at tt (stop); -0.008% at ss_cold | |
+| sequencer bench around the model, failed checks | 0 | 0 | Icarus |
 | sequencer reset test, unknown outputs | 0 | 0 | Icarus |
 | sequencer through the stock OpenROAD flow: routing violations | 0 | 0 | |
-| setup and hold slack, 5% derate | 0 ns or more | 8.95 and 0.38 ns slow, 9.59 and 0.13 ns fast | flow's slow and fast Liberty |
-| servo OTA offset, three sigma of 30 samples (project row) | 1.5 mV | 1.41 mV | tt |
-| model's output against f·C·Vref (project row) | within 3% | 0.78% | ff_hot |
-| READY margin after start-up from zero (project goal) | 0 us or more | 27.0 us | ff_hot, 200 us ramp |
-| wake-up overshoot (project goal) | 20% | 10.2% | tt |
+| setup and hold slack, 5% derate | 0 ns or more | 8.88 and 0.39 ns slow, 9.56 and 0.13 ns fast | flow's slow and fast Liberty |
+| servo OTA offset, normal gear, three sigma of 30 samples (project row) | 1.5 mV | **no value**: sample 23's operating point does not converge; the other 29 give +1.38 mV and -1.11 mV | tt |
+| model's output against f·C·Vref (project row) | within 3% | **no value** at tt (stop); 0.79% at ff_hot | |
+| READY margin after start-up from zero (project goal) | 0 us or more | **no figure** (tt stops); 28.0 us at ff_hot with the 200 us ramp | |
+| wake-up overshoot (project goal) | 5% | **no figure** (tt and ss_cold stop); 2.3% at ff_hot. The steady deck reads up to 37% at ff_hot, -40 C | |
 
-The drawn core has its own configuration, `signoff/core.toml`: DRC, LVS and extraction of sc_core pass, its row core_function is met (0.80% worst, at ff_hot), and the capacitance of the switched node to ground (13.8 fF extracted, 5.1 fF beyond the eight capacitor units) is open against the 8 fF goal for a reason of the extraction tool (`signoff/pending`). The design notes give the loop numbers, the model's parameters, the run time of each bench and every failure met on the way.
+The drawn core has its own configuration, `signoff/core.toml`: DRC, LVS and extraction of sc_core pass, its row core_function is met (0.80% worst, at ff_hot), its planted fault is caught, and the capacitance of the switched node to ground (13.8 fF extracted, 5.1 fF beyond the eight capacitor units) is open against the 8 fF goal for a reason of the extraction tool (`signoff/pending`). The design notes give the loop numbers in both gears, the model's parameters, the run time of each bench and every failure met on the way.
 
 ## Ports
 
@@ -73,7 +77,9 @@ On a fresh machine, these two commands do all the set-up themselves (netlists fr
     make typical    # the whole macro with its sequencer at typical, from power-down release; prints its figures
     make check      # the measurement tests, then the whole sign-off run (what CI runs through .ci/run)
 
-`make duty` runs the steady-state bench at 48% and 52% clock duty, outside CI. `make model-sweeps` runs the real-number model over clock frequency and VREF and through a long wake-up sequence, and plots the results into doc/. `make robust` runs 120 short wake-ups over release time, supply and corner and counts those that stop in ngspice (118 of 120 ran through, design notes), and `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (results and misses in the design notes, section "Crossings"); both are outside CI. After a whole `signoff run`, `make plots RUN="..."` draws the datasheet's curves from its run folders and `make datasheet RUN="..."` renders the datasheet's table of rows from its `spec/table.md`, with RUN naming that run.
+At present `make typical` prints no figure: the wake-up deck at tt stops in all four of its cases (`signoff/pending`), so the command ends with those four stops and its post reports no value.
+
+`make duty` runs the steady-state bench at 48% and 52% clock duty, outside CI. `make model-sweeps` runs the real-number model over clock frequency and VREF and through a long wake-up sequence, and plots the results into doc/. `make robust` runs 120 short wake-ups over release time, supply and corner and counts those that stop in ngspice (118 of 120 ran through on the one-gear design; not run again on the two-gear design), and `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (results and misses in the design notes, section "Crossings"); both are outside CI. After a whole `signoff run`, `make plots RUN="..."` draws the datasheet's curves from its run folders and `make datasheet RUN="..."` renders the datasheet's table of rows from its `spec/table.md`, with RUN naming that run.
 
 ## Layout of the repository
 
