@@ -326,6 +326,8 @@ Time of each ngspice run, from its deck being written to its log being closed, i
 
 The ngspice runs of the first nine benches add up to about 5.4 hours, which on 8 cores is at least 40 minutes of simulation (five whole CI runs, `.ci/run` on clean clones of c9dc48d, b313439, ad7e41f, c9e5c22 and 193da75, took 51, 52, 49, 57 and 61 minutes, the last with 6.1 hours of user CPU time), so the whole CI run cannot stay under 30 minutes in this form; `signoff/pending` lists that. The model bench (its model and macro runs go two at a time, so about 22 minutes of CPU at the three corners), the flow and the logic bench came later. The clean-clone CI run of d814828, the first with all of them, took 60 minutes with 5.9 hours of user CPU time, of which the spec check took 48 minutes and the planted faults 7 minutes (times from its log); the figures of the table above, except the model, flow and logic rows, are from the earlier run named above it. The whole-macro transients run at about 1.9 s per microsecond of record with the extracted core (the output compliance deck, 340 us in 627 to 658 s), so a 300 us transient takes about 9.5 minutes, against the 3 minutes planned for the first cut, which the schematic core met (2.2 minutes for 300 us in the start-up deck at tt, run by hand before the core was drawn). With the extracted core the output compliance deck has 639 nodes (the count of capacitors that cshunt adds, in its log).
 
+The clean-clone CI run of e5d8c83, the two-gear design, took 58.8 minutes with 6.2 hours of user CPU time, of which the spec check took 48 minutes (2877 s) and the planted faults of jointbias 4.8 minutes (times from its log). Fourteen of its runs stop in ngspice before the end of their record (`signoff/pending`), so a run that ends would take somewhat longer.
+
 ## Clock duty
 
 `make duty` runs the steady deck at tt with the clock at 48% and 52% duty (extracted core). The error against f·C·Vref is 0.631% at 48%, 0.724% at 50% and 0.817% at 52%, so two points of duty move the output by 0.093%, inside the 0.13% of the plan's estimate for 48% (design review, R9). Run: `make duty`.
