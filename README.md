@@ -79,7 +79,7 @@ On a fresh machine, these two commands do all the set-up themselves (netlists fr
 
 At present `make typical` prints no figure: the wake-up deck at tt stops in all four of its cases (`signoff/pending`), so the command ends with those four stops and its post reports no value.
 
-`make duty` runs the steady-state bench at 48% and 52% clock duty, outside CI. `make model-sweeps` runs the real-number model over clock frequency and VREF and through a long wake-up sequence, and plots the results into doc/. `make robust` runs 120 short wake-ups over release time, supply and corner and counts those that stop in ngspice (118 of 120 ran through on the one-gear design; not run again on the two-gear design), and `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (results and misses in the design notes, section "Crossings"); both are outside CI. After a whole `signoff run`, `make plots RUN="..."` draws the datasheet's curves from its run folders and `make datasheet RUN="..."` renders the datasheet's table of rows from its `spec/table.md`, with RUN naming that run.
+`make duty` runs the steady-state bench at 48% and 52% clock duty, outside CI. `make model-sweeps` runs the real-number model over clock frequency and VREF and through a long wake-up sequence, and plots the results into doc/. `make robust` runs 120 short wake-ups over release time, supply and corner and counts those that stop in ngspice (116 of 120 ran through on the two-gear design, design notes, "Robustness sweep"), and `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (results and misses in the design notes, section "Crossings"); both are outside CI. After a whole `signoff run`, `make plots RUN="..."` draws the datasheet's curves from its run folders and `make datasheet RUN="..."` renders the datasheet's table of rows from its `spec/table.md`, with RUN naming that run.
 
 ## Layout of the repository
 
