@@ -206,7 +206,7 @@ The clean-clone CI run on the two-gear design had far more stops than the 2% of 
 
 With every node saved (census run at VDD 3.3 V, release 4.25 us, by hand from 41.4 us), each period crosses that edge in steps of about 2 ns: `late` falls from 2.95 V to 1.36 V in one step, and in the next `p2q` goes from 0.62 V to 3.08 V and phi2 from 0 to 1.56 V, with `p2q` then overshooting to 3.44 V. At 42.5399 us the state at the last accepted point matched that of the period before within 30 mV, yet the next step failed at every length. With `set ngdebug`, ngspice reports every node as NaN from the first failed attempt on. ngspice's default build has no predictor: each Newton attempt starts from the last iterate of the one before, so once one attempt has produced a NaN, every shorter step starts from it and fails, down to 2.5e-20 s. That is why the earlier notes found that a stop did not depend on the step or on the tolerances. In the late-clock case, where the step at the stop was pinned at its 100 ns maximum and the step sequence therefore did not change, abstol of 1 pA or 1 nA, reltol 1e-4, vntol 1 uV, gmin 1e-11, cshunt 1 fF, itl4 of 100 and gear integration all stopped at 14.2161 us, and with `set ngdebug` that case too reported NaN. With the sequencer's d_cosim replaced by fixed sources it stopped at 13.2467 us, so the co-simulation is not the cause.
 
-Trtol of 1 instead of 7 did not cure it: the same census with `xtrtol=1` had one stop in its first 20 runs (at 8.012 us, 12 ns after a rising CLK edge) and took 1.9 times as long. The clock generator alone (its netlist as in the macro, phi1 and phi2 loaded with 100 fF or 150 fF, VDD from 3.0 V to 3.6 V in 10 mV steps, 70 us each at tt, 122 runs) reproduced the stops: 4 of 122 stopped, at rising CLK edges and once 11 ns after PD release, each with NaN on every node. With gear integration instead of trap it stopped once in its first 48 runs, at a point where trap had stopped too. A copy of the kit's MOS model cards in a scratch folder, changed one way at a time, then showed where the NaN comes from. With the body-resistance parameters `rbulko`, `rwello`, `rjunso` and `rjundo` at zero, 0 of the 122 runs stopped. With the gate resistance (`rshg`, `rgo`) at zero instead, 8 of 122 stopped, and with the induced-gate-noise switch `swign` at zero the single case tried stopped at the same time point. The same change made only on some devices, through a second copy of the cards under other subcircuit names, narrowed it further, each time over the same 122 runs. With the body network only on the 88 switching devices removed, none stopped, and with it only on the 20 long-channel starving and limiter devices removed, one stopped in the first 27. Then none stopped with it removed only on the 38 devices of the phase chain (from `x` to phi1 and phi2), none with it removed only on 14 of those (the `a3` and `late` inverters, the phi1 and phi2 drivers, `p2q_n` and the NOR that makes `p2q`), none with it removed only on the four devices of that NOR, MQ1 to MQ4, and none with it removed only on its two series PMOS, MQ1 and MQ2. The NOR's two PMOS are in series through the stack node `q_m` (2 fF of wiring), which floats while `x` is high. With the kit's cards unchanged and the NOR's two PMOS swapped (the one driven by `late` at VDD), 3 of the 122 runs stopped, so the order of the stack is not the cure. In the kit's PSP cards the body network puts each source and drain junction on an internal node behind up to 5000·L/W ohms (167 kOhm for a 0.3/10 device). The cshunt option does not reach that node, and PSP in OSDI does not limit junction voltages between Newton iterations. The late-clock case of the wake-up deck stops while no clock runs and the NOR is still, as the OTA wakes, so at least that stop has another source, which was not narrowed. So the body network of the NOR's PMOS stack, around `q_m`, is implicated in the NaN in the clock generator alone, but the exact node that first goes to NaN was not found, and no change to the circuit, its drivers or the settings has yet removed it. The changed cards were only a diagnosis: every bench keeps the kit's model. The stops stay on the pending list. Runs: `signoff sim signoff/jointbias.toml wakeup --corner tt` (run folder `build/runs/wk_tt`), the census and clock-generator sweeps in `build/census` and `build/scratch/ck`, and the late-clock case by hand in `build/scratch/wk4`; none of them is committed.
+Trtol of 1 instead of 7 did not cure it: the same census with `xtrtol=1` had one stop in its first 20 runs (at 8.012 us, 12 ns after a rising CLK edge) and took 1.9 times as long. The clock generator alone (its netlist as in the macro, phi1 and phi2 loaded with 100 fF or 150 fF, VDD from 3.0 V to 3.6 V in 10 mV steps, 70 us each at tt, 122 runs) reproduced the stops: 4 of 122 stopped, at rising CLK edges and once 11 ns after PD release, each with NaN on every node. With gear integration instead of trap it stopped once in its first 48 runs, at a point where trap had stopped too. A copy of the kit's MOS model cards in a scratch folder, changed one way at a time, then showed where the NaN comes from. With the body-resistance parameters `rbulko`, `rwello`, `rjunso` and `rjundo` at zero, 0 of the 122 runs stopped. With the gate resistance (`rshg`, `rgo`) at zero instead, 8 of 122 stopped, and with the induced-gate-noise switch `swign` at zero the single case tried stopped at the same time point. The same change made only on some devices, through a second copy of the cards under other subcircuit names, narrowed it further, each time over the same 122 runs. With the body network only on the 88 switching devices removed, none stopped, and with it only on the 20 long-channel starving and limiter devices removed, one stopped in the first 27. Then none stopped with it removed only on the 38 devices of the phase chain (from `x` to phi1 and phi2), none with it removed only on 14 of those (the `a3` and `late` inverters, the phi1 and phi2 drivers, `p2q_n` and the NOR that makes `p2q`), none with it removed only on the four devices of that NOR, MQ1 to MQ4, and none with it removed only on its two series PMOS, MQ1 and MQ2. The NOR's two PMOS are in series through the stack node `q_m` (2 fF of wiring), which floats while `x` is high. With the kit's cards unchanged and the NOR's two PMOS swapped (the one driven by `late` at VDD), 3 of the 122 runs stopped, so the order of the stack is not the cure, and with 10 fF instead of 2 fF on `q_m`, 1 of 122 stopped (at 47.012 us, 12 ns after a rising CLK edge). In the kit's PSP cards the body network puts each source and drain junction on an internal node behind up to 5000·L/W ohms (167 kOhm for a 0.3/10 device). The cshunt option does not reach that node, and PSP in OSDI does not limit junction voltages between Newton iterations. The late-clock case of the wake-up deck stops while no clock runs and the NOR is still, as the OTA wakes, so at least that stop has another source, which was not narrowed. So the body network of the NOR's PMOS stack, around `q_m`, is implicated in the NaN in the clock generator alone, but the exact node that first goes to NaN was not found, and no change to the circuit, its drivers or the settings has yet removed it. The changed cards were only a diagnosis: every bench keeps the kit's model. The stops stay on the pending list. Runs: `signoff sim signoff/jointbias.toml wakeup --corner tt` (run folder `build/runs/wk_tt`), the census and clock-generator sweeps in `build/census` and `build/scratch/ck`, and the late-clock case by hand in `build/scratch/wk4`; none of them is committed.
 
 ## Loop numbers at tt
 
