@@ -22,7 +22,7 @@ jointbias is a switched-capacitor current reference hard macro for IHP SG13G2. A
 
 ## Results
 
-The figures below are from `.ci/run` on a clean clone of commit e5d8c83, the two-gear design. Its `signoff run signoff/jointbias.toml` simulated every bench with sc_core as its capacitance-only extraction of the drawn layout, and the clock generator, mirror bank and start-up block as schematics. The sequencer ran as its routed gate-level netlist in the whole-macro benches, and as RTL in Icarus in its own bench. The run ended SIGNOFF OPEN on both configurations. Not signed off: 14 runs of that sign-off stop in ngspice with "timestep too small". The same runs stop in every run of the same commit; each stop examined so far is a NaN that ngspice carries into every shorter step (design notes, "A NaN that every shorter step inherits"). Together they leave fifteen rows, three goals and one planted fault without a value. `signoff/pending` lists each of them with its reason and the figures of the runs that did end, and [the datasheet](doc/datasheet.md) has every row with its worst value and corner, the accuracy budget and the main curves.
+The figures below are from `.ci/run` on a clean clone of commit e5d8c83, the two-gear design. Its `signoff run signoff/jointbias.toml` simulated every bench with sc_core as its capacitance-only extraction of the drawn layout, and the clock generator, mirror bank and start-up block as schematics. The sequencer ran as its routed gate-level netlist in the whole-macro benches, and as RTL in Icarus in its own bench. The run ended SIGNOFF OPEN on both configurations, so the macro is not signed off: 14 runs of that sign-off stop in ngspice with "timestep too small". The same 14 runs stopped in a second whole run of the same sources; each stop examined so far is a NaN that ngspice carries into every shorter step (design notes, "A NaN that every shorter step inherits"). Together they leave fifteen rows, three goals and one planted fault without a value. `signoff/pending` lists each of them with its reason and the figures of the runs that did end, and [the datasheet](doc/datasheet.md) has every row with its worst value and corner, the accuracy budget and the main curves.
 
 | row | limit | worst over corners | where |
 |---|---|---|---|
