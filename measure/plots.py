@@ -114,11 +114,11 @@ def wakeup(spec, run, out):
             found = read_log(folder, ("t_release1",))
             wave = read_wave(folder, ("time", *OUTPUTS, "ready"), file_name="wave1.txt")
         except MeasureError:
-            skipped.append(corner)
+            skipped.append(f"{corner}: " + ("stopped by ngspice" if stop_time(folder) is not None else "no record"))
             continue
         # the case's record runs to 170 us; a shorter one is where ngspice stopped it
         if wave["time"][-1] < 169e-6:
-            skipped.append(corner)
+            skipped.append(f"{corner}: stopped by ngspice")
             continue
         break
     else:
@@ -126,7 +126,7 @@ def wakeup(spec, run, out):
     time = 1e6 * (wave["time"] - found["t_release1"])
     title = f"Wake-up at {corner}, released 10.25 us into the run (case 1 of the wake-up bench)"
     if skipped:
-        title += f"\n{', '.join(skipped)}: stopped by ngspice, no record"
+        title += f"\n{'; '.join(skipped)}"
     fig, axis = figure(title, run)
     for name in OUTPUTS:
         axis.plot(time, 1e6 * np.abs(wave[name]), label=name, linewidth=0.8)
