@@ -179,6 +179,12 @@ C {lab_pin.sym} 480 -50 0 0 {name=l242 lab=pre}
 C {lab_pin.sym} 520 -20 0 0 {name=l243 lab=rc}
 C {lab_pin.sym} 520 -50 0 0 {name=l244 lab=VDD}
 T {off outside the preset} 560 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 50 0 0 {name=MBZ l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 20 0 0 {name=l251 lab=rbd}
+C {lab_pin.sym} 480 50 0 0 {name=l252 lab=pre_n}
+C {lab_pin.sym} 520 80 0 0 {name=l253 lab=VSS}
+C {lab_pin.sym} 520 50 0 0 {name=l254 lab=VSS}
+T {empties rbd outside the preset, so MBB, RB and MBA carry nothing in operation or in power-down; 0.5/2 takes CB's charge within 0.1 us, and is off while MBE charges rbd} 560 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 -350 0 0 {name=MBD l=10u w=60u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -380 0 0 {name=l65 lab=nb}
 C {lab_pin.sym} 180 -350 0 0 {name=l66 lab=nb}

@@ -224,3 +224,8 @@ Each row names the test or run that covers it. Where the covering part is not bu
      - fatal if built that way
      - No bias node is driven to a fixed voltage. The charge of each bias node during the preset comes from a `vgp`-fed copy, so it follows the tail.
      - ``startup`` at every corner; ``settle_time`` at all nine points
+   * - R32
+     - After operation, power-down leaves the preset's Vgs/R source on through `rbd`: 1025 nA at ff_hot.
+     - serious
+     - MBZ empties `rbd` outside the preset.
+     - ``pd`` enters power-down from power-up and after operation; ``powerdown_current`` reads the worse

@@ -63,7 +63,7 @@ The loop break is an AC bench. ngspice has no periodic analysis, so in that benc
 
 The OTA and the buffer take their bias from `vgp`, so zero current is a stable state. In power-down `pd_hv` stops the switch clocks with phi1 open and phi2 closed, pulls `vgp` and `vota` to VDD and `vgn` to VSS, and holds `vsc` at VREF. `pd_hv` stays high while VDD12 is absent, and while VDD is below a detector threshold of VDD12 plus two PMOS gate-source voltages, which is about what the replica, the gate buffer and the OTA output need below VDD. The detector has a header that is off in power-down.
 
-At release a preset runs. A replica chain (a twenty-times copy of the reference device and of the gate buffer) produces the voltage that `vota` has in regulation. Its current comes from a Vgs/R source (a wide NMOS whose Vgs sits across a 38 kOhm rppd), which follows f·C·Vref within -9% to -3% over the corners, where a resistor across VDD gave -28% to +42%. Transmission gates tie both `vota` and the Rz-Cc node `vcz` to the replica, so Cc needs no slew after release, and the replica's sink pulls Cc down from VDD at about 1.2 V/us. During the preset `sc_hold` keeps `vsc` at VREF and phi1 open, so the loop starts from the right node voltage and the right current at the same moment.
+At release a preset runs. A replica chain (a twenty-times copy of the reference device and of the gate buffer) produces the voltage that `vota` has in regulation. Its current comes from a Vgs/R source (a wide NMOS whose Vgs sits across a 38 kOhm rppd), which follows f·C·Vref within -9% to -3% over the corners, where a resistor across VDD gave -28% to +42%. The source runs only during the preset: outside it, in operation and in power-down, its mirror gate is tied to VDD and its follower's gate to VSS, so it carries no current. Transmission gates tie both `vota` and the Rz-Cc node `vcz` to the replica, so Cc needs no slew after release, and the replica's sink pulls Cc down from VDD at about 1.2 V/us. During the preset `sc_hold` keeps `vsc` at VREF and phi1 open, so the loop starts from the right node voltage and the right current at the same moment.
 
 The preset ends on a clocked edge. A timer pumps a small capacitor into 0.43 pF on each clock, and a plain inverter reads it. Its output passes three inverters of gain to a master-slave flop clocked on the falling edge of `clk_hv`, half a period after each charge step, and the flop's output drives the preset gates through a strong inverter. The preset therefore ends 4 to 5 us after release, never without a clock, and no regenerative loop is ever driven by a slowly rising node. The flop's clock stops once the preset has ended.
 
@@ -121,7 +121,7 @@ Mismatch adds the OTA offset (1.5 mV or less at three sigma, 0.3%) and the mirro
 
 ## Verification
 
-Each locked row names a bench and a figure. The decks are `ota` (the OTA's offset over mismatch), `wakeup` (whole macro and sequencer from PD release, released in each clock phase, and with CLK starting 50 us and 1 ms late), `steady`, `line`, `outz`, `ripple`, `pd`, `loop` and `startup` (ramps of 1 us and 200 us from zero with PD low, both supply orders). Each deck measures C at its own corner from a kit cap_cmim of the switched array's geometry with mismatch off. The sequencer runs inside every whole-macro bench through ngspice's d_cosim with Verilator, because an Icarus co-simulation cannot run again after a reset and some decks run several transients each. It runs there as the gate-level netlist that the kit's stock OpenROAD flow routed on sg13g2_stdcell, flattened by Yosys into the functions of its cells, and the `flow` bench holds that routing to zero violations and no negative slack at the slow and fast corners with a 5% derate. Every whole-macro bench instantiates `jointbias` with that sequencer, because the gear it drives acts during the run. The DC benches instantiate the blocks and hold `fast` low, the normal gear.
+Each locked row names a bench and a figure. The decks are `ota` (the OTA's offset over mismatch), `wakeup` (whole macro and sequencer from PD release, released in each clock phase, and with CLK starting 50 us and 1 ms late), `steady`, `line`, `outz`, `ripple`, `pd` (power-down entered from power-up and after 40 us of operation, the worse of the two), `loop` and `startup` (ramps of 1 us and 200 us from zero with PD low, both supply orders). Each deck measures C at its own corner from a kit cap_cmim of the switched array's geometry with mismatch off. The sequencer runs inside every whole-macro bench through ngspice's d_cosim with Verilator, because an Icarus co-simulation cannot run again after a reset and some decks run several transients each. It runs there as the gate-level netlist that the kit's stock OpenROAD flow routed on sg13g2_stdcell, flattened by Yosys into the functions of its cells, and the `flow` bench holds that routing to zero violations and no negative slack at the slow and fast corners with a 5% derate. Every whole-macro bench instantiates `jointbias` with that sequencer, because the gear it drives acts during the run. The DC benches instantiate the blocks and hold `fast` low, the normal gear.
 
 The real-number model (`model/jointbias_model.sv`) describes the macro by its equations. The switched capacitor takes C·V from the hold node every period, with C including the wiring of its switched node, the OTA integrates VREF less `vsc` on Cc through the Rz-Cc zero, and each output is the reference current times its own mirror ratio. It also covers power-down, the two supply detectors, the preset that ends on the fifth falling clock edge after release, `bias_ok`, and READY from the sequencer RTL itself. The `model` bench takes its parameters from short block simulations at each corner (the loop-break operating point, its AC responses and the capacitors of the extracted core), runs the model with them in Icarus, runs the whole macro on transistors with the same stimulus, and prints the agreement of the two on the output current. Records too long for CI use the model (`make model-sweeps`).
 

@@ -208,6 +208,9 @@ With every node saved (census run at VDD 3.3 V, release 4.25 us, by hand from 41
 
 Trtol of 1 instead of 7 did not cure it: the same census with `xtrtol=1` had one stop in its first 20 runs (at 8.012 us, 12 ns after a rising CLK edge) and took 1.9 times as long. The clock generator alone (its netlist as in the macro, phi1 and phi2 loaded with 100 fF or 150 fF, VDD from 3.0 V to 3.6 V in 10 mV steps, 70 us each at tt, 122 runs) reproduced the stops: 4 of 122 stopped, at rising CLK edges and once 11 ns after PD release, each with NaN on every node. With gear integration instead of trap it stopped once in its first 48 runs, at a point where trap had stopped too. A copy of the kit's MOS model cards in a scratch folder, changed one way at a time, then showed where the NaN comes from. With the body-resistance parameters `rbulko`, `rwello`, `rjunso` and `rjundo` at zero, 0 of the 122 runs stopped. With the gate resistance (`rshg`, `rgo`) at zero instead, 8 of 122 stopped, and with the induced-gate-noise switch `swign` at zero the single case tried stopped at the same time point. The same change made only on some devices, through a second copy of the cards under other subcircuit names, narrowed it further, each time over the same 122 runs. With the body network only on the 88 switching devices removed, none stopped, and with it only on the 20 long-channel starving and limiter devices removed, one stopped in the first 27. Then none stopped with it removed only on the 38 devices of the phase chain (from `x` to phi1 and phi2), none with it removed only on 14 of those (the `a3` and `late` inverters, the phi1 and phi2 drivers, `p2q_n` and the NOR that makes `p2q`), none with it removed only on the four devices of that NOR, MQ1 to MQ4, and none with it removed only on its two series PMOS, MQ1 and MQ2. The NOR's two PMOS are in series through the stack node `q_m` (2 fF of wiring), which floats while `x` is high. With the kit's cards unchanged and the NOR's two PMOS swapped (the one driven by `late` at VDD), 3 of the 122 runs stopped, so the order of the stack is not the cure, and with 10 fF instead of 2 fF on `q_m`, 1 of 122 stopped (at 47.012 us, 12 ns after a rising CLK edge). In the kit's PSP cards the body network puts each source and drain junction on an internal node behind up to 5000·L/W ohms (167 kOhm for a 0.3/10 device). The cshunt option does not reach that node, and PSP in OSDI does not limit junction voltages between Newton iterations. The late-clock case of the wake-up deck stops while no clock runs and the NOR is still, as the OTA wakes, so at least that stop has another source, which was not narrowed. So the body network of the NOR's PMOS stack, around `q_m`, is implicated in the NaN in the clock generator alone, but the exact node that first goes to NaN was not found, and no change to the circuit, its drivers or the settings has yet removed it. The changed cards were only a diagnosis: every bench keeps the kit's model. The stops stay on the pending list. Runs: `signoff sim signoff/jointbias.toml wakeup --corner tt` (run folder `build/runs/wk_tt`), the census and clock-generator sweeps in `build/census` and `build/scratch/ck`, and the late-clock case by hand in `build/scratch/wk4`; none of them is committed.
 
+### Power-down entered after operation
+The power-down deck first entered power-down only from power-up, where the preset never runs. Entered after operation (PD released, 40 us of running, PD high again), the macro drew 1025 nA at ff_hot and 6.92 uA at tt 30 to 40 us into power-down, against the 200 nA row, and 0.73 to 17 nA entered from power-up. Nodes saved over the whole run (the start-up block's Vgs/R source and replica, `pre`, `pd_hv`, and the bias nodes `vgp`, `vota`, `vcz`, `vgn`, `vsc`) named the mechanism: when the preset ended, MBK tied the mirror gate `rc` to VDD and MBE turned off, but nothing emptied the follower's gate `rbd` on CB. The follower MBB kept conducting from VDD through MBK into RB, and `rbd` drained only through MBA, whose gate is `ra` itself, in subthreshold. At ff_hot `rbd` read 0.93 V and `ra` 0.18 V 2.5 us after the preset ended, 0.65 V when PD rose and 0.56 V 40 us later; at tt `rbd` stayed near 1.2 V and `ra` near 0.27 V, about 7 uA through RB, in operation as in power-down, since power-down holds `pre` low and so keeps that state. Fix: MBZ, an NMOS of 0.5/2 from `rbd` to VSS gated by `pre_n`, empties `rbd` whenever the preset is not running, so the source is off in operation and in power-down; it is off during the preset, and the preset starts from an empty `rbd` as it always did after power-up. With it, power-down after operation reads 20.97 nA at ff_hot, 5.48 nA at tt and 4.52 nA at ss_cold (from power-up 16.93, 0.73 and 0.39 nA). During the preset `rbd`, `vota` and `vgp` read within 2 mV of the run without MBZ and the preset ends at the same edge; the outputs over the last ten periods before PD rises moved by 0.01% or less (+1.48% at ff_hot, +1.29% at tt against f·C·Vref, 30 to 40 us after release, not yet the final value), and the VDD current over those periods fell from 11.79 to 9.86 uA at ff_hot and from 17.85 to 10.18 uA at tt. Runs: `signoff sim signoff/jointbias.toml pd --corner ff_hot` and `--corner tt` before the fix, and at ff_hot, tt and ss_cold after it, extracted core. The steady deck at tt after the fix reads 9.86 uA of VDD current over 90 to 100 us against the 25 uA row, and +0.72% at 27 C, settled by 35.1 us; at 27 C it ran through the point at 55.54 us where it had stopped on the same sources without MBZ. A change of the step sequence has moved such stops before (note "Timestep too small"), so this is not taken as a cure of that stop. Run: `signoff sim signoff/jointbias.toml steady --corner tt --samples 0`, extracted core.
+
 ## Loop numbers at tt
 
 Runs: `signoff sim signoff/jointbias.toml loop` (crossover and phase margin at each corner, extracted core, before the two gears), and for Gm the same deck's operating point at tt run again by hand with a 1 kHz AC point, Gm being the OTA's output current (through the Rz stand-in and C2) over `vsc` less VREF. The schematic figures of the OTA with two gears, both corrections included, are in the note "Phase margin at ff, 3.0 V, -40 C".
