@@ -22,7 +22,7 @@ jointbias is a switched-capacitor current reference hard macro for IHP SG13G2. A
 
 ## Results
 
-The figures below are from `.ci/run` on a clean clone of commit e5d8c83, the two-gear design. Its `signoff run signoff/jointbias.toml` simulated every bench with sc_core as its capacitance-only extraction of the drawn layout, and the clock generator, mirror bank and start-up block as schematics. The sequencer ran as its routed gate-level netlist in the whole-macro benches, and as RTL in Icarus in its own bench. The run ended SIGNOFF OPEN on both configurations, so the macro is not signed off: 14 runs of that sign-off stop in ngspice with "timestep too small". The same 14 runs stopped in a second whole run of the same sources; each stop examined so far is a NaN that ngspice carries into every shorter step (design notes, "A NaN that every shorter step inherits"). Together they leave fifteen rows, three goals and one planted fault without a value. `signoff/pending` lists each of them with its reason and the figures of the runs that did end, and [the datasheet](doc/datasheet.md) has every row with its worst value and corner, the accuracy budget and the main curves.
+The figures below are from `.ci/run` on a clean clone of commit e5d8c83, the two-gear design. Its `signoff run signoff/jointbias.toml` simulated every bench with sc_core as its capacitance-only extraction of the drawn layout, and the clock generator, mirror bank and start-up block as schematics. The sequencer ran as its routed gate-level netlist in the whole-macro benches, and as RTL in Icarus in its own bench. The power-down and active current rows come instead from `signoff sim` runs of their benches on commit 0088c9c, with the same extracted core. The run of e5d8c83 ended SIGNOFF OPEN on both configurations, so the macro is not signed off: 14 runs of that sign-off stop in ngspice with "timestep too small". The same 14 runs stopped in a second whole run of the same sources; each stop examined so far is a NaN that ngspice carries into every shorter step (design notes, "A NaN that every shorter step inherits"). Together they leave fifteen rows, three goals and one planted fault without a value. `signoff/pending` lists each of them with its reason and the figures of the runs that did end, and [the datasheet](doc/datasheet.md) has every row with its worst value and corner, the accuracy budget and the main curves.
 
 | row | limit | worst over corners | where |
 |---|---|---|---|
@@ -36,8 +36,8 @@ The figures below are from `.ci/run` on a clean clone of commit e5d8c83, the two
 | supply ripple, 50 mV at 200 kHz | 2% | 1.11% | ss_cold |
 | wake-up settling, 100 us after release | within 1% | **no value** at tt and ss_cold (stops); 0.080% at ff_hot | |
 | READY margin after wake-up | 0 us or more | **no value** at tt and ss_cold; 69.4 us at ff_hot | |
-| power-down current | 200 nA | 16.9 nA | ff_hot |
-| active current | 25 uA | **no value**: the steady deck at tt stops before its supply reading | tt |
+| power-down current, the worse of power-down entered from power-up and after 40 us of operation | 200 nA | 21.0 nA after operation, 16.9 nA from power-up (pd bench on commit 0088c9c) | ff_hot |
+| active current | 25 uA | 9.86 uA (steady deck at tt on commit 0088c9c) | tt |
 | phase margin, normal gear, after the sampling delay and the sampled Cz | 45 degrees | 54.7 degrees | ss_cold |
 | phase margin, fast gear (project row) | 45 degrees | 59.4 degrees | ss_cold |
 | crossing: ss devices and passives, 3.6 V, 125 C (project rows) | 3%, 80 us, 45 degrees | 0.66%, settled by 34.8 us, 70.5 and 73.9 degrees | |

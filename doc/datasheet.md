@@ -32,9 +32,9 @@ Every figure below names the run that made it and says whether it comes from tra
 
 | mode | entered by | behaviour |
 |---|---|---|
-| power-down | PD high, or VDD12 absent, or VDD below about VDD12 plus two PMOS gate-source voltages | outputs off, switch clocks stopped, READY low, VDD current 16.9 nA at ff, 3.6 V, 125 C (clean-clone CI run of e5d8c83) |
+| power-down | PD high, or VDD12 absent, or VDD below about VDD12 plus two PMOS gate-source voltages | outputs off, switch clocks stopped, READY low. VDD current at ff, 3.6 V, 125 C: 16.9 nA in power-down entered from power-up, read 39 to 49 us after the supplies rise, and 21.0 nA 30 to 40 us into power-down entered after 40 us of operation (`signoff sim` of the pd bench at ff_hot on commit 0088c9c, extracted core) |
 | wake-up | PD falls | a preset sets the servo node and the OTA output to a replica's value within 5 us, with the OTA's bias already at its operating point, and the OTA then runs in its fast gear until 24 clock periods after the release. In the steady deck of the clean-clone CI run of e5d8c83 the outputs stay within 1% of their final value from 19 to 36 us after release at the eight of nine corner and temperature points that ran, and overshoot their final value by up to 37% at ff, -40 C, where the preset lands high. READY rises on the 101st clock edge after the release |
-| active | READY high | outputs at f·C·Vref; VDD current with all four outputs loaded: no value in the run of e5d8c83 (the steady deck at tt stops before its reading), 16.4 uA at tt in the clean-clone CI run of d814828, before the two gears |
+| active | READY high | outputs at f·C·Vref; VDD current with all four outputs loaded: 9.86 uA at tt (`signoff sim` of the steady deck at tt on commit 0088c9c, extracted core) |
 
 The output current is set by CLK, so it is specified only with CLK running.
 
