@@ -12,7 +12,7 @@ Every figure below names the run that made it and says whether it comes from tra
 | VDD12 | supply | 1.08 to 1.32 V | logic supply for CLK, PD and READY |
 | CLK | input | VDD12 | 1 MHz clock; the output current is proportional to its frequency |
 | PD | input | VDD12 | power-down, active high |
-| VREF | input | analog | 0.5 V reference; the output current is proportional to it. It draws the switched capacitor's charge, about 1 uA on average, in packets at the clock rate |
+| VREF | input | analog | 0.5 V reference; the output current is proportional to it. In operation it drives only MOS gates, and while the macro is powered down or in its preset it holds the hold capacitor through the hold switch |
 | ISRC1, ISRC2 | output | VDD | 1 uA sourced, cascoded |
 | ISNK1, ISNK2 | output | VDD | 1 uA sunk, cascoded |
 | READY | output | VDD12 | high from the 101st rising CLK edge after the last release of PD, `bias_ok` and the VDD12 power-on reset |
