@@ -195,7 +195,7 @@ Each row names the test or run that covers it. Where the covering part is not bu
      - Shorter records once the loop settles early, and the model bench split so that its fault reruns only the block simulations. Not done with the two gears; it follows them.
      - the whole ``.ci/run`` time, ``cpu_ci`` in ``signoff/pending``
    * - R26
-     - About 2% of whole-macro runs stop with "timestep too small", and the stop depends on the whole step sequence. With the two-gear design, 14 runs of the sign-off stop, the same ones in every run of the same commit.
+     - About 2% of whole-macro runs stop with "timestep too small", and the stop depends on the whole step sequence. With the two-gear design, 14 runs of the sign-off stopped, the same ones in every run of the same commit; with MBZ in the start-up block, 3 runs stop.
      - serious
      - Not mended. Each stop is a NaN on every node from the first failed Newton attempt, which ngspice carries into every shorter step, since each attempt starts from the last iterate of the one before. In the clock generator alone the stops went from 4 of 122 runs to none with the kit's body-resistance parameters at zero in a scratch copy of its model cards (a diagnosis only); the device that first produces the NaN is not found. Design notes, "Timestep too small" and "A NaN that every shorter step inherits".
      - every run of every bench in CI; ``make robust``; open in ``signoff/pending``
