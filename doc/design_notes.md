@@ -334,6 +334,8 @@ The ngspice runs of the first nine benches add up to about 5.4 hours, which on 8
 
 The clean-clone CI run of e5d8c83, the two-gear design, took 58.8 minutes with 6.2 hours of user CPU time, of which the spec check took 48 minutes (2877 s) and the planted faults of jointbias 4.8 minutes (times from its log). Fourteen of its runs stop in ngspice before the end of their record (`signoff/pending`), so a run that ends would take somewhat longer.
 
+The clean-clone CI run of 15e7bd4, the first in which the wake-up deck ran every case at every corner, took 127 minutes with 13.0 hours of user CPU time, of which the spec check took 104 minutes (6221 s) and the planted faults of jointbias 13 minutes (774 s; times from its log and report). Its slowest runs were the start-up deck at ff_hot with the 200 us ramp (35 minutes of CPU) and the wake-up deck, about 37 minutes a corner; three runs stopped in ngspice (`signoff/pending`).
+
 ## Clock duty
 
 `make duty` runs the steady deck at tt with the clock at 48% and 52% duty (extracted core). The error against f·C·Vref is 0.631% at 48%, 0.724% at 50% and 0.817% at 52%, so two points of duty move the output by 0.093%, inside the 0.13% of the plan's estimate for 48% (design review, R9). Run: `make duty`.
