@@ -105,7 +105,7 @@ The plan gave each error term a budget. The measured terms below are from the cl
 | OTA systematic offset | 0.1% | 0.027% (mean of 30 samples, +0.136 mV, `ota` bench, clean-clone CI run of 15e7bd4, extracted) |
 | leakage at 125 C | 0.1% | -0.06% from 27 C to 125 C at tt, all temperature effects together (the 125 C value from the steady deck run by hand to 300 us) |
 | mirror copy error at 1.5 V | 0.15% | not measured alone |
-| sum | 1.2% | +0.72% at tt, 27 C (steady bench, clean-clone CI run of 15e7bd4) |
+| sum | 1.2% | +0.72% at tt, 27 C (steady bench, clean-clone CI run of 15e7bd4, extracted) |
 | OTA offset, three sigma | 0.3% | 0.27% (+1.36 mV and -1.09 mV at mean plus and minus three sigma over 30 samples, tt, 15e7bd4, extracted) |
 
 The parasitic of the switched node is the largest term. About 8.8 fF of it is the TopMetal1 strap of each of C's eight units to the substrate, which a unit drawn alone also shows, and 5.1 fF is the wiring beyond the units. The unmeasured terms together with the parasitic add up to the +0.72% seen at tt.

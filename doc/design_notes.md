@@ -212,7 +212,10 @@ Trtol of 1 instead of 7 did not cure it: the same census with `xtrtol=1` had one
 The power-down deck first entered power-down only from power-up, where the preset never runs. Entered after operation (PD released, 40 us of running, PD high again), the macro drew 1025 nA at ff_hot and 6.92 uA at tt 30 to 40 us into power-down, against the 200 nA row, and 0.73 to 17 nA entered from power-up. Nodes saved over the whole run (the start-up block's Vgs/R source and replica, `pre`, `pd_hv`, and the bias nodes `vgp`, `vota`, `vcz`, `vgn`, `vsc`) named the mechanism: when the preset ended, MBK tied the mirror gate `rc` to VDD and MBE turned off, but nothing emptied the follower's gate `rbd` on CB. The follower MBB kept conducting from VDD through MBK into RB, and `rbd` drained only through MBA, whose gate is `ra` itself, in subthreshold. At ff_hot `rbd` read 0.93 V and `ra` 0.18 V 2.5 us after the preset ended, 0.65 V when PD rose and 0.56 V 40 us later; at tt `rbd` stayed near 1.2 V and `ra` near 0.27 V, about 7 uA through RB, in operation as in power-down, since power-down holds `pre` low and so keeps that state. Fix: MBZ, an NMOS of 0.5/2 from `rbd` to VSS gated by `pre_n`, empties `rbd` whenever the preset is not running, so the source is off in operation and in power-down; it is off during the preset, and the preset starts from an empty `rbd` as it always did after power-up. With it, power-down after operation reads 20.97 nA at ff_hot, 5.48 nA at tt and 4.52 nA at ss_cold (from power-up 16.93, 0.73 and 0.39 nA). During the preset `rbd`, `vota` and `vgp` read within 2 mV of the run without MBZ and the preset ends at the same edge; the outputs over the last ten periods before PD rises moved by 0.01% or less (+1.48% at ff_hot, +1.29% at tt against f·C·Vref, 30 to 40 us after release, not yet the final value), and the VDD current over those periods fell from 11.79 to 9.86 uA at ff_hot and from 17.85 to 10.18 uA at tt. Runs: `signoff sim signoff/jointbias.toml pd --corner ff_hot` and `--corner tt` before the fix, and at ff_hot, tt and ss_cold after it, extracted core. The steady deck at tt after the fix reads 9.86 uA of VDD current over 90 to 100 us against the 25 uA row, and +0.72% at 27 C, settled by 35.1 us; at 27 C it ran through the point at 55.54 us where it had stopped on the same sources without MBZ. A change of the step sequence has moved such stops before (note "Timestep too small"), so this is not taken as a cure of that stop. Run: `signoff sim signoff/jointbias.toml steady --corner tt --samples 0`, extracted core.
 
 ### Wake-up deck cut off at 30 minutes
-In the whole sign-off run of 133f2be, the first with MBZ, the wake-up deck ran through its first three cases at every corner and was cut off by the sign-off's default 30 minutes in its fourth, so the four wake-up rows had no value although nothing had stopped. Until then the deck had stopped early at tt and ss_cold, and at ff_hot had ended within the limit on a faster machine. Run alone with two others on the 8 cores, each corner took about 37 minutes and every case ended. The bench now has 90 minutes, the start-up bench 60 (its slowest run took 28 minutes in the whole run). The same whole run had three stops instead of fourteen: the start-up deck with the 1 us ramp at tt (121.54 us) and at ss_cold (2.896 us, during the supply ramp), and the steady deck at ff, 3.0 V, -40 C (72.53 us, where it had stopped at 53.53 us before). The stops moved with the step sequence, as in the note "Timestep too small"; MBZ is not a cure for them. Runs: `signoff run signoff/jointbias.toml` on 133f2be in the working tree, and `signoff sim signoff/jointbias.toml wakeup --samples 0 -j 3`, extracted core.
+In the whole sign-off run of 133f2be, the first with MBZ, the wake-up deck ran through its first three cases at every corner and was cut off by the sign-off's default 30 minutes in its fourth, so the four wake-up rows had no value although nothing had stopped. Until then the deck had stopped early at tt and ss_cold, and at ff_hot had ended within the limit on a faster machine. Run alone with two others on the 8 cores, each corner took about 37 minutes and every case ended. The bench now has 90 minutes, the start-up bench 60 (its slowest run took 28 minutes in that whole run and 35 minutes, at ff_hot with the 200 us ramp, in the clean-clone CI run of 15e7bd4). The same whole run had three stops instead of fourteen: the start-up deck with the 1 us ramp at tt (121.54 us) and at ss_cold (2.896 us, during the supply ramp), and the steady deck at ff, 3.0 V, -40 C (72.53 us, where it had stopped at 53.53 us before). The stops moved with the step sequence, as in the note "Timestep too small"; MBZ is not a cure for them. Runs: `signoff run signoff/jointbias.toml` on 133f2be in the working tree, and `signoff sim signoff/jointbias.toml wakeup --samples 0 -j 3`, extracted core.
+
+### Wake-up overshoot at ss_cold and tt
+With every wake-up case running through, the overshoot goal (5%) reads 11.2% at ss_cold and 8.7% at tt. Case 1 of the wake-up deck run alone to 80 us with nodes saved (`vgp`, `vota`, `vcz`, `vsc`, `vgn`, the gate buffer's `vbuf`, `pre`, `rbd`, `vpre`, `fast_hv`, and the OTA's bias and internal nodes `vbn`, `vcn`, `vcp`, `vt`, `cz`, `op`, `f1`, `f2`, `n1`) gives the same peaks, +11.20% at ss_cold and +8.53% at tt. The preset ends at 14.5 us with `vota` and `vcz` at the replica's 1.217 V (ss_cold), 17 mV above their final 1.200 V, but the mirror gate `vgp`, which follows `vota` through the gate buffer and Rf, is still 50 mV above its final 2.020 V (2.070 V at 15.0 us; at tt 2.467 V against 2.434 V). The reference current therefore starts low, `vsc` sags to 0.467 V (33 mV under VREF; 0.481 V at tt) once the hold switch opens, and the OTA in its fast gear pulls `vota` down to 1.175 V at 23 us, 25 mV under its final value, taking `vgp` 13 mV under its own and the output 11% high; it settles from there by about 35 us, before the gear change at 40 us. So the mechanism is a `vgp` that the preset leaves unsettled, corrected by the loop with an undershoot of `vota`. The mirror bank's cascode bias nodes were not saved. No attempt has been made on it yet. Runs: the ss_cold and tt run folders of the wake-up deck from the clean-clone CI run of 15e7bd4, reduced by hand to case 1 with these nodes saved, in `build/scratch/overshoot`, extracted core.
 
 ## Loop numbers at tt
 
